@@ -1,0 +1,41 @@
+Simulator tolerance
+===================
+
+Half an LSB at the output is 125 uV on a 2 V node, below ngspice's default tolerance, so each bench sets its own
+``reltol`` and ``vntol``. To show that a bench's tolerance is tight enough, ``make convergence`` runs the settling,
+compliance and sense benches at tt as written and again with every ``reltol`` halved (benches/convergence.py).
+The shift of each figure must stay under a tenth of its limit.
+
+The table holds the figures of that run, on the schematic at tt with mismatch off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - reltol as written
+     - As written
+     - reltol halved
+     - Shift
+     - Tenth of the limit
+   * - settling, settle_ns
+     - 1e-5
+     - 46.699 ns
+     - 46.665 ns
+     - 0.034 ns
+     - 6 ns
+   * - compliance, fs_shift_lsb
+     - 1e-6
+     - 0.0184 LSB
+     - 0.0184 LSB
+     - below 0.0001 LSB
+     - 0.05 LSB
+   * - sense, trim_step_mv
+     - 1e-6
+     - 2.5061 mV
+     - 2.5061 mV
+     - below 0.0001 mV
+     - 0.2 mV
+
+The settling bench was first run with ``reltol`` at 1e-6 and a 0.1 ns step limit, which gave 46.729 ns at tt in
+11 minutes. At 1e-5 and 0.2 ns it gives 46.699 ns in under 5 minutes, so CI uses the looser setting. The other
+corners were not rerun with halved tolerance.

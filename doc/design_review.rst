@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and had only the requirements and the
+plan. They worked concrete cases by hand from the kit's model files; nothing was simulated. A second reading of the
+plan added case S1. Each finding is listed with the test or run that covers it and how far that run covers it now.
+"Covered" means the named bench runs in ``signoff run`` at every corner and its figure meets the limit; "partly"
+means the bench runs but the figure or the part behind it is not complete; "not yet" means the part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Parked MSB units held their switch gates at the drivers' raised low level, so both switches conducted
+       0.3 to 20 uA into DMPM and OUTS, swamping the trim range.
+     - serious
+     - Park pulls both switch gates to VSS through devices of their own, with the driver's pull-down to the low
+       level disconnected.
+     - ``park`` bench (row ``park_leak``, at most 2 nA a unit); calibration acceptance run.
+     - partly: park_leak met at every corner (0.13 nA at ff_hot); calibration run not yet
+   * - R2
+     - In pass B the loads are exchanged, so the comparator's sense inverts and the same search stores a code
+       about one LSB short.
+     - serious
+     - The controller reads the decision XOR swap.
+     - Logic bench case with offset in both passes; calibration acceptance run.
+     - not yet
+   * - R3
+     - The calibration override sat in front of the retiming flops, so with CLK idle at start-up every unit
+       stayed on DMPM and every trim ended at 0.
+     - serious
+     - The override (park, forced dump) acts in switch_driver after the retiming flops, as static levels.
+     - ``park`` and ``sense`` benches run in calibration with CLK stopped; calibration acceptance run.
+     - partly
+   * - R4
+     - A falling full-scale step turned the output cascode off, leaving a weak-inversion tail of 0.5 LSB at
+       57 ns for 0.23 pF.
+     - serious
+     - A 62.5 nA keep-alive on OUTS at every code, and OUTS at most 0.15 pF.
+     - ``settling`` bench in both directions at every corner, schematic now, extracted later.
+     - partly: met on the schematic at every corner (52.6 ns worst); extracted run not yet
+   * - R5
+     - 0.5 LSB is 125 uV on a 2 V node, below ngspice's default tolerance.
+     - serious
+     - Each bench sets its own reltol and vntol; halving reltol must move the figure by less than a tenth of its
+       limit.
+     - The convergence runs recorded in doc/convergence.rst for settling, compliance and sense.
+     - covered
+   * - R6
+     - The first decision came 1 us after RST_N, before VBN and the replica loop settled.
+     - serious
+     - The controller waits 32 CAL_CLK cycles (16 us); the start-up limit is 10 us.
+     - ``startup`` bench from a supply ramp; logic bench checks the wait.
+     - partly
+   * - R7
+     - No strobe or latch was defined for the decision, so the controller could sample during precharge.
+     - moderate
+     - An SR latch behind the StrongARM; strobe on the falling edge after a trim change; decision registered on
+       the next rising edge.
+     - Comparator block bench (decision and latch at +-0.1 mV); calibration acceptance run.
+     - partly
+   * - R8
+     - Offset, load mismatch and unit error reached 6.4 mV sigma against a pass range of 15 mV.
+     - moderate
+     - Comparator offset sigma at most 2.5 mV, loads at least 2 um wide; the model draws both.
+     - Seeded offset run of the comparator; the model's DNL row.
+     - not yet
+   * - R9
+     - At ff_hot with low resistors a 40 kOhm load gave 2.20 mV a step, and FSTRIM at code 0 shrank it below
+       2 mV.
+     - moderate
+     - 44 kOhm loads; FSTRIM held at code 16 while calibrating.
+     - ``sense`` bench (row ``trim_step``) at every corner; a run outside CI at FSTRIM 0 and 31.
+     - partly: 2.18 mV at ff_hot with FSTRIM at 0 held to 16; FSTRIM 31 not run
+   * - R10
+     - The CI time had no breakdown, and six co-simulated calibrations could take 4 to 15 minutes each.
+     - moderate
+     - A time table; long runs start first, from an operating point, with CLK stopped.
+     - CI's wall time, recorded in the README.
+     - partly
+   * - R11
+     - Each pass truncates, so the average of two passes sat half a step low.
+     - minor
+     - A half-step cell (31.25 nA) on DMPB during calibration, so the search rounds to nearest.
+     - Logic bench and model test with a unit balancing between codes.
+     - partly
+   * - R12
+     - A replica branch of a whole MSB unit on VDDH would take 106 uW alone.
+     - minor
+     - Replica branch of at most 4 uA.
+     - ``power`` bench (row ``power``).
+     - partly: park_leak met at every corner (0.13 nA at ff_hot); calibration run not yet2
+   * - S1
+     - A stuck comparator decision averages to code 8 over the two passes, and the model's code is 7 to 9 in
+       most draws, so the calibration row would pass with a dead comparator.
+     - serious
+     - In the calibration acceptance run the tested unit is skewed by +1 LSB in one seed and -1 LSB in the other,
+       so that the expected codes are near 4 and 12; the model applies the same skew.
+     - Calibration acceptance run and model, both listed in signoff/pending until built.
+     - not yet
+
+Simulation later showed three faults that the hand review had not found. Each has a note under doc/failures/:
+the idle dump bus floated to about 1.75 V (a 62.5 nA bleed on each dump bus), wide devices did not carry the
+current of the same number of 1 um cells (every cell-based device is now drawn as w=1 cells), and full-scale steps
+kicked VCN and the whole array current (deeper source saturation and 30 pF on VCN).

@@ -1,0 +1,73 @@
+# lagoon-steer
+
+lagoon-steer is a 10-bit segmented current-steering sink DAC on SKY130 for the bioimpedance excitation path of a wearable chip. Three MSBs drive seven thermometer units of 128 LSB and seven LSBs drive binary sources of 1 to 64 LSB, with a 250 nA LSB and 255.75 uA full scale into IOUT. Every source is an nfet_01v8 cell with its own cascode, steered by a differential nfet_01v8 pair.
+
+The switch drains meet thick-oxide nfet_g5v0d10v5 cascodes on the output and on the two dump buses. Their common gate VG comes from a replica loop: a 4 uA copy of one source stack, with its own thick cascode, is held by an amplifier on VDDH so that its switch drain sits at 4/9 of VDDA (0.80 V). No clamp touches the switch or source nodes, so no clamp leakage reaches IOUT, and every switch, source and cascode-source node stays below 1.75 V while IOUT swings from 0 to 3.63 V. At start-up a StrongARM comparator on two 44 kOhm res_high_po loads compares each MSB unit with the binary sum plus one LSB and sets the unit's 4-bit trim.
+
+```
+ D[9:0] -> data_path: input flops -> 3-to-7 decoder -> retiming flops
+ CLK                                                        |
+                                                            v
+                    switch_driver: calibration override (park, dump) -> swing-limited drivers -> switch pairs
+                                                                                         |        |
+ IREF -> bias_mirror (FSTRIM) -> VBN, VCN -> source_array -> 15 cascoded segments -------+        |
+                                 IBA, IBR, IBD  (unit_array, 7 trim DACs,             OUTS  DMPM, DMPB
+                                                  keep-alive, half-step)               |        |
+                                             cascode_bias: replica loop -> VG -> output cascode  dump cascodes
+                                                                                  |          |
+                                                                                IOUT     cal_sense -> VDUMP
+                                                                                         (cross switch, 2 x 44 kOhm,
+                                                                                          bypass, StrongARM, SR latch)
+```
+
+Each block is one SPICE subcircuit under cells/. The calibration controller is not built yet, so steer_dac brings its interface out as ports (TRIM[27:0], CAL_MODE, SEL[6:0], SWAP, BYPASS_N, STROBE, DECISION), and the benches drive them at static levels through kit buffer cells with every trim at code 8.
+
+## Results
+
+Every figure below is from the schematic (transistor level with estimated wire loads, no layout yet), printed by `signoff run signoff/steer.toml`: tt is 1.8/3.3 V at 25 C, ss_cold is 1.62/2.97 V at 0 C with high resistors and capacitors, ff_hot is 1.98/3.63 V at 85 C with low ones. Mismatch is off in these runs.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Full-scale error before calibration, FSTRIM 16 (main_typ) | within +-1 % | 0.24 % | | | function |
+| Endpoint INL at 16 codes before calibration (main) | at most 1 LSB | 0.11 LSB | 0.05 LSB | 0.20 LSB | function |
+| Full-scale shift, IOUT 1.1 to 2.9 V (fs_shift) | at most 0.5 LSB | 0.018 LSB | 0.012 LSB | 0.025 LSB | compliance |
+| Highest switch, source or cascode-source node (node_max) | at most 1.75 V | 1.19 V | 1.10 V | 1.32 V | headroom |
+| Full-scale step settling to 0.5 LSB, worse direction (settling) | at most 60 ns | 46.7 ns | 52.6 ns | 48.0 ns | settling |
+| Code-0 current, IOUT 1.1 to 2.9 V (code0_current) | at most 125 nA | | | 56.2 nA | leakage |
+| Supply power, mid-scale codes at 10 MS/s (power) | at most 350 uW | 69.1 uW | | | power |
+| Comparator input for one trim step (trim_step) | at least 2 mV | 2.51 mV | 2.83 mV | 2.18 mV | sense |
+| Input rating less highest comparator input (input_rating) | at least 0 V | 1.70 V | 2.03 V | 1.37 V | sense |
+| Replica loop phase margin (phase_margin) | at least 60 deg | 87.9 deg | 88.3 deg | 87.6 deg | stability |
+| Replica loop gain margin (gain_margin) | at least 10 dB | 40.4 dB | 41.8 dB | 38.3 dB | stability |
+| Start-up of the switch drain from a supply ramp (startup) | at most 10 us | 3.29 us | 3.86 us | 2.53 us | startup |
+| Leakage of a parked MSB unit into DMPM (park_leak, own row) | at most 2 nA | 0.001 nA | 0.00004 nA | 0.13 nA | park |
+
+Rows of the specification that need the model (DNL, INL, SFDR, agreement), the calibration controller (calibration, logic bench and reset, flow) or the layout are not built yet. They stand in signoff/pending with their reasons, and CI prints that list.
+
+## Use
+
+You need the tools that the project runs, on PATH: `signoff` (the project's sign-off command), ngspice 45, Python 3.11 or later, make, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends `SIGNOFF OPEN`, because the items in signoff/pending are still open.
+
+Set up the Python test requirements:
+
+```
+python3 -m pip install -r requirements.txt
+```
+
+Run the unit tests and the whole sign-off (this is the test command that CI runs):
+
+```
+make test
+```
+
+While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. `make convergence` reruns the settling, compliance and sense benches with reltol halved.
+
+CI runs `.ci/run`, which installs the requirements, runs `make test` and prints signoff/pending. CI_TIME
+
+## Documents
+
+| File | Contents |
+|---|---|
+| doc/design_review.rst | Findings of the plan review and the runs that cover them |
+| doc/convergence.rst | The halved-reltol runs of the settling, compliance and sense benches |
+| doc/failures/ | One note for each design failure met, with its cause and fix |
