@@ -62,7 +62,7 @@ make test
 
 While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. `make convergence` reruns the settling, compliance and sense benches with reltol halved.
 
-CI runs `.ci/run`, which installs the requirements, runs `make test` and prints signoff/pending. CI_TIME
+CI runs `.ci/run`, which installs the requirements, runs `make test` and prints signoff/pending. On a clean clone on an 8-core machine it took 785 s: the spec check 575 s and the planted fault 207 s. signoff runs the benches side by side, one core each, and the settling bench is the longest at about 5 minutes a corner, so on 2 cores you should expect about four times as long.
 
 ## Documents
 
