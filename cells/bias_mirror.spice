@@ -71,4 +71,14 @@ xhiba IBA VDDA HIBA VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=
 xnibr NIBR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA
 xcibr HIBR VCN NIBR VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhibr IBR VDDA HIBR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds off up to VDDH
+
+* wire loads
+* VBN and VCN are loaded in source_array, where their long runs are.
+cw_iref IREF VSS 50f
+cw_vsr VSR VSS 10f
+cw_pref PREF VSS 10f
+cw_vlow VLOW VSS 5f
+cw_iba IBA VSS 20f
+cw_ibr IBR VSS 20f
+cw_ibd IBD VSS 20f
 .ends bias_mirror

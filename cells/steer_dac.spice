@@ -16,4 +16,10 @@ xcasc OUTS DMPM DMPB IOUT DRM DRB VG RSW RSW VBN VCN IBA IBR VDDA VDDH VSS casco
 
 * calibration sense
 xsense DRM DRB VDUMP SWAP BYPASS_N STROBE DECISION VDDA VDDH VSS cal_sense
+
+* wire loads
+* The block files load their own nets. These are the runs between blocks.
+cw_drm DRM VSS 20f
+cw_drb DRB VSS 20f
+cw_cal_mode CAL_MODE VSS 30f
 .ends steer_dac
