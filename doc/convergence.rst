@@ -6,7 +6,8 @@ Half an LSB at the output is 125 uV on a 2 V node, below ngspice's default toler
 compliance and sense benches at tt as written and again with every ``reltol`` halved (benches/convergence.py).
 The shift of each figure must stay under a tenth of its limit.
 
-The table holds the figures of that run, on the schematic at tt with mismatch off.
+The table holds the figures of that run, on the schematic at tt with mismatch off. It was made before the bias
+mirror got its wire loads, which moved the settling figure at tt from 46.70 to 46.60 ns in CI.
 
 .. list-table::
    :header-rows: 1

@@ -45,7 +45,7 @@ means the bench runs but the figure or the part behind it is not complete; "not 
      - serious
      - A 62.5 nA keep-alive on OUTS at every code, and OUTS at most 0.15 pF.
      - ``settling`` bench in both directions at every corner, schematic now, extracted later.
-     - partly: met on the schematic at every corner (52.6 ns worst); extracted run not yet
+     - partly: met on the schematic at every corner (52.5 ns worst); extracted run not yet
    * - R5
      - 0.5 LSB is 125 uV on a 2 V node, below ngspice's default tolerance.
      - serious

@@ -32,14 +32,14 @@ Every figure below is from the schematic (transistor level with estimated wire l
 | Endpoint INL at 16 codes before calibration (main) | at most 1 LSB | 0.11 LSB | 0.05 LSB | 0.20 LSB | function |
 | Full-scale shift, IOUT 1.1 to 2.9 V (fs_shift) | at most 0.5 LSB | 0.018 LSB | 0.012 LSB | 0.025 LSB | compliance |
 | Highest switch, source or cascode-source node (node_max) | at most 1.75 V | 1.19 V | 1.10 V | 1.32 V | headroom |
-| Full-scale step settling to 0.5 LSB, worse direction (settling) | at most 60 ns | 46.7 ns | 52.6 ns | 48.0 ns | settling |
+| Full-scale step settling to 0.5 LSB, worse direction (settling) | at most 60 ns | 46.6 ns | 52.5 ns | 48.1 ns | settling |
 | Code-0 current, IOUT 1.1 to 2.9 V (code0_current) | at most 125 nA | | | 56.2 nA | leakage |
 | Supply power, mid-scale codes at 10 MS/s (power) | at most 350 uW | 69.1 uW | | | power |
 | Comparator input for one trim step (trim_step) | at least 2 mV | 2.51 mV | 2.83 mV | 2.18 mV | sense |
 | Input rating less highest comparator input (input_rating) | at least 0 V | 1.70 V | 2.03 V | 1.37 V | sense |
 | Replica loop phase margin (phase_margin) | at least 60 deg | 87.9 deg | 88.3 deg | 87.6 deg | stability |
 | Replica loop gain margin (gain_margin) | at least 10 dB | 40.4 dB | 41.8 dB | 38.3 dB | stability |
-| Start-up of the switch drain from a supply ramp (startup) | at most 10 us | 3.29 us | 3.86 us | 2.53 us | startup |
+| Start-up of the switch drain from a supply ramp (startup) | at most 10 us | 3.26 us | 3.85 us | 2.52 us | startup |
 | Leakage of a parked MSB unit into DMPM (park_leak, own row) | at most 2 nA | 0.001 nA | 0.00004 nA | 0.13 nA | park |
 
 Rows of the specification that need the model (DNL, INL, SFDR, agreement), the calibration controller (calibration, logic bench and reset, flow) or the layout are not built yet. They stand in signoff/pending with their reasons, and CI prints that list.
@@ -62,7 +62,7 @@ make test
 
 While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. `make convergence` reruns the settling, compliance and sense benches with reltol halved.
 
-CI runs `.ci/run`, which installs the requirements, runs `make test` and prints signoff/pending. On a clean clone on an 8-core machine it took 785 s: the spec check 575 s and the planted fault 207 s. signoff runs the benches side by side, one core each, and the settling bench is the longest at about 5 minutes a corner, so on 2 cores you should expect about four times as long.
+CI runs `.ci/run`, which installs the requirements, runs `make test` and prints signoff/pending. On a clean clone on an 8-core machine it took 742 s: the spec check 528 s and the planted fault 211 s. signoff runs the benches side by side, one core each, and the settling bench is the longest at about 5 minutes a corner, so on 2 cores you should expect about four times as long.
 
 ## Documents
 
