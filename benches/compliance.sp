@@ -28,7 +28,7 @@ vforce force 0 pwl(0 2.0 10u 2.0 11u 1.1 14u 1.1 15u 1.55 18u 1.55 19u 2.0 22u 2
 
 .control
 set num_threads=1
-option reltol=1e-6 abstol=1e-15 vntol=1e-8
+option klu reltol=1e-6 abstol=1e-15 vntol=1e-8
 save v(iout) i(vsense) v(xh.xdut.vbn)
 tran 1n 30u 0 10n
 

@@ -25,47 +25,47 @@ vret ret 0 2.0
 * clock, rising edges at 50 ns + k x 100 ns
 vclk rclk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 
-* code sequence, one code a period, code 0 until 400 ns
-* Bit sources written by benches/code_pwl.py --start-ns 400 with the codes below.
-vd0 rd0 0 pwl(0n 0 399.8n 0 400n {vdd} 599.8n {vdd} 600n 0 699.8n 0 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0
-+ 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd} 1200n 0 1299.8n 0 1300n {vdd} 1399.8n
-+ {vdd} 1400n 0 1499.8n 0 1500n {vdd} 1599.8n {vdd} 1600n 0 1799.8n 0 1800n {vdd})
-vd1 rd1 0 pwl(0n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0
-+ 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd} 1200n 0 1299.8n 0 1300n {vdd} 1399.8n
-+ {vdd} 1400n 0 1499.8n 0 1500n {vdd} 1599.8n {vdd} 1600n 0 1699.8n 0 1700n {vdd})
-vd2 rd2 0 pwl(0n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0
-+ 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd} 1200n 0 1299.8n 0 1300n {vdd} 1399.8n
-+ {vdd} 1400n 0 1499.8n 0 1500n {vdd} 1599.8n {vdd} 1600n 0 1699.8n 0 1700n {vdd})
-vd3 rd3 0 pwl(0n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0
-+ 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd} 1200n 0 1299.8n 0 1300n {vdd} 1399.8n
-+ {vdd} 1400n 0 1499.8n 0 1500n {vdd} 1599.8n {vdd} 1600n 0 1699.8n 0 1700n {vdd})
-vd4 rd4 0 pwl(0n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0
-+ 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd} 1200n 0 1299.8n 0 1300n {vdd} 1399.8n
-+ {vdd} 1400n 0 1499.8n 0 1500n {vdd} 1599.8n {vdd} 1600n 0 1699.8n 0 1700n {vdd})
-vd5 rd5 0 pwl(0n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0
-+ 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd} 1200n 0 1299.8n 0 1300n {vdd} 1399.8n
-+ {vdd} 1400n 0 1499.8n 0 1500n {vdd} 1599.8n {vdd} 1600n 0 1699.8n 0 1700n {vdd})
-vd6 rd6 0 pwl(0n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0
-+ 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd} 1200n 0 1299.8n 0 1300n {vdd} 1399.8n
-+ {vdd} 1400n 0 1499.8n 0 1500n {vdd} 1599.8n {vdd} 1600n 0 1699.8n 0 1700n {vdd})
-vd7 rd7 0 pwl(0n 0 599.8n 0 600n {vdd} 799.8n {vdd} 800n 0 999.8n 0 1000n {vdd} 1199.8n {vdd} 1200n 0 1399.8n
-+ 0 1400n {vdd} 1599.8n {vdd} 1600n 0 1699.8n 0 1700n {vdd})
-vd8 rd8 0 pwl(0n 0 799.8n 0 800n {vdd} 1199.8n {vdd} 1200n 0 1599.8n 0 1600n {vdd})
-vd9 rd9 0 pwl(0n 0 1199.8n 0 1200n {vdd})
+* code sequence, one code a period, code 0 until 200 ns
+* Bit sources written by benches/code_pwl.py --start-ns 200 with the codes below.
+vd0 rd0 0 pwl(0n 0 199.8n 0 200n {vdd} 399.8n {vdd} 400n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0
++ 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd}
++ 1200n 0 1299.8n 0 1300n {vdd} 1399.8n {vdd} 1400n 0 1599.8n 0 1600n {vdd})
+vd1 rd1 0 pwl(0n 0 299.8n 0 300n {vdd} 399.8n {vdd} 400n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0
++ 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd}
++ 1200n 0 1299.8n 0 1300n {vdd} 1399.8n {vdd} 1400n 0 1499.8n 0 1500n {vdd})
+vd2 rd2 0 pwl(0n 0 299.8n 0 300n {vdd} 399.8n {vdd} 400n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0
++ 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd}
++ 1200n 0 1299.8n 0 1300n {vdd} 1399.8n {vdd} 1400n 0 1499.8n 0 1500n {vdd})
+vd3 rd3 0 pwl(0n 0 299.8n 0 300n {vdd} 399.8n {vdd} 400n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0
++ 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd}
++ 1200n 0 1299.8n 0 1300n {vdd} 1399.8n {vdd} 1400n 0 1499.8n 0 1500n {vdd})
+vd4 rd4 0 pwl(0n 0 299.8n 0 300n {vdd} 399.8n {vdd} 400n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0
++ 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd}
++ 1200n 0 1299.8n 0 1300n {vdd} 1399.8n {vdd} 1400n 0 1499.8n 0 1500n {vdd})
+vd5 rd5 0 pwl(0n 0 299.8n 0 300n {vdd} 399.8n {vdd} 400n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0
++ 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd}
++ 1200n 0 1299.8n 0 1300n {vdd} 1399.8n {vdd} 1400n 0 1499.8n 0 1500n {vdd})
+vd6 rd6 0 pwl(0n 0 299.8n 0 300n {vdd} 399.8n {vdd} 400n 0 499.8n 0 500n {vdd} 599.8n {vdd} 600n 0 699.8n 0
++ 700n {vdd} 799.8n {vdd} 800n 0 899.8n 0 900n {vdd} 999.8n {vdd} 1000n 0 1099.8n 0 1100n {vdd} 1199.8n {vdd}
++ 1200n 0 1299.8n 0 1300n {vdd} 1399.8n {vdd} 1400n 0 1499.8n 0 1500n {vdd})
+vd7 rd7 0 pwl(0n 0 399.8n 0 400n {vdd} 599.8n {vdd} 600n 0 799.8n 0 800n {vdd} 999.8n {vdd} 1000n 0 1199.8n 0
++ 1200n {vdd} 1399.8n {vdd} 1400n 0 1499.8n 0 1500n {vdd})
+vd8 rd8 0 pwl(0n 0 599.8n 0 600n {vdd} 999.8n {vdd} 1000n 0 1399.8n 0 1400n {vdd})
+vd9 rd9 0 pwl(0n 0 999.8n 0 1000n {vdd})
 
 .control
 set num_threads=1
-option reltol=1e-5 abstol=1e-13 vntol=1e-7
+option klu reltol=1e-4 abstol=1e-13 vntol=1e-7
 save v(iout)
-tran 0.1n 2.05u 0 1n
+tran 0.1n 1.85u 0 1n
 
 * sample each code 90 ns after the retiming edge that applies it
-* Code k is taken by the input flops at 350 ns + k x 100 ns and reaches the switches one period later.
+* Code k is taken by the input flops at 150 ns + k x 100 ns and reaches the switches one period later.
 compose codes values 0 1 127 128 255 256 383 384 511 512 639 640 767 768 1022 1023
 echo "# code current_a" > function_codes.txt
 let k = 0
 while k < 16
-  let tsample = 540n + k*100n
+  let tsample = 340n + k*100n
   let code_k = codes[k]
   meas tran vout_k find v(iout) at=$&tsample
   let isink = (2.0 - vout_k)/1k

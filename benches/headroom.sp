@@ -20,37 +20,52 @@ xh iout vdump vdda vddd vddh vdrv 0
 * CAL_MODE and SEL0 rise and BYPASS_N rises to open the bypass switches, so unit 0 sinks from DMPM,
 * units 1 to 6 are parked and the binary sources sink from DMPB, each dump return through its own
 * sense load. SWAP stays low.
-vcal rcal 0 pwl(0 0 12u 0 12.0002u {vdd})
+vcal rcal 0 pwl(0 0 9u 0 9.0002u {vdd})
 
-* output swept from 0 to 3.64 V through 10 Ohm in each 2.4 us window
+* output swept from 0 to 3.64 V through 10 Ohm in each 1.8 us window
 * The 10 mV over 3.63 V covers the drop across the source resistance at full scale.
 rsource iout force 10
-vforce force 0 pwl(0 0 0.4u 0 1.9u 3.64 2.2u 3.64 2.4u 0) r=0
+vforce force 0 pwl(0 0 0.4u 0 1.4u 3.64 1.6u 3.64 1.8u 0) r=0
 
 * three clock pulses at the start of each window load the code, then the clock stops
 vclk rclk 0 pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0 150n 0 150.2n {vdd} 200n {vdd} 200.2n 0
-+ 250n 0 250.2n {vdd} 300n {vdd} 300.2n 0 2.4u 0) r=0
++ 250n 0 250.2n {vdd} 300n {vdd} 300.2n 0 1.8u 0) r=0
 
 * codes 0, 127, 896, 1023 and 512, one a window, and code 512 held under calibration
-* Bit sources written by benches/code_pwl.py --start-ns 2400 --period-ns 2400 with these codes.
-vd0 rd0 0 pwl(0n 0 2399.8n 0 2400n {vdd} 4799.8n {vdd} 4800n 0 7199.8n 0 7200n {vdd} 9599.8n {vdd} 9600n 0)
-vd1 rd1 0 pwl(0n 0 2399.8n 0 2400n {vdd} 4799.8n {vdd} 4800n 0 7199.8n 0 7200n {vdd} 9599.8n {vdd} 9600n 0)
-vd2 rd2 0 pwl(0n 0 2399.8n 0 2400n {vdd} 4799.8n {vdd} 4800n 0 7199.8n 0 7200n {vdd} 9599.8n {vdd} 9600n 0)
-vd3 rd3 0 pwl(0n 0 2399.8n 0 2400n {vdd} 4799.8n {vdd} 4800n 0 7199.8n 0 7200n {vdd} 9599.8n {vdd} 9600n 0)
-vd4 rd4 0 pwl(0n 0 2399.8n 0 2400n {vdd} 4799.8n {vdd} 4800n 0 7199.8n 0 7200n {vdd} 9599.8n {vdd} 9600n 0)
-vd5 rd5 0 pwl(0n 0 2399.8n 0 2400n {vdd} 4799.8n {vdd} 4800n 0 7199.8n 0 7200n {vdd} 9599.8n {vdd} 9600n 0)
-vd6 rd6 0 pwl(0n 0 2399.8n 0 2400n {vdd} 4799.8n {vdd} 4800n 0 7199.8n 0 7200n {vdd} 9599.8n {vdd} 9600n 0)
-vd7 rd7 0 pwl(0n 0 4799.8n 0 4800n {vdd} 9599.8n {vdd} 9600n 0)
-vd8 rd8 0 pwl(0n 0 4799.8n 0 4800n {vdd} 9599.8n {vdd} 9600n 0)
-vd9 rd9 0 pwl(0n 0 4799.8n 0 4800n {vdd})
+* Bit sources written by benches/code_pwl.py --start-ns 1800 --period-ns 1800 with these codes.
+vd0 rd0 0 pwl(0n 0 1799.8n 0 1800n {vdd} 3599.8n {vdd} 3600n 0 5399.8n 0 5400n {vdd} 7199.8n {vdd} 7200n 0)
+vd1 rd1 0 pwl(0n 0 1799.8n 0 1800n {vdd} 3599.8n {vdd} 3600n 0 5399.8n 0 5400n {vdd} 7199.8n {vdd} 7200n 0)
+vd2 rd2 0 pwl(0n 0 1799.8n 0 1800n {vdd} 3599.8n {vdd} 3600n 0 5399.8n 0 5400n {vdd} 7199.8n {vdd} 7200n 0)
+vd3 rd3 0 pwl(0n 0 1799.8n 0 1800n {vdd} 3599.8n {vdd} 3600n 0 5399.8n 0 5400n {vdd} 7199.8n {vdd} 7200n 0)
+vd4 rd4 0 pwl(0n 0 1799.8n 0 1800n {vdd} 3599.8n {vdd} 3600n 0 5399.8n 0 5400n {vdd} 7199.8n {vdd} 7200n 0)
+vd5 rd5 0 pwl(0n 0 1799.8n 0 1800n {vdd} 3599.8n {vdd} 3600n 0 5399.8n 0 5400n {vdd} 7199.8n {vdd} 7200n 0)
+vd6 rd6 0 pwl(0n 0 1799.8n 0 1800n {vdd} 3599.8n {vdd} 3600n 0 5399.8n 0 5400n {vdd} 7199.8n {vdd} 7200n 0)
+vd7 rd7 0 pwl(0n 0 3599.8n 0 3600n {vdd} 7199.8n {vdd} 7200n 0)
+vd8 rd8 0 pwl(0n 0 3599.8n 0 3600n {vdd} 7199.8n {vdd} 7200n 0)
+vd9 rd9 0 pwl(0n 0 3599.8n 0 3600n {vdd})
 
 .control
 set num_threads=1
-option reltol=1e-4
-tran 1n 14.4u 0 10n
+option klu reltol=1e-4
+save v(xh.xdut.outs) v(xh.xdut.dmpm) v(xh.xdut.dmpb) v(xh.xdut.rsw) v(xh.xdut.cm0) v(xh.xdut.cm1)
++ v(xh.xdut.cm2) v(xh.xdut.cm3) v(xh.xdut.cm4) v(xh.xdut.cm5) v(xh.xdut.cm6) v(xh.xdut.cb0) v(xh.xdut.cb1)
++ v(xh.xdut.cb2) v(xh.xdut.cb3) v(xh.xdut.cb4) v(xh.xdut.cb5) v(xh.xdut.cb6) v(xh.xdut.xsrc.sm0)
++ v(xh.xdut.xsrc.sm1) v(xh.xdut.xsrc.sm2) v(xh.xdut.xsrc.sm3) v(xh.xdut.xsrc.sm4) v(xh.xdut.xsrc.sm5)
++ v(xh.xdut.xsrc.sm6) v(xh.xdut.xsrc.sb0) v(xh.xdut.xsrc.sb1) v(xh.xdut.xsrc.sb2) v(xh.xdut.xsrc.sb3)
++ v(xh.xdut.xsrc.sb4) v(xh.xdut.xsrc.sb5) v(xh.xdut.xsrc.sb6) v(xh.xdut.xsrc.sx) v(xh.xdut.xsrc.sk)
++ v(xh.xdut.xsrc.chs) v(xh.xdut.xsrc.shs) v(xh.xdut.xsrc.xtrim0.tq) v(xh.xdut.xsrc.xtrim1.tq)
++ v(xh.xdut.xsrc.xtrim2.tq) v(xh.xdut.xsrc.xtrim3.tq) v(xh.xdut.xsrc.xtrim4.tq) v(xh.xdut.xsrc.xtrim5.tq)
++ v(xh.xdut.xsrc.xtrim6.tq) v(xh.xdut.xsrc.xtrim0.th) v(xh.xdut.xsrc.xtrim1.th) v(xh.xdut.xsrc.xtrim2.th)
++ v(xh.xdut.xsrc.xtrim3.th) v(xh.xdut.xsrc.xtrim4.th) v(xh.xdut.xsrc.xtrim5.th) v(xh.xdut.xsrc.xtrim6.th)
++ v(xh.xdut.xsrc.xtrim0.to) v(xh.xdut.xsrc.xtrim1.to) v(xh.xdut.xsrc.xtrim2.to) v(xh.xdut.xsrc.xtrim3.to)
++ v(xh.xdut.xsrc.xtrim4.to) v(xh.xdut.xsrc.xtrim5.to) v(xh.xdut.xsrc.xtrim6.to) v(xh.xdut.xsrc.xtrim0.tt)
++ v(xh.xdut.xsrc.xtrim1.tt) v(xh.xdut.xsrc.xtrim2.tt) v(xh.xdut.xsrc.xtrim3.tt) v(xh.xdut.xsrc.xtrim4.tt)
++ v(xh.xdut.xsrc.xtrim5.tt) v(xh.xdut.xsrc.xtrim6.tt) v(xh.xdut.xcasc.rcas) v(xh.xdut.xcasc.rsrc0)
++ v(xh.xdut.xcasc.rsrc15) v(xh.xdut.drm) v(xh.xdut.drb)
+tran 1n 10.8u 0 10n
 
 * highest voltage of each node in each state
-let in_cal = time ge 12u
+let in_cal = time ge 9u
 let in_normal = 1 - in_cal
 let worst = 0
 let worst_cal = 0

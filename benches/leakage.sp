@@ -24,7 +24,7 @@ vforce force 0 pwl(0 2.0 3u 2.0 3.2u 1.1 6u 1.1 6.2u 2.0 9u 2.0 9.2u 2.9 12u 2.9
 
 .control
 set num_threads=1
-option reltol=1e-6 abstol=1e-15 vntol=1e-7
+option klu reltol=1e-6 abstol=1e-15 vntol=1e-7
 save v(iout) i(vsense)
 tran 1n 12u 0 5n
 

@@ -22,7 +22,7 @@ vforce force 0 2.9
 
 .control
 set num_threads=1
-option reltol=1e-6 abstol=1e-15
+option klu reltol=1e-6 abstol=1e-15
 save @m.xh.xdut.xswitch.xunit1.xsd.msky130_fd_pr__nfet_01v8[id]
 + @m.xh.xdut.xswitch.xunit2.xsd.msky130_fd_pr__nfet_01v8[id]
 + @m.xh.xdut.xswitch.xunit3.xsd.msky130_fd_pr__nfet_01v8[id]

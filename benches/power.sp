@@ -56,7 +56,7 @@ vd9 rd9 0 pwl(0n {vdd} 99.8n {vdd} 100n 0 199.8n 0 200n {vdd} 299.8n {vdd} 300n 
 
 .control
 set num_threads=1
-option reltol=1e-4
+option klu reltol=1e-4
 save i(vdda) i(vddd) i(vddh) v(vdda) v(vddh)
 tran 0.1n 2.2u 0 1n
 

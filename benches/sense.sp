@@ -30,7 +30,7 @@ vcal rcal 0 pwl(0 {vdd} 9u {vdd} 9.0002u 0)
 
 .control
 set num_threads=1
-option reltol=1e-6 vntol=1e-8 abstol=1e-14
+option klu reltol=1e-6 vntol=1e-8 abstol=1e-14
 save v(xh.xdut.xsense.sa) v(xh.xdut.xsense.sb)
 tran 2n 11u 0 20n
 

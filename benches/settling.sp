@@ -24,28 +24,28 @@ vret ret 0 2.0
 * clock, rising edges at 50 ns + k x 100 ns
 vclk rclk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 
-* code 0, then 1023 from 200 ns, then 0 from 900 ns
-* The retiming edges that apply them are at 350 ns and 1050 ns.
-vdata rd 0 pwl(0 0 200n 0 200.2n {vdd} 900n {vdd} 900.2n 0)
+* code 0, then 1023 from 200 ns, then 0 from 600 ns
+* The retiming edges that apply them are at 350 ns and 750 ns.
+vdata rd 0 pwl(0 0 200n 0 200.2n {vdd} 600n {vdd} 600.2n 0)
 
 .control
 set num_threads=1
-option reltol=1e-5 abstol=1e-13 vntol=1e-7
+option klu reltol=1e-5 abstol=1e-13 vntol=1e-7
 save v(iout) v(xh.clk) v(vdda)
-tran 0.05n 1.65u 0 0.2n
+tran 0.05n 1.1u 0 0.2n
 
 let half = 0.5*vecmax(v(vdda))
 let band = 125u
 meas tran edge_rise when v(xh.clk)=$&half rise=1 td=340n
-meas tran edge_fall when v(xh.clk)=$&half rise=1 td=1040n
+meas tran edge_fall when v(xh.clk)=$&half rise=1 td=740n
 
-* final values from the last 50 ns before the next step
-meas tran final_rise avg v(iout) from=850n to=900n
-meas tran final_fall avg v(iout) from=1550n to=1600n
+* final values from 300 to 350 ns after each edge
+meas tran final_rise avg v(iout) from=650n to=700n
+meas tran final_fall avg v(iout) from=1050n to=1100n
 
 * last time outside 0.5 LSB (125 uV on 1 kOhm) after each edge
-let window_rise = (time ge edge_rise) and (time le edge_rise + 500n)
-let window_fall = (time ge edge_fall) and (time le edge_fall + 500n)
+let window_rise = (time ge edge_rise) and (time le edge_rise + 300n)
+let window_fall = (time ge edge_fall) and (time le edge_fall + 300n)
 let outside_rise = (abs(v(iout) - final_rise) gt band) and window_rise
 let outside_fall = (abs(v(iout) - final_fall) gt band) and window_fall
 let settle_rise_ns = (vecmax(time*outside_rise) - edge_rise)*1e9

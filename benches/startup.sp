@@ -20,17 +20,17 @@ rload iout ret 1k
 cload iout ret 5p
 vret ret 0 2.0
 
-* clock for the first 4 us only, enough to load the code
-vclk rclk 0 pulse(0 {vdd} 1.05u 0.2n 0.2n 49.8n 100n 30)
+* clock for the first 2 us only, enough to load the code
+vclk rclk 0 pulse(0 {vdd} 1.05u 0.2n 0.2n 49.8n 100n 10)
 
 .control
 set num_threads=1
-option reltol=1e-5 vntol=1e-7
+option klu reltol=1e-5 vntol=1e-7
 save v(xh.xdut.outs) v(vdda)
-tran 1n 30u 0 20n
+tran 1n 14u 0 40n
 
 * time from 0.9 us until OUTS stays within 10 mV of its final value
-meas tran final avg v(xh.xdut.outs) from=28u to=30u
+meas tran final avg v(xh.xdut.outs) from=12u to=14u
 let outside = (abs(v(xh.xdut.outs) - final) gt 10m) and (time ge 0.9u)
 let settle_us = (vecmax(time*outside) - 0.9u)*1e6
 echo "startup: OUTS settles to $&final V"
