@@ -22,6 +22,10 @@ module steer_cal #(parameter int WAIT_CYCLES = 32) (
   localparam int WAIT_LAST = WAIT_CYCLES - 3;
   localparam int WAIT_WIDTH = (WAIT_LAST > 1) ? $clog2(WAIT_LAST + 1) : 1;
 
+  if (WAIT_CYCLES < 3) begin : wait_check
+    $error("steer_cal: WAIT_CYCLES must be 3 or more");
+  end
+
   typedef enum logic [1:0] {
     WAITING,
     CALIBRATING,
