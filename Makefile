@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 GDS = build/gds/unit_array.gds
 
-.PHONY: test unit signoff sim convergence crossings gds extracted picture clean
+.PHONY: test unit signoff sim convergence crossings gds extracted picture flow clean
 
 # tests, then the whole sign-off
 test: unit signoff
@@ -51,3 +51,9 @@ crossings:
 
 clean:
 	rm -rf build
+
+# steer_cal through the stock OpenROAD flow on one thread, in FLOW_WORK
+FLOW_WORK ?= build/flow
+
+flow:
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=1 finish drc
