@@ -20,7 +20,7 @@ export DONT_USE_CELLS += $(foreach cell, \
     a2111* a211* a21bo* a21boi* a21o_* a221* a222* a22* a2bb2* a311* a31* a32* a41* \
     o2111* o211* o21a_* o21ba* o21bai* o221* o22* o2bb2* o311* o31* o32* o41* \
     and* or* nand2b* nand3b* nand4* nor2b* nor3b* nor4* mux2_* mux4* maj3* fa_* fah* ha_* xor3* xnor3* \
-    $(foreach gate, nand2 nand3 nor2 nor3 o21ai a21oi xor2 xnor2 mux2i, $(gate)_2 $(gate)_4 $(gate)_8), \
+    $(foreach gate, nand2 nand3 nor2 nor3 o21ai a21oi xor2 xnor2 mux2i, $(gate)_2 $(gate)_4) nand2_8 nor2_8, \
     sky130_fd_sc_hd__$(cell))
 
 export CORE_UTILIZATION = 35
