@@ -58,11 +58,11 @@ module steer_cal_reset_tb;
   // sample every output shortly after each clock edge and just before the next one
   task automatic watch(input integer cycles);
     repeat (2 * cycles) begin
+      @(cal_clk);
       #(10.0);
       sample();
       #(HALF_PERIOD - 20.0);
       sample();
-      #(10.0);
     end
   endtask
 
