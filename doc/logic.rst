@@ -201,8 +201,8 @@ bits that were unknown (x or z) in any sample.
      - 1250
      -
 
-The figures are from ``signoff sim signoff/steer.toml logic --corner tt`` at commit 7f8a28f, which took
-3.6 s of CPU time.
+The figures are from ``signoff sim signoff/steer.toml logic --corner tt`` at commit 9267825, which took
+3.8 s of CPU time.
 
 The fault swap_xor_dropped (tests/faults/swap_xor_dropped.patch) removes the XOR with SWAP. Pass B then runs
 away from the balance, and the testbench reports 14126 failures on a patched copy, so logic_bench fails.
