@@ -74,27 +74,27 @@ mismatch off.
      - 0.01
    * - ss_cold
      - trim_step_mv
-     - 2.8311 mV
-     - 2.8311 mV
+     - 2.8677 mV
+     - 2.8677 mV
      - below 0.0001 mV
      - 0.2 mV
    * - ss_cold
      - settle_error_steps
-     - 0.057530
-     - 0.057455
-     - 0.000075
+     - 0.058963
+     - 0.058963
+     - below 0.000001
      - 0.01
    * - ff_hot
      - trim_step_mv
-     - 2.1778 mV
-     - 2.1778 mV
+     - 2.1499 mV
+     - 2.1499 mV
      - below 0.0001 mV
      - 0.2 mV
    * - ff_hot
      - settle_error_steps
-     - 0.0032084
-     - 0.0032141
-     - 0.0000057
+     - 0.003811
+     - 0.003817
+     - 0.000006
      - 0.01
 
 Every shift is far under a tenth of its limit.
@@ -102,8 +102,10 @@ Every shift is far under a tenth of its limit.
 Settling and compliance at the extreme corners
 ----------------------------------------------
 
-The settling and compliance benches were rerun with ``python3 benches/convergence.py --corner CORNER BENCH`` at
-ss_cold and ff_hot, with the drawn array simulated from its merged extraction as in sign-off. Mismatch is off.
+The settling and compliance benches were rerun with ``python3 benches/convergence.py --corner CORNER settling
+compliance sense`` at ss_cold and ff_hot, with the drawn array simulated from its merged extraction as in sign-off,
+KLU as the solver and the shorter settling run described below. Mismatch is off. The sense rows above at ss_cold
+and ff_hot come from the same runs, and those at tt from the earlier run with the sparse solver.
 
 .. list-table::
    :header-rows: 1
@@ -116,15 +118,15 @@ ss_cold and ff_hot, with the drawn array simulated from its merged extraction as
      - Tenth of the limit
    * - ss_cold
      - settling, settle_ns
-     - 52.541 ns
      - 52.552 ns
-     - 0.011 ns
+     - 52.553 ns
+     - 0.001 ns
      - 6 ns
    * - ff_hot
      - settling, settle_ns
-     - 48.080 ns
-     - 48.001 ns
-     - 0.079 ns
+     - 47.835 ns
+     - 47.735 ns
+     - 0.100 ns
      - 6 ns
    * - ss_cold
      - compliance, fs_shift_lsb
@@ -140,3 +142,21 @@ ss_cold and ff_hot, with the drawn array simulated from its merged extraction as
      - 0.05 LSB
 
 Every shift is far under a tenth of its limit.
+
+Solver and run length
+---------------------
+
+Every whole-circuit transient selects KLU (``option klu``). It leaves the figures as they were and takes about
+40% less CPU time than the sparse solver on the function bench. The ``.noise`` run of sense_noise keeps the
+sparse solver, because KLU breaks ``.noise``.
+
+The settling bench applies the falling step 400 ns after the rising one and takes each final value 300 to 350 ns
+after its edge, where it used 500 to 550 ns. The weak-inversion tail of OUTS has a time constant of about 60 ns
+with the keep-alive, so it has died away long before either window. At tt the shorter run gave 46.650 ns,
+against 46.739 ns before (``signoff sim signoff/steer.toml settling --corner tt``).
+
+The function bench runs with ``reltol`` 1e-4. At tt it gave the same figures at 1e-5 and at 1e-4 to the last
+printed digit: fs_error_pct 0.2283 % and inl16_lsb 0.1645 LSB, against limits of 1 % and 1 LSB
+(``signoff sim signoff/steer.toml function --corner tt``, mismatch off). The start-up bench ends at 14 us with the
+final value taken from 12 to 14 us, and its clock runs for the first ten cycles only. At tt the settling time
+read 3.287 us, against 3.310 us with a 30 us run and a clock of 30 cycles.
