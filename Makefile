@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 GDS = build/gds/unit_array.gds
 
-.PHONY: test unit signoff sim convergence crossings gds extracted picture clean
+.PHONY: test unit signoff sim convergence crossings gds extracted picture cosim calibrate-all clean FORCE
 
 # tests, then the whole sign-off
 test: unit signoff
@@ -16,7 +16,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run whole, even when the first fails
-signoff: extracted
+signoff: extracted cosim
 	status=0; \
 	signoff run $(SIGNOFF_CONFIG) || status=1; \
 	signoff run signoff/array.toml || status=1; \
@@ -48,6 +48,33 @@ CROSSINGS ?= ss_hot_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high,tt_cold,tt_hot
 crossings:
 	signoff sim benches/crossings.toml mirror_block cascode_headroom_block stability park function --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 	signoff sim benches/crossings.toml sense_block comparator_block --corner $(CROSSINGS) -j 2 --out build/signoff/crossings_sense
+
+# Verilated steer_cal for d_cosim, and the walking-one module that checks its pins
+# The bench's model waits COSIM_WAIT cycles after reset; the RTL's own default stays 32.
+COSIM_WAIT ?= 4
+STEER_CAL ?= rtl/steer_cal.sv
+COSIM = build/cosim
+
+cosim: $(COSIM)/steer_cal.so $(COSIM)/walk.so
+
+$(COSIM)/steer_cal.wait: FORCE
+	mkdir -p $(COSIM)
+	echo $(COSIM_WAIT) | cmp -s - $@ || echo $(COSIM_WAIT) > $@
+
+$(COSIM)/steer_cal.so: rtl/steer_cal_cosim.sv $(STEER_CAL) $(COSIM)/steer_cal.wait
+	rm -rf $(COSIM)/steer_cal && mkdir -p $(COSIM)/steer_cal
+	cd $(COSIM)/steer_cal && ngspice vlnggen -- -Wno-fatal -GWAIT_CYCLES=$(COSIM_WAIT) --top-module steer_cal_cosim \
+		$(abspath rtl/steer_cal_cosim.sv) $(abspath $(STEER_CAL)) > build.log 2>&1
+	test -f $(COSIM)/steer_cal/.so || { tail -30 $(COSIM)/steer_cal/build.log; exit 1; }
+	cp $(COSIM)/steer_cal/_obj_dir/Vlng.h $(COSIM)/steer_cal.h
+	cp $(COSIM)/steer_cal/.so $@
+
+$(COSIM)/walk.so: benches/cosim/walk.sv
+	rm -rf $(COSIM)/walk && mkdir -p $(COSIM)/walk
+	cd $(COSIM)/walk && ngspice vlnggen -- --top-module walk $(abspath benches/cosim/walk.sv) > build.log 2>&1
+	test -f $(COSIM)/walk/.so || { tail -30 $(COSIM)/walk/build.log; exit 1; }
+	cp $(COSIM)/walk/_obj_dir/Vlng.h $(COSIM)/walk.h
+	cp $(COSIM)/walk/.so $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,645 @@
+#!/usr/bin/env python3
+# Co-simulated calibration of MSB unit 0
+#
+# One netlist is written twice. The co-simulation deck runs steer_cal through d_cosim on the whole
+# circuit, and the measurement deck holds the same devices in the same order with sources in place of
+# the logic, so that both draw the same mismatch. The measurement gives the sense input at every trim
+# code in both passes and the comparator offset, from which model/search.py gives the expected code.
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import search  # noqa: E402
+
+BUILD = ROOT / "build" / "cosim"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LSB_A = 250e-9
+CYCLE = 500e-9
+UNITS = 7
+
+SA = "xh.xdut.xsense.sa"
+SB = "xh.xdut.xsense.sb"
+DUMP_M = "@m.xh.xdut.xcasc.xcdm.msky130_fd_pr__nfet_g5v0d10v5[id]"
+DUMP_B = "@m.xh.xdut.xcasc.xcdb.msky130_fd_pr__nfet_g5v0d10v5[id]"
+
+# logic outputs in the order of {controls, trim}, bit 0 first, as the harness names them
+CONTROL_NODES = [f"rsel{k}" for k in range(7)] + ["rcal", "rswap", "rbyp", "rstb", "cal_done"]
+TRIM_NODES = ["rt0", "rt1", "rt2", "rt3"] + [f"trim{k}" for k in range(4, 28)]
+
+NGSPICE_FAULT = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                           r"Timestep too small|no such vector|Unable to open|cannot open|"
+                           r"^Too (few|many) parameters for subcircuit|is not a valid .* line", re.M)
+
+
+class BenchFault(Exception):
+    pass
+
+
+def say(text):
+    print(f"calibration: {text}", flush=True)
+
+
+# port order of the Verilated model
+
+def port_order(header_text):
+    """[(direction, name, msb, lsb)] in the order of the VL_IN/VL_OUT lines of Vlng.h."""
+    ports = []
+    for match in re.finditer(r"^\s*VL_(IN|OUT|INOUT)\d*\(&(\w+),(\d+),(\d+)\);", header_text, re.M):
+        direction = {"IN": "input", "OUT": "output", "INOUT": "inout"}[match[1]]
+        ports.append((direction, match[2], int(match[3]), int(match[4])))
+    if not ports:
+        raise BenchFault("the Verilated header declares no port")
+    for direction, name, msb, lsb in ports:
+        if msb - lsb + 1 > 31:
+            raise BenchFault(f"port {name} is {msb - lsb + 1} bits wide; the d_cosim shim reads 31 at most")
+    return ports
+
+
+def pin_names(ports):
+    """d_cosim pins of the model, inputs then outputs, each vector from its MSB."""
+    names = {"input": [], "output": []}
+    for direction, name, msb, lsb in ports:
+        if direction not in names:
+            raise BenchFault(f"port {name} is an inout, which the bench does not wire")
+        names[direction] += [f"{name}[{bit}]" for bit in range(msb, lsb - 1, -1)]
+    return names["input"], names["output"]
+
+
+# the cal_logic pins, as benches/cal_logic.spice wires them
+WIRED_INPUTS = ["inputs[2]", "inputs[1]", "inputs[0]"]
+WIRED_OUTPUTS = [f"controls[{bit}]" for bit in range(11, -1, -1)] + [f"trim[{bit}]" for bit in range(27, -1, -1)]
+
+
+def check_wiring(ports):
+    inputs, outputs = pin_names(ports)
+    if inputs != WIRED_INPUTS or outputs != WIRED_OUTPUTS:
+        raise BenchFault(f"the Verilated ports {inputs} {outputs} are not the order that cal_logic.spice wires")
+
+
+# waveform files
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = pathlib.Path(path)
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchFault(f"{path.name} holds no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(names):
+            raise BenchFault(f"{path.name}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchFault(f"{path.name}:{number}: a field is not a number") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name):
+    for key in table:
+        if key.lower() == name.lower():
+            return table[key]
+    raise BenchFault(f"no column {name} in the waveform file")
+
+
+def value_at(times, values, when):
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            span = times[index] - times[index - 1]
+            share = (when - times[index - 1]) / span if span > 0 else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise BenchFault(f"no sample at {when:.4g} s, after the run")
+
+
+def crossings(times, values, level, rising=True):
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def average(times, values, start, stop):
+    total, weight = 0.0, 0.0
+    for index in range(1, len(times)):
+        low, high = max(times[index - 1], start), min(times[index], stop)
+        if high > low:
+            middle = (low + high) / 2
+            total += value_at(times[index - 1:index + 1], values[index - 1:index + 1], middle) * (high - low)
+            weight += high - low
+    if weight <= 0:
+        raise BenchFault(f"no samples from {start:.4g} to {stop:.4g} s")
+    return total / weight
+
+
+# pass codes of the co-simulation
+
+def trials(wave, vdd):
+    """(time, code, swap, decision) for each strobe of unit 0, and the stored code after it."""
+    times = column(wave, "time")
+    level = vdd / 2
+    logic = lambda name, when: value_at(times, column(wave, name), when) > level  # noqa: E731
+
+    sel0 = crossings(times, column(wave, "v(xh.sel0)"), level)
+    sel1 = crossings(times, column(wave, "v(xh.sel1)"), level)
+    if not sel0:
+        raise BenchFault("SEL0 never rose, so unit 0 was never calibrated")
+    if not sel1 or sel1[0] <= sel0[0]:
+        raise BenchFault("SEL1 never rose after SEL0, so unit 0 stored no code")
+    start, stop = sel0[0], sel1[0]
+
+    strobe = column(wave, "v(xh.stb)")
+    rises = [when for when in crossings(times, strobe, level) if start < when < stop]
+    falls = [when for when in crossings(times, strobe, level, rising=False) if start < when <= stop + 50e-9]
+    if len(rises) != len(falls) or any(fall <= rise for rise, fall in zip(rises, falls)):
+        raise BenchFault("the strobe pulses of unit 0 do not pair up")
+
+    found = []
+    for rise, fall in zip(rises, falls):
+        middle = (rise + fall) / 2
+        code = sum(logic(f"v(xh.t{bit})", middle) << bit for bit in range(4))
+        found.append((rise, code, int(logic("v(xh.swap)", middle)), int(logic("v(decision)", fall - 5e-9))))
+
+    end = times[-1]
+    if end < stop + 100e-9:
+        raise BenchFault("the run stops before the stored code settles")
+    stored = sum(logic(f"v(xh.t{bit})", end) << bit for bit in range(4))
+    return found, stored, start
+
+
+def pass_codes(found):
+    """Pass A and B codes from the strobes of one unit, checking each trial against the search."""
+    codes = []
+    for swap in (0, 1):
+        strobes = [entry for entry in found if entry[2] == swap]
+        if len(strobes) != search.BITS:
+            raise BenchFault(f"pass {'AB'[swap]} has {len(strobes)} strobes, expected {search.BITS}")
+        kept = 0
+        for (when, code, _, decision), bit in zip(strobes, reversed(range(search.BITS))):
+            trial = kept | (1 << bit)
+            if code != trial:
+                raise BenchFault(f"pass {'AB'[swap]} tried code {code} at {when * 1e6:.3f} us, the search asks {trial}")
+            if not decision ^ swap:
+                kept = trial
+        codes.append(kept)
+    passes = [entry[2] for entry in found]
+    if passes != sorted(passes):
+        raise BenchFault("pass B strobes come before the end of pass A")
+    return codes[0], codes[1]
+
+
+# model code from the measurement deck
+
+TRIAL_FIELDS = ["swap", "t0", "t1", "t2", "t3", "decision", "unit", "reference", "sa", "sb", "vdump"]
+
+
+def read_trials(path, vdd):
+    """Static trials of the measurement deck: swap, code read on the DAC's TRIM pins, decision, the two
+    dump currents and the sense voltages."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchFault(f"{path.name} is missing, so the measurement did not finish")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(TRIAL_FIELDS):
+            raise BenchFault(f"{path.name}:{number}: {len(fields)} fields, expected {len(TRIAL_FIELDS)} (a measure failed?)")
+        try:
+            values = dict(zip(TRIAL_FIELDS, map(float, fields)))
+        except ValueError:
+            raise BenchFault(f"{path.name}:{number}: a field is not a number") from None
+        levels = [values[f"t{bit}"] for bit in range(4)] + [values["decision"]]
+        if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
+            raise BenchFault(f"{path.name}:{number}: a trim pin or the decision sits between the rails")
+        rows.append({"swap": round(values["swap"]), "code": sum((values[f"t{bit}"] > vdd / 2) << bit for bit in range(4)),
+                     "decision": values["decision"] > vdd / 2, "unit": values["unit"], "reference": values["reference"],
+                     "input": values["sb"] - values["sa"], "sa": values["sa"], "sb": values["sb"], "vdump": values["vdump"]})
+    if not rows:
+        raise BenchFault(f"{path.name} holds no trial")
+    return rows
+
+
+def model_codes(rows):
+    """The search of model/search.py on the static decisions. Returns (stored, pass A, pass B)."""
+    table = {}
+    for row in rows:
+        key = (row["code"], row["swap"])
+        if table.setdefault(key, row["decision"]) != row["decision"]:
+            raise BenchFault(f"code {key[0]} in pass {'AB'[key[1]]} was strobed twice with two decisions")
+
+    def decision(code, swap):
+        if (code, swap) not in table:
+            raise BenchFault(f"the search asks for code {code} in pass {'AB'[swap]}, which was never strobed")
+        return table[(code, swap)]
+
+    return search.calibrate(decision)
+
+
+def offset_bracket(rows):
+    """Bounds of the comparator offset, the input at which it flips with its sign turned, so that a
+    decision reads high when input + offset > 0."""
+    low = max((-row["input"] for row in rows if row["decision"]), default=float("-inf"))
+    high = min((-row["input"] for row in rows if not row["decision"]), default=float("inf"))
+    if low > high:
+        raise BenchFault(f"the decisions need an offset above {low * 1e3:.3f} mV and below {high * 1e3:.3f} mV")
+    return low, high
+
+
+def balance_code(currents, reference):
+    """Fractional trim code at which the unit's current equals the reference, by interpolation."""
+    codes = sorted(currents)
+    if len(codes) < 2:
+        raise BenchFault("the balance needs currents at two codes at least")
+    for low, high in zip(codes, codes[1:]):
+        a, b = currents[low] - reference, currents[high] - reference
+        if a == 0:
+            return float(low)
+        if (a < 0) != (b < 0) or b == 0:
+            return low + a / (a - b) * (high - low)
+    step = (currents[codes[-1]] - currents[codes[0]]) / (codes[-1] - codes[0])
+    if step <= 0:
+        raise BenchFault("the unit's current does not rise with its trim code")
+    end = codes[0] if abs(currents[codes[0]] - reference) < abs(currents[codes[-1]] - reference) else codes[-1]
+    return end + (reference - currents[end]) / step
+
+
+# decks
+
+def kit_cells(texts, netlist_text):
+    """The kit cells that the decks use and that the netlist does not define."""
+    wanted = sorted({name.lower() for text in texts for name in re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)})
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
+    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS).read_text()
+    parts = {}
+    for part in re.split(r"(?im)^(?=\.subckt\s)", library):
+        match = re.match(r"(?i)\.subckt\s+(\S+)", part)
+        if match:
+            parts[match[1].lower()] = part.split(".ends")[0] + ".ends\n"
+    missing = [name for name in wanted if name not in defined]
+    absent = [name for name in missing if name not in parts]
+    if absent:
+        raise BenchFault(f"the kit has no cell {absent[0]}")
+    return "".join(parts[name] for name in missing)
+
+
+def analog_part(skew, harness):
+    node = "xh.xdut.cm0" if skew == "unit" else "xh.xdut.dmpb"
+    return f"""
+* supplies
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vddh vddh 0 {{vddh}}
+vdump vdump 0 {{vddh}}
+vdrv vdrv 0 {{vdd}}
+vhi hi 0 {{vdd}}
+
+* DUT with CLK stopped, code 0, FSTRIM 16
+xh iout vdump vdda vddd vddh vdrv 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi
++ {harness} decision steer_harness
+
+* output held at 2.0 V through 1 kOhm
+rsource iout force 1k
+vforce force 0 2.0
+
+* calibration clock and reset through kit buffers
+xbcal_clk rcal_clk 0 0 vdrv vdrv cal_clk sky130_fd_sc_hd__clkbuf_4
+xbrst rrst 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
+
+* one extra unit cell on the {skew} side
+* It follows the DUT so that the DUT's own mismatch draw is that of the other benches.
+xextra_source extra_s xh.xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xextra_cascode {node} xh.xdut.vcn extra_s 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+"""
+
+
+HARNESS_INPUTS = "rt0 rt1 rt2 rt3 rcal rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rswap rbyp rstb"
+
+
+def head(title, header, netlist, kit):
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/source_array.spice
+.include {ROOT}/cells/steer_dac.spice
+.include {ROOT}/benches/steer_harness.spice
+.include {ROOT}/benches/cal_logic.spice
+.include {kit}
+"""
+
+
+def logic_models(vdd):
+    # The logic's outputs change 300 ps after its clock, about a kit flop's delay, and the bridges add
+    # 100 ps edges before the kit buffers. The 1 ns defaults of XSPICE would skew the strobe.
+    return f"""
+* calibration logic
+.model steer_logic d_cosim simulation="./steer_cal.so" delay=300p
+.model to_logic adc_bridge in_low={0.4 * vdd:g} in_high={0.6 * vdd:g} rise_delay=1p fall_delay=1p
+.model from_logic dac_bridge out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} input_load=1f t_rise=100p t_fall=100p
+"""
+
+
+def logic_instance():
+    pins = " ".join(TRIM_NODES[:28])
+    controls = " ".join(CONTROL_NODES)
+    return f"xlogic cal_clk rst_n decision {pins}\n+ {controls} cal_logic\n"
+
+
+def cosim_deck(header, netlist, kit, skew, vdd, stop, reltol):
+    saved = ["v(xh.t0)", "v(xh.t1)", "v(xh.t2)", "v(xh.t3)", "v(xh.stb)", "v(xh.swap)", "v(xh.sel0)", "v(xh.sel1)",
+             "v(xh.cal)", "v(xh.byp)", "v(decision)", "v(cal_clk)", "v(rst_n)", f"v({SA})", f"v({SB})", DUMP_M, DUMP_B]
+    saved += [f"v({node})" for node in TRIM_NODES[4:]]
+    return head("calibration: steer_cal co-simulated with the whole circuit", header, netlist, kit) + analog_part(
+        skew, HARNESS_INPUTS) + logic_models(vdd) + logic_instance() + f"""
+* CAL_CLK at 2 MHz, and a reset pulse released between two rising edges
+* RST_N starts high because the Verilated flops take a reset only on its falling edge, and the
+* operating point holds them at zero.
+vcal_clk rcal_clk 0 pulse(0 {{vdd}} 250n 1n 1n 249n 500n)
+vrst rrst 0 pwl(0 {{vdd}} 20n {{vdd}} 20.2n 0 600n 0 600.2n {{vdd}})
+
+.control
+set num_threads=1
+option klu reltol={reltol:g}
+save {' '.join(saved)}
+tran 2n {stop:.4g} 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata cosim_wave.txt {' '.join(saved)}
+.endc
+.end
+"""
+
+
+def static_search(vdd):
+    """Control lines that run the search of one unit on static inputs, one strobe a trial.
+
+    Each trial sets the trim code, takes an operating point and strobes the comparator once, so the
+    decision sees the settled sense input. The levels on the DAC's own TRIM pins are logged with it."""
+    half = vdd / 2
+    lines = ['echo "# swap t0_v t1_v t2_v t3_v decision_v unit_a reference_a sa_v sb_v vdump_v" > trials.txt']
+    for swap in (0, 1):
+        lines += ["", f"* pass {'AB'[swap]}", f"alter vswap dc = {swap * vdd:g}"]
+        for bit in (3, 2, 1, 0):
+            for other in (3, 2, 1, 0):
+                level = f"$kept{other}" if other > bit else (f"{vdd:g}" if other == bit else "0")
+                lines.append(f"alter vt{other} dc = {level}")
+            lines += [
+                "tran 1n 120n 0 5n",
+                *(f"meas tran t{other} find v(xh.t{other}) at=2n" for other in range(4)),
+                "meas tran level find v(decision) at=115n",
+                f"meas tran unit find {DUMP_M} at=2n",
+                f"meas tran reference find {DUMP_B} at=2n",
+                f"meas tran sa find v({SA}) at=2n",
+                f"meas tran sb find v({SB}) at=2n",
+                "meas tran dump find v(vdump) at=2n",
+                f'echo "{swap} $&t0 $&t1 $&t2 $&t3 $&level $&unit $&reference $&sa $&sb $&dump" >> trials.txt',
+                # keep the bit while the unit reads smaller than its reference
+                f"set kept{bit} = {vdd:g}",
+                f"if level {'>' if swap == 0 else '<'} {half:g}",
+                f"  set kept{bit} = 0",
+                "end",
+                "destroy",
+            ]
+    return "\n".join(lines)
+
+
+def measure_deck(header, netlist, kit, skew, vdd, reltol):
+    probes = f"v({SA}) v({SB}) v(vdump) v(decision) v(xh.t0) v(xh.t1) v(xh.t2) v(xh.t3) {DUMP_M} {DUMP_B}"
+    return head("calibration: measurement with the logic replaced by sources", header, netlist, kit) + analog_part(
+        skew, HARNESS_INPUTS) + f"""
+* controls of unit 0 held by sources
+vcal rcal 0 {{vdd}}
+vsel0 rsel0 0 {{vdd}}
+vsel1 rsel1 0 0
+vsel2 rsel2 0 0
+vsel3 rsel3 0 0
+vsel4 rsel4 0 0
+vsel5 rsel5 0 0
+vsel6 rsel6 0 0
+vswap rswap 0 0
+vbyp rbyp 0 {{vdd}}
+vstrobe rstb 0 pwl(0 0 5n 0 5.2n {{vdd}})
+vt0 rt0 0 0
+vt1 rt1 0 0
+vt2 rt2 0 0
+vt3 rt3 0 {{vdd}}
+vcal_clk rcal_clk 0 0
+vrst rrst 0 0
+
+.control
+set num_threads=1
+option klu reltol={reltol:g}
+save {probes}
+{static_search(vdd)}
+.endc
+.end
+"""
+
+
+def walk_deck(vdd):
+    nodes = TRIM_NODES + CONTROL_NODES
+    return f"""calibration: walking one through the d_cosim bridges
+.include {ROOT}/benches/cal_logic.spice
+.model steer_logic d_cosim simulation="./walk.so" delay=300p
+.model to_logic adc_bridge in_low={0.4 * vdd:g} in_high={0.6 * vdd:g} rise_delay=1p fall_delay=1p
+.model from_logic dac_bridge out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} input_load=1f t_rise=100p t_fall=100p
+{logic_instance()}
+* one bit a clock edge after reset, then DECISION inverts every output
+vcal_clk cal_clk 0 pulse(0 {vdd:g} 100n 0.2n 0.2n 49.8n 100n)
+vrst rst_n 0 pwl(0 0 50n 0 50.2n {vdd:g})
+vdecision decision 0 pwl(0 0 4120n 0 4120.2n {vdd:g})
+
+.control
+set num_threads=1
+tran 1n 4250n 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata walk_wave.txt {' '.join(f'v({node})' for node in nodes)}
+.endc
+.end
+"""
+
+
+def check_walk(wave, vdd):
+    """The one high pin of each slot of the walking one, against the bit that the test module raised."""
+    times = column(wave, "time")
+    nodes = TRIM_NODES + CONTROL_NODES
+    levels = lambda when: [value_at(times, column(wave, f"v({node})"), when) > vdd / 2 for node in nodes]  # noqa: E731
+    if any(levels(25e-9)):
+        raise BenchFault("an output is high while RST_N is low")
+    for position in range(1, len(nodes) + 1):
+        high = [node for node, level in zip(nodes, levels(position * 100e-9 + 50e-9)) if level]
+        if high != [nodes[position - 1]]:
+            raise BenchFault(f"bit {position - 1} of {{controls, trim}} reached {high or 'no pin'}, not {nodes[position - 1]}")
+    if not all(levels(4160e-9)):
+        raise BenchFault("DECISION high did not invert every output")
+    return len(nodes)
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    output = log.read_text(errors="replace")
+    faults = [match.group(0) for match in NGSPICE_FAULT.finditer(output)]
+    if done.returncode != 0 or faults:
+        line = next((line for line in output.splitlines() if NGSPICE_FAULT.search(line)), f"exit code {done.returncode}")
+        raise BenchFault(f"ngspice failed on {deck.name}: {line.strip()[:160]}; see {log}")
+    if "Transient op finished" in output or "transient op" in output.lower():
+        say(f"note: {deck.name} reached its operating point only through ngspice's transient fallback")
+    return output
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def seed_skew(seed):
+    """Odd seeds (or none) make unit 0 one cell too large, even seeds the reference."""
+    if seed in (None, ""):
+        return "unit"
+    try:
+        number = int(seed)
+    except ValueError:
+        raise BenchFault(f"SIGNOFF_SEED {seed!r} is not a number") from None
+    return "reference" if number % 2 == 0 else "unit"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="co-simulated calibration of MSB unit 0")
+    parser.add_argument("--reltol", type=float, default=1e-4)
+    parser.add_argument("--wait-cycles", type=int, default=None, help="WAIT_CYCLES of the built model")
+    options = parser.parse_args(argv[1:])
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        seed = os.environ.get("SIGNOFF_SEED", "")
+    except KeyError as missing:
+        print(f"calibration: {missing} is unset; run this through signoff", file=sys.stderr)
+        return 2
+    try:
+        return bench(folder, header, netlist, vdd, seed, options)
+    except (BenchFault, OSError) as fault:
+        print(f"calibration: FAILED: {fault}", file=sys.stderr)
+        return 1
+
+
+def bench(folder, header, netlist, vdd, seed, options):
+    # read the built model and its port order
+    built = BUILD / "steer_cal.so"
+    walk = BUILD / "walk.so"
+    config = BUILD / "steer_cal.wait"
+    for path in (built, walk, config, BUILD / "steer_cal.h"):
+        if not path.exists():
+            raise BenchFault(f"{path.relative_to(ROOT)} is missing; run make cosim")
+    wait_cycles = int(config.read_text().split()[0])
+    ports = port_order((BUILD / "steer_cal.h").read_text())
+    for direction, name, msb, lsb in ports:
+        say(f"Verilated port {direction} {name}[{msb}:{lsb}]")
+    check_wiring(ports)
+    walk_ports = port_order((BUILD / "walk.h").read_text())
+    if walk_ports != ports:
+        raise BenchFault("the walking-one module's ports differ from steer_cal_cosim's")
+    for name, path in (("steer_cal.so", built), ("walk.so", walk)):
+        link = folder / name
+        link.unlink(missing_ok=True)
+        link.symlink_to(path)
+    say(f"steer_cal built with WAIT_CYCLES = {wait_cycles}")
+
+    # check the pins with a walking one
+    run_ngspice(folder, "walk", walk_deck(vdd))
+    count = check_walk(read_table(folder / "walk_wave.txt"), vdd)
+    say(f"walking one: each of the {count} outputs reached its own pin, and all three inputs acted")
+
+    # write both decks from one netlist
+    skew = seed_skew(seed)
+    say(f"seed {seed or 'none'}: one extra cell on the {skew} side")
+    base = head("", header, netlist, "") + analog_part(skew, HARNESS_INPUTS) + logic_models(vdd) + logic_instance()
+    kit = folder / "kit_cells.spice"
+    kit.write_text("* kit cells used by the decks and not in the netlist\n" + kit_cells(
+        [base, (ROOT / "cells/steer_dac.spice").read_text(), (ROOT / "benches/steer_harness.spice").read_text()],
+        pathlib.Path(netlist).read_text()))
+    stop = 250e-9 + (wait_cycles + 21) * CYCLE + 300e-9
+
+    # run the measurement, then the co-simulation
+    start = cpu_seconds()
+    run_ngspice(folder, "measure", measure_deck(header, netlist, kit, skew, vdd, options.reltol))
+    measured = cpu_seconds() - start
+    say(f"measurement deck took {measured:.0f} CPU seconds")
+    start = cpu_seconds()
+    run_ngspice(folder, "cosim", cosim_deck(header, netlist, kit, skew, vdd, stop, options.reltol))
+    say(f"co-simulation took {cpu_seconds() - start:.0f} CPU seconds")
+
+    # decode the co-simulated search
+    wave = read_table(folder / "cosim_wave.txt")
+    found, stored, selected = trials(wave, vdd)
+    for when, code, swap, decision in found:
+        say(f"co-simulation: {when * 1e6:7.3f} us pass {'AB'[swap]} trial {code:2d} decision {decision}")
+    code_a, code_b = pass_codes(found)
+    if search.combine(code_a, code_b) != stored:
+        raise BenchFault(f"steer_cal stored {stored} from passes {code_a} and {code_b}, not {search.combine(code_a, code_b)}")
+    times = column(wave, "time")
+    for bit in range(4, 28):
+        expected = (search.PRESET >> (bit % 4)) & 1
+        if (value_at(times, column(wave, f"v(trim{bit})"), times[-1]) > vdd / 2) != expected:
+            raise BenchFault(f"trim bit {bit} of a unit still waiting does not hold code {search.PRESET}")
+
+    # model code from the static trials
+    rows = read_trials(folder / "trials.txt", vdd)
+    for row in rows:
+        say(f"measurement: pass {'AB'[row['swap']]} code {row['code']:2d} decision {int(row['decision'])} "
+            f"input {row['input'] * 1e3:+7.3f} mV, unit {row['unit'] * 1e6:.5f} uA, reference {row['reference'] * 1e6:.5f} uA")
+    model, model_a, model_b = model_codes(rows)
+    low, high = offset_bracket(rows)
+
+    # analog figures
+    first = next((row for row in rows if row["swap"] == 0 and row["code"] == search.PRESET), None)
+    if first is None:
+        raise BenchFault(f"pass A never strobed code {search.PRESET}")
+    currents = {row["code"]: row["unit"] for row in rows if row["swap"] == 0}
+    reference = first["reference"]
+    load_a = (first["vdump"] - first["sa"]) / first["unit"]
+    load_b = (first["vdump"] - first["sb"]) / first["reference"]
+    cosim_code8 = average(times, column(wave, DUMP_M), selected + 1.2e-6, selected + 1.7e-6)
+    say(f"unit 0 at code 8: {cosim_code8 * 1e6:.5f} uA in the co-simulation, {first['unit'] * 1e6:.5f} uA in the measurement")
+    say(f"reference (DMPB) {reference * 1e6:.5f} uA, sense loads {load_a / 1e3:.3f} and {load_b / 1e3:.3f} kOhm")
+    say(f"comparator offset between {low * 1e3:+.3f} and {high * 1e3:+.3f} mV (the bracket of the static decisions)")
+    say(f"passes: co-simulation {code_a} and {code_b}, stored {stored}; model {model_a} and {model_b}, stored {model}")
+    print(f"cosim_code_a = {code_a}")
+    print(f"cosim_code_b = {code_b}")
+    print(f"cosim_code = {stored}")
+    print(f"model_code_a = {model_a}")
+    print(f"model_code_b = {model_b}")
+    print(f"model_code = {model}")
+    print(f"code_error_steps = {abs(stored - model)}")
+    print(f"unit0_error_lsb = {(first['unit'] - reference) / LSB_A:.4f}")
+    print(f"balance_code = {balance_code(currents, reference):.3f}")
+    finite = [bound for bound in (low, high) if abs(bound) != float("inf")]
+    print(f"offset_mid_mv = {sum(finite) / len(finite) * 1e3:.4f}")
+    print(f"load_mismatch_pct = {(load_a / load_b - 1) * 100:.4f}")
+    print(f"unit0_code8_ua = {first['unit'] * 1e6:.5f}")
+    print(f"unit0_code8_cosim_ua = {cosim_code8 * 1e6:.5f}")
+    print(f"code8_difference_na = {abs(cosim_code8 - first['unit']) * 1e9:.3f}")
+    print(f"wait_cycles = {wait_cycles}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
