@@ -27,9 +27,8 @@ SB = "xh.xdut.xsense.sb"
 DUMP_M = "@m.xh.xdut.xcasc.xcdm.msky130_fd_pr__nfet_g5v0d10v5[id]"
 DUMP_B = "@m.xh.xdut.xcasc.xcdb.msky130_fd_pr__nfet_g5v0d10v5[id]"
 
-# logic outputs in the order of {controls, trim}, bit 0 first, as the harness names them
+# logic's control outputs in the order of controls[11:0], bit 0 first, as the harness names them
 CONTROL_NODES = [f"rsel{k}" for k in range(7)] + ["rcal", "rswap", "rbyp", "rstb", "cal_done"]
-TRIM_NODES = ["rt0", "rt1", "rt2", "rt3"] + [f"trim{k}" for k in range(4, 28)]
 
 NGSPICE_FAULT = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                            r"Timestep too small|no such vector|Unable to open|cannot open|"
@@ -144,36 +143,38 @@ def average(times, values, start, stop):
 
 # pass codes of the co-simulation
 
-def trials(wave, vdd):
-    """(time, code, swap, decision) for each strobe of unit 0, and the stored code after it."""
+def trials(wave, vdd, unit=0):
+    """(time, code, swap, decision) for each strobe of one unit, its stored code, and the time SEL rose."""
     times = column(wave, "time")
     level = vdd / 2
     logic = lambda name, when: value_at(times, column(wave, name), when) > level  # noqa: E731
 
-    sel0 = crossings(times, column(wave, "v(xh.sel0)"), level)
-    sel1 = crossings(times, column(wave, "v(xh.sel1)"), level)
-    if not sel0:
-        raise BenchFault("SEL0 never rose, so unit 0 was never calibrated")
-    if not sel1 or sel1[0] <= sel0[0]:
-        raise BenchFault("SEL1 never rose after SEL0, so unit 0 stored no code")
-    start, stop = sel0[0], sel1[0]
+    select = column(wave, f"v(xh.sel{unit})")
+    rises = crossings(times, select, level)
+    if not rises:
+        raise BenchFault(f"SEL{unit} never rose, so unit {unit} was never calibrated")
+    falls = [when for when in crossings(times, select, level, rising=False) if when > rises[0]]
+    if not falls:
+        raise BenchFault(f"SEL{unit} never fell, so unit {unit} stored no code")
+    start, stop = rises[0], falls[0]
 
     strobe = column(wave, "v(xh.stb)")
     rises = [when for when in crossings(times, strobe, level) if start < when < stop]
     falls = [when for when in crossings(times, strobe, level, rising=False) if start < when <= stop + 50e-9]
     if len(rises) != len(falls) or any(fall <= rise for rise, fall in zip(rises, falls)):
-        raise BenchFault("the strobe pulses of unit 0 do not pair up")
+        raise BenchFault(f"the strobe pulses of unit {unit} do not pair up")
 
+    pins = [f"v(xh.t{4 * unit + bit})" for bit in range(4)]
     found = []
     for rise, fall in zip(rises, falls):
         middle = (rise + fall) / 2
-        code = sum(logic(f"v(xh.t{bit})", middle) << bit for bit in range(4))
+        code = sum(logic(pin, middle) << bit for bit, pin in enumerate(pins))
         found.append((rise, code, int(logic("v(xh.swap)", middle)), int(logic("v(decision)", fall - 5e-9))))
 
     end = times[-1]
     if end < stop + 100e-9:
         raise BenchFault("the run stops before the stored code settles")
-    stored = sum(logic(f"v(xh.t{bit})", end) << bit for bit in range(4))
+    stored = sum(logic(pin, end) << bit for bit, pin in enumerate(pins))
     return found, stored, start
 
 
@@ -294,8 +295,18 @@ def kit_cells(texts, netlist_text):
     return "".join(parts[name] for name in missing)
 
 
-def analog_part(skew, harness):
+def trim_nodes(units):
+    """Nodes of the logic's 28 trim outputs: the harness's inputs for the units it drives, spare nodes else."""
+    return [f"rt{bit}" if bit < 4 * units else f"trim{bit}" for bit in range(28)]
+
+
+def harness(units):
+    return "steer_harness" if units == 1 else "steer_harness_trim"
+
+
+def analog_part(skew, units):
     node = "xh.xdut.cm0" if skew == "unit" else "xh.xdut.dmpb"
+    inputs = " ".join(trim_nodes(units)[:4 * units] + ["rcal"] + [f"rsel{k}" for k in range(7)] + ["rswap", "rbyp", "rstb"])
     return f"""
 * supplies
 vdda vdda 0 {{vdd}}
@@ -308,7 +319,7 @@ vhi hi 0 {{vdd}}
 * DUT with CLK stopped, code 0, FSTRIM 16
 xh iout vdump vdda vddd vddh vdrv 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi
-+ {harness} decision steer_harness
++ {inputs} decision {harness(units)}
 
 * output held at 2.0 V through 1 kOhm
 rsource iout force 1k
@@ -325,53 +336,52 @@ xextra_cascode {node} xh.xdut.vcn extra_s 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0
 """
 
 
-HARNESS_INPUTS = "rt0 rt1 rt2 rt3 rcal rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rswap rbyp rstb"
-
-
-def head(title, header, netlist, kit):
+def head(title, header, netlist, kit, units):
     return f"""{title}
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/source_array.spice
 .include {ROOT}/cells/steer_dac.spice
-.include {ROOT}/benches/steer_harness.spice
+.include {ROOT}/benches/{harness(units)}.spice
 .include {ROOT}/benches/cal_logic.spice
 .include {kit}
 """
 
 
-def logic_models(vdd):
+def logic_models(vdd, library="steer_cal.so"):
     # The logic's outputs change 300 ps after its clock, about a kit flop's delay, and the bridges add
     # 100 ps edges before the kit buffers. The 1 ns defaults of XSPICE would skew the strobe.
     return f"""
 * calibration logic
-.model steer_logic d_cosim simulation="./steer_cal.so" delay=300p
+.model steer_logic d_cosim simulation="./{library}" delay=300p
 .model to_logic adc_bridge in_low={0.4 * vdd:g} in_high={0.6 * vdd:g} rise_delay=1p fall_delay=1p
 .model from_logic dac_bridge out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} input_load=1f t_rise=100p t_fall=100p
 """
 
 
-def logic_instance():
-    pins = " ".join(TRIM_NODES[:28])
-    controls = " ".join(CONTROL_NODES)
-    return f"xlogic cal_clk rst_n decision {pins}\n+ {controls} cal_logic\n"
+def logic_instance(units):
+    return f"xlogic cal_clk rst_n decision {' '.join(trim_nodes(units))}\n+ {' '.join(CONTROL_NODES)} cal_logic\n"
 
 
-def cosim_deck(header, netlist, kit, skew, vdd, stop, reltol):
-    saved = ["v(xh.t0)", "v(xh.t1)", "v(xh.t2)", "v(xh.t3)", "v(xh.stb)", "v(xh.swap)", "v(xh.sel0)", "v(xh.sel1)",
-             "v(xh.cal)", "v(xh.byp)", "v(decision)", "v(cal_clk)", "v(rst_n)", f"v({SA})", f"v({SB})", DUMP_M, DUMP_B]
-    saved += [f"v({node})" for node in TRIM_NODES[4:]]
-    return head("calibration: steer_cal co-simulated with the whole circuit", header, netlist, kit) + analog_part(
-        skew, HARNESS_INPUTS) + logic_models(vdd) + logic_instance() + f"""
+def cosim_deck(header, netlist, kit, skew, vdd, stop, reltol, units):
+    saved = ["v(xh.stb)", "v(xh.swap)", "v(xh.cal)", "v(xh.byp)", "v(decision)", "v(cal_clk)", "v(rst_n)", "v(cal_done)",
+             f"v({SA})", f"v({SB})", DUMP_M, DUMP_B]
+    saved += [f"v(xh.sel{k})" for k in range(min(units + 1, 7))]
+    saved += [f"v(xh.t{bit})" for bit in range(4 * units)] + [f"v({node})" for node in trim_nodes(units)[4 * units:]]
+    return head("calibration: steer_cal co-simulated with the whole circuit", header, netlist, kit, units) + analog_part(
+        skew, units) + logic_models(vdd) + logic_instance(units) + f"""
 * CAL_CLK at 2 MHz, and a reset pulse released between two rising edges
 * RST_N starts high because the Verilated flops take a reset only on its falling edge, and the
 * operating point holds them at zero.
 vcal_clk rcal_clk 0 pulse(0 {{vdd}} 250n 1n 1n 249n 500n)
-vrst rrst 0 pwl(0 {{vdd}} 20n {{vdd}} 20.2n 0 600n 0 600.2n {{vdd}})
+vrst rrst 0 pwl(0 {{vdd}} 20n {{vdd}} 20.2n 0 100n 0 100.2n {{vdd}})
 
 .control
 set num_threads=1
 option klu reltol={reltol:g}
+* ngspice lowers trtol from 7 to 1 once XSPICE devices are present, which takes several times the
+* time steps around each strobe. The default is kept.
+set xtrtol=7
 save {' '.join(saved)}
 tran 2n {stop:.4g} 0 50n
 set wr_singlescale
@@ -382,29 +392,33 @@ wrdata cosim_wave.txt {' '.join(saved)}
 """
 
 
-def static_search(vdd):
+def static_search(vdd, unit, units):
     """Control lines that run the search of one unit on static inputs, one strobe a trial.
 
     Each trial sets the trim code, takes an operating point and strobes the comparator once, so the
     decision sees the settled sense input. The levels on the DAC's own TRIM pins are logged with it."""
     half = vdd / 2
-    lines = ['echo "# swap t0_v t1_v t2_v t3_v decision_v unit_a reference_a sa_v sb_v vdump_v" > trials.txt']
+    pins = [4 * unit + bit for bit in range(4)]
+    lines = [f"* unit {unit}"]
+    lines += [f"alter vsel{k} dc = {vdd if k == unit else 0:g}" for k in range(7)]
+    lines += [f"alter vt{bit} dc = {vdd if bit % 4 == 3 else 0:g}" for bit in range(4 * units) if bit not in pins]
+    lines.append(f'echo "# swap t0_v t1_v t2_v t3_v decision_v unit_a reference_a sa_v sb_v vdump_v" > trials{unit}.txt')
     for swap in (0, 1):
-        lines += ["", f"* pass {'AB'[swap]}", f"alter vswap dc = {swap * vdd:g}"]
+        lines += ["", f"* unit {unit}, pass {'AB'[swap]}", f"alter vswap dc = {swap * vdd:g}"]
         for bit in (3, 2, 1, 0):
             for other in (3, 2, 1, 0):
                 level = f"$kept{other}" if other > bit else (f"{vdd:g}" if other == bit else "0")
-                lines.append(f"alter vt{other} dc = {level}")
+                lines.append(f"alter vt{pins[other]} dc = {level}")
             lines += [
                 "tran 1n 120n 0 5n",
-                *(f"meas tran t{other} find v(xh.t{other}) at=2n" for other in range(4)),
+                *(f"meas tran t{other} find v(xh.t{pins[other]}) at=2n" for other in range(4)),
                 "meas tran level find v(decision) at=115n",
                 f"meas tran unit find {DUMP_M} at=2n",
                 f"meas tran reference find {DUMP_B} at=2n",
                 f"meas tran sa find v({SA}) at=2n",
                 f"meas tran sb find v({SB}) at=2n",
                 "meas tran dump find v(vdump) at=2n",
-                f'echo "{swap} $&t0 $&t1 $&t2 $&t3 $&level $&unit $&reference $&sa $&sb $&dump" >> trials.txt',
+                f'echo "{swap} $&t0 $&t1 $&t2 $&t3 $&level $&unit $&reference $&sa $&sb $&dump" >> trials{unit}.txt',
                 # keep the bit while the unit reads smaller than its reference
                 f"set kept{bit} = {vdd:g}",
                 f"if level {'>' if swap == 0 else '<'} {half:g}",
@@ -415,47 +429,41 @@ def static_search(vdd):
     return "\n".join(lines)
 
 
-def measure_deck(header, netlist, kit, skew, vdd, reltol):
-    probes = f"v({SA}) v({SB}) v(vdump) v(decision) v(xh.t0) v(xh.t1) v(xh.t2) v(xh.t3) {DUMP_M} {DUMP_B}"
-    return head("calibration: measurement with the logic replaced by sources", header, netlist, kit) + analog_part(
-        skew, HARNESS_INPUTS) + f"""
-* controls of unit 0 held by sources
+def measure_deck(header, netlist, kit, skew, vdd, reltol, units):
+    probes = f"v({SA}) v({SB}) v(vdump) v(decision) {' '.join(f'v(xh.t{bit})' for bit in range(4 * units))} {DUMP_M} {DUMP_B}"
+    trims = "\n".join(f"vt{bit} rt{bit} 0 {'{vdd}' if bit % 4 == 3 else '0'}" for bit in range(4 * units))
+    sels = "\n".join(f"vsel{k} rsel{k} 0 0" for k in range(7))
+    searches = "\n\n".join(static_search(vdd, unit, units) for unit in range(units))
+    return head("calibration: measurement with the logic replaced by sources", header, netlist, kit, units) + analog_part(
+        skew, units) + f"""
+* controls held by sources
 vcal rcal 0 {{vdd}}
-vsel0 rsel0 0 {{vdd}}
-vsel1 rsel1 0 0
-vsel2 rsel2 0 0
-vsel3 rsel3 0 0
-vsel4 rsel4 0 0
-vsel5 rsel5 0 0
-vsel6 rsel6 0 0
+{sels}
 vswap rswap 0 0
 vbyp rbyp 0 {{vdd}}
 vstrobe rstb 0 pwl(0 0 5n 0 5.2n {{vdd}})
-vt0 rt0 0 0
-vt1 rt1 0 0
-vt2 rt2 0 0
-vt3 rt3 0 {{vdd}}
+{trims}
 vcal_clk rcal_clk 0 0
 vrst rrst 0 0
 
 .control
 set num_threads=1
-option klu reltol={reltol:g}
+* Each trial's inputs come from its operating point, and its transient only has to regenerate the
+* latch, so the truncation-error factor is raised there from 7 to 40 to save time steps.
+option klu reltol={reltol:g} trtol=40
 save {probes}
-{static_search(vdd)}
+{searches}
 .endc
 .end
 """
 
 
 def walk_deck(vdd):
-    nodes = TRIM_NODES + CONTROL_NODES
+    nodes = trim_nodes(1) + CONTROL_NODES
     return f"""calibration: walking one through the d_cosim bridges
 .include {ROOT}/benches/cal_logic.spice
-.model steer_logic d_cosim simulation="./walk.so" delay=300p
-.model to_logic adc_bridge in_low={0.4 * vdd:g} in_high={0.6 * vdd:g} rise_delay=1p fall_delay=1p
-.model from_logic dac_bridge out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} input_load=1f t_rise=100p t_fall=100p
-{logic_instance()}
+{logic_models(vdd, "walk.so")}
+{logic_instance(1)}
 * one bit a clock edge after reset, then DECISION inverts every output
 vcal_clk cal_clk 0 pulse(0 {vdd:g} 100n 0.2n 0.2n 49.8n 100n)
 vrst rst_n 0 pwl(0 0 50n 0 50.2n {vdd:g})
@@ -475,7 +483,7 @@ wrdata walk_wave.txt {' '.join(f'v({node})' for node in nodes)}
 def check_walk(wave, vdd):
     """The one high pin of each slot of the walking one, against the bit that the test module raised."""
     times = column(wave, "time")
-    nodes = TRIM_NODES + CONTROL_NODES
+    nodes = trim_nodes(1) + CONTROL_NODES
     levels = lambda when: [value_at(times, column(wave, f"v({node})"), when) > vdd / 2 for node in nodes]  # noqa: E731
     if any(levels(25e-9)):
         raise BenchFault("an output is high while RST_N is low")
@@ -523,7 +531,10 @@ def seed_skew(seed):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="co-simulated calibration of MSB unit 0")
-    parser.add_argument("--reltol", type=float, default=1e-4)
+    parser.add_argument("--reltol", type=float, default=float(os.environ.get("CALIBRATE_RELTOL", "1e-4")),
+                        help="ngspice reltol of both decks; halved once at tt for doc/calibration.rst")
+    parser.add_argument("--units", type=int, default=int(os.environ.get("CALIBRATE_UNITS", "1")),
+                        help="units to calibrate, 1 in the sign-off bench and 7 for make calibrate-all")
     parser.add_argument("--wait-cycles", type=int, default=None, help="WAIT_CYCLES of the built model")
     options = parser.parse_args(argv[1:])
     try:
@@ -542,11 +553,15 @@ def main(argv):
 
 
 def bench(folder, header, netlist, vdd, seed, options):
+    units = options.units
+    if not 1 <= units <= UNITS:
+        raise BenchFault(f"CALIBRATE_UNITS is {units}, not 1 to {UNITS}")
+
     # read the built model and its port order
     built = BUILD / "steer_cal.so"
     walk = BUILD / "walk.so"
     config = BUILD / "steer_cal.wait"
-    for path in (built, walk, config, BUILD / "steer_cal.h"):
+    for path in (built, walk, config, BUILD / "steer_cal.h", BUILD / "walk.h"):
         if not path.exists():
             raise BenchFault(f"{path.relative_to(ROOT)} is missing; run make cosim")
     wait_cycles = int(config.read_text().split()[0])
@@ -554,14 +569,13 @@ def bench(folder, header, netlist, vdd, seed, options):
     for direction, name, msb, lsb in ports:
         say(f"Verilated port {direction} {name}[{msb}:{lsb}]")
     check_wiring(ports)
-    walk_ports = port_order((BUILD / "walk.h").read_text())
-    if walk_ports != ports:
+    if port_order((BUILD / "walk.h").read_text()) != ports:
         raise BenchFault("the walking-one module's ports differ from steer_cal_cosim's")
     for name, path in (("steer_cal.so", built), ("walk.so", walk)):
         link = folder / name
         link.unlink(missing_ok=True)
         link.symlink_to(path)
-    say(f"steer_cal built with WAIT_CYCLES = {wait_cycles}")
+    say(f"steer_cal built with WAIT_CYCLES = {wait_cycles}; both decks at reltol {options.reltol:g}")
 
     # check the pins with a walking one
     run_ngspice(folder, "walk", walk_deck(vdd))
@@ -570,75 +584,104 @@ def bench(folder, header, netlist, vdd, seed, options):
 
     # write both decks from one netlist
     skew = seed_skew(seed)
-    say(f"seed {seed or 'none'}: one extra cell on the {skew} side")
-    base = head("", header, netlist, "") + analog_part(skew, HARNESS_INPUTS) + logic_models(vdd) + logic_instance()
+    say(f"seed {seed or 'none'}: one extra cell on the {skew} side of unit 0, {units} unit(s) calibrated")
     kit = folder / "kit_cells.spice"
-    kit.write_text("* kit cells used by the decks and not in the netlist\n" + kit_cells(
-        [base, (ROOT / "cells/steer_dac.spice").read_text(), (ROOT / "benches/steer_harness.spice").read_text()],
-        pathlib.Path(netlist).read_text()))
-    stop = 250e-9 + (wait_cycles + 21) * CYCLE + 300e-9
+    texts = [analog_part(skew, units), logic_instance(units)] + [
+        (ROOT / name).read_text() for name in ("cells/steer_dac.spice", f"benches/{harness(units)}.spice")]
+    kit.write_text("* kit cells used by the decks and not in the netlist\n" + kit_cells(texts, pathlib.Path(netlist).read_text()))
+    stop = 250e-9 + (wait_cycles + 20 * units - 1) * CYCLE + 300e-9
 
     # run the measurement, then the co-simulation
     start = cpu_seconds()
-    run_ngspice(folder, "measure", measure_deck(header, netlist, kit, skew, vdd, options.reltol))
-    measured = cpu_seconds() - start
-    say(f"measurement deck took {measured:.0f} CPU seconds")
+    run_ngspice(folder, "measure", measure_deck(header, netlist, kit, skew, vdd, options.reltol, units))
+    say(f"measurement took {cpu_seconds() - start:.0f} CPU seconds")
     start = cpu_seconds()
-    run_ngspice(folder, "cosim", cosim_deck(header, netlist, kit, skew, vdd, stop, options.reltol))
+    run_ngspice(folder, "cosim", cosim_deck(header, netlist, kit, skew, vdd, stop, options.reltol, units))
     say(f"co-simulation took {cpu_seconds() - start:.0f} CPU seconds")
-
-    # decode the co-simulated search
     wave = read_table(folder / "cosim_wave.txt")
-    found, stored, selected = trials(wave, vdd)
-    for when, code, swap, decision in found:
-        say(f"co-simulation: {when * 1e6:7.3f} us pass {'AB'[swap]} trial {code:2d} decision {decision}")
-    code_a, code_b = pass_codes(found)
-    if search.combine(code_a, code_b) != stored:
-        raise BenchFault(f"steer_cal stored {stored} from passes {code_a} and {code_b}, not {search.combine(code_a, code_b)}")
     times = column(wave, "time")
-    for bit in range(4, 28):
+
+    # check the units that wait
+    for bit in range(4 * units, 28):
         expected = (search.PRESET >> (bit % 4)) & 1
         if (value_at(times, column(wave, f"v(trim{bit})"), times[-1]) > vdd / 2) != expected:
             raise BenchFault(f"trim bit {bit} of a unit still waiting does not hold code {search.PRESET}")
 
-    # model code from the static trials
-    rows = read_trials(folder / "trials.txt", vdd)
+    results = [unit_result(folder, wave, vdd, unit) for unit in range(units)]
+    worst = max(result["error"] for result in results)
+    if units == 1:
+        result = results[0]
+        for name in ("cosim_code_a", "cosim_code_b", "cosim_code", "model_code_a", "model_code_b", "model_code"):
+            print(f"{name} = {result[name]}")
+        print(f"code_error_steps = {worst}")
+        print(f"unit0_error_lsb = {result['error_lsb']:.4f}")
+        print(f"balance_code = {result['balance']:.3f}")
+        print(f"offset_mid_mv = {result['offset_mv']:.4f}")
+        print(f"load_mismatch_pct = {result['load_mismatch_pct']:.4f}")
+        print(f"unit0_code8_ua = {result['code8']:.5f}")
+        print(f"unit0_code8_cosim_ua = {result['code8_cosim']:.5f}")
+        print(f"unit0_minus_reference_na = {result['difference']:.2f}")
+        print(f"unit0_minus_reference_cosim_na = {result['difference_cosim']:.2f}")
+    else:
+        say("unit  co-simulation A B stored  model A B stored  error  unit error LSB")
+        for unit, result in enumerate(results):
+            say(f"{unit:4d}  {result['cosim_code_a']:15d} {result['cosim_code_b']:2d} {result['cosim_code']:6d}"
+                f"  {result['model_code_a']:7d} {result['model_code_b']:2d} {result['model_code']:6d}"
+                f"  {result['error']:5d}  {result['error_lsb']:+.3f}")
+        print(f"worst_code_error_steps = {worst}")
+        done = crossings(times, column(wave, "v(cal_done)"), vdd / 2)
+        if not done:
+            raise BenchFault("CAL_DONE never rose")
+        print(f"cal_done_us = {done[0] * 1e6:.3f}")
+    print(f"wait_cycles = {wait_cycles}")
+    return 0
+
+
+def unit_result(folder, wave, vdd, unit):
+    """Co-simulated and model codes of one unit, with its analog figures."""
+    found, stored, selected = trials(wave, vdd, unit)
+    for when, code, swap, decision in found:
+        say(f"unit {unit} co-simulation: {when * 1e6:7.3f} us pass {'AB'[swap]} trial {code:2d} decision {decision}")
+    code_a, code_b = pass_codes(found)
+    if search.combine(code_a, code_b) != stored:
+        raise BenchFault(f"steer_cal stored {stored} in unit {unit} from passes {code_a} and {code_b}, "
+                         f"not {search.combine(code_a, code_b)}")
+
+    rows = read_trials(folder / f"trials{unit}.txt", vdd)
     for row in rows:
-        say(f"measurement: pass {'AB'[row['swap']]} code {row['code']:2d} decision {int(row['decision'])} "
+        say(f"unit {unit} measurement: pass {'AB'[row['swap']]} code {row['code']:2d} decision {int(row['decision'])} "
             f"input {row['input'] * 1e3:+7.3f} mV, unit {row['unit'] * 1e6:.5f} uA, reference {row['reference'] * 1e6:.5f} uA")
     model, model_a, model_b = model_codes(rows)
-    low, high = offset_bracket(rows)
 
-    # analog figures
     first = next((row for row in rows if row["swap"] == 0 and row["code"] == search.PRESET), None)
-    if first is None:
-        raise BenchFault(f"pass A never strobed code {search.PRESET}")
+    second = next((row for row in rows if row["swap"] == 1 and row["code"] == search.PRESET), None)
+    if first is None or second is None:
+        raise BenchFault(f"unit {unit} was not strobed at code {search.PRESET} in both passes")
     currents = {row["code"]: row["unit"] for row in rows if row["swap"] == 0}
     reference = first["reference"]
     load_a = (first["vdump"] - first["sa"]) / first["unit"]
-    load_b = (first["vdump"] - first["sb"]) / first["reference"]
-    cosim_code8 = average(times, column(wave, DUMP_M), selected + 1.2e-6, selected + 1.7e-6)
-    say(f"unit 0 at code 8: {cosim_code8 * 1e6:.5f} uA in the co-simulation, {first['unit'] * 1e6:.5f} uA in the measurement")
-    say(f"reference (DMPB) {reference * 1e6:.5f} uA, sense loads {load_a / 1e3:.3f} and {load_b / 1e3:.3f} kOhm")
-    say(f"comparator offset between {low * 1e3:+.3f} and {high * 1e3:+.3f} mV (the bracket of the static decisions)")
-    say(f"passes: co-simulation {code_a} and {code_b}, stored {stored}; model {model_a} and {model_b}, stored {model}")
-    print(f"cosim_code_a = {code_a}")
-    print(f"cosim_code_b = {code_b}")
-    print(f"cosim_code = {stored}")
-    print(f"model_code_a = {model_a}")
-    print(f"model_code_b = {model_b}")
-    print(f"model_code = {model}")
-    print(f"code_error_steps = {abs(stored - model)}")
-    print(f"unit0_error_lsb = {(first['unit'] - reference) / LSB_A:.4f}")
-    print(f"balance_code = {balance_code(currents, reference):.3f}")
+    load_b = (first["vdump"] - first["sb"]) / reference
+    low, high = offset_bracket(rows)
     finite = [bound for bound in (low, high) if abs(bound) != float("inf")]
-    print(f"offset_mid_mv = {sum(finite) / len(finite) * 1e3:.4f}")
-    print(f"load_mismatch_pct = {(load_a / load_b - 1) * 100:.4f}")
-    print(f"unit0_code8_ua = {first['unit'] * 1e6:.5f}")
-    print(f"unit0_code8_cosim_ua = {cosim_code8 * 1e6:.5f}")
-    print(f"code8_difference_na = {abs(cosim_code8 - first['unit']) * 1e9:.3f}")
-    print(f"wait_cycles = {wait_cycles}")
-    return 0
+
+    # Compare code 8 in the settling cycles of pass B. Raising CAL_MODE disturbs the bias of every
+    # source, which is still recovering during pass A.
+    times = column(wave, "time")
+    window = (selected + 5.3e-6, selected + 6.7e-6)
+    cosim_unit = average(times, column(wave, DUMP_M), *window)
+    cosim_reference = average(times, column(wave, DUMP_B), *window)
+    say(f"unit {unit} at code 8 in pass B: {cosim_unit * 1e6:.5f} uA against {cosim_reference * 1e6:.5f} uA "
+        f"co-simulated, {second['unit'] * 1e6:.5f} uA against {second['reference'] * 1e6:.5f} uA measured")
+    say(f"unit {unit}: sense loads {load_a / 1e3:.3f} and {load_b / 1e3:.3f} kOhm, "
+        f"comparator offset between {low * 1e3:+.3f} and {high * 1e3:+.3f} mV")
+    say(f"unit {unit}: co-simulation passes {code_a} and {code_b}, stored {stored}; "
+        f"model passes {model_a} and {model_b}, stored {model}")
+    return {"cosim_code_a": code_a, "cosim_code_b": code_b, "cosim_code": stored, "model_code_a": model_a,
+            "model_code_b": model_b, "model_code": model, "error": abs(stored - model),
+            "error_lsb": (first["unit"] - reference) / LSB_A, "balance": balance_code(currents, reference),
+            "offset_mv": sum(finite) / len(finite) * 1e3, "load_mismatch_pct": (load_a / load_b - 1) * 100,
+            "code8": second["unit"] * 1e6, "code8_cosim": cosim_unit * 1e6,
+            "difference": (second["unit"] - second["reference"]) * 1e9, "difference_cosim": (cosim_unit - cosim_reference) * 1e9}
 
 
 if __name__ == "__main__":

@@ -134,7 +134,7 @@ def test_pass_codes_catch_a_wrong_trial():
 def test_trials_refuse_a_run_that_never_stores(tmp_path):
     rows = [[k * 1e-7, VDD * (k > 3), 0, 0, 0, 0, 0, 0, 0, VDD] for k in range(20)]
     wave = calibration.read_table(write_table(tmp_path / "wave.txt", NAMES, rows))
-    with pytest.raises(Fault, match="SEL1 never rose"):
+    with pytest.raises(Fault, match="SEL0 never fell"):
         calibration.trials(wave, VDD)
 
 
@@ -205,7 +205,7 @@ def test_seed_skew():
 
 
 def walk_wave(path, swap_pins=False):
-    nodes = calibration.TRIM_NODES + calibration.CONTROL_NODES
+    nodes = calibration.trim_nodes(1) + calibration.CONTROL_NODES
     rows = []
     for tenth in range(0, 4250, 5):
         time = tenth * 1e-9
