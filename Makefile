@@ -76,9 +76,9 @@ $(COSIM)/walk.so: benches/cosim/walk.sv
 	cp $(COSIM)/walk/_obj_dir/Vlng.h $(COSIM)/walk.h
 	cp $(COSIM)/walk/.so $@
 
-# every MSB unit's calibration at tt with mismatch sample 1, outside CI (doc/calibration.rst)
+# every MSB unit's calibration at tt, mismatch samples 1 and 2, outside CI (doc/calibration.rst)
 calibrate-all: extracted cosim
-	CALIBRATE_UNITS=7 signoff sim $(SIGNOFF_CONFIG) calibration --corner tt --samples 1 --out build/calibrate-all
+	CALIBRATE_UNITS=7 signoff sim $(SIGNOFF_CONFIG) calibration --corner tt --samples 2 --out build/calibrate-all
 
 clean:
 	rm -rf build

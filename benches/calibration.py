@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-# Co-simulated calibration of MSB unit 0
-#
-# One netlist is written twice. The co-simulation deck runs steer_cal through d_cosim on the whole
-# circuit, and the measurement deck holds the same devices in the same order with sources in place of
-# the logic, so that both draw the same mismatch. The measurement gives the sense input at every trim
-# code in both passes and the comparator offset, from which model/search.py gives the expected code.
+# Co-simulated calibration
 import argparse
 import os
 import pathlib
@@ -530,12 +525,11 @@ def seed_skew(seed):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="co-simulated calibration of MSB unit 0")
+    parser = argparse.ArgumentParser(description="co-simulated calibration of the MSB units")
     parser.add_argument("--reltol", type=float, default=float(os.environ.get("CALIBRATE_RELTOL", "1e-4")),
                         help="ngspice reltol of both decks; halved once at tt for doc/calibration.rst")
     parser.add_argument("--units", type=int, default=int(os.environ.get("CALIBRATE_UNITS", "1")),
                         help="units to calibrate, 1 in the sign-off bench and 7 for make calibrate-all")
-    parser.add_argument("--wait-cycles", type=int, default=None, help="WAIT_CYCLES of the built model")
     options = parser.parse_args(argv[1:])
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -553,6 +547,8 @@ def main(argv):
 
 
 def bench(folder, header, netlist, vdd, seed, options):
+    # The co-simulation and the measurement decks share one netlist, devices and order alike, because
+    # ngspice draws mismatch in netlist order.
     units = options.units
     if not 1 <= units <= UNITS:
         raise BenchFault(f"CALIBRATE_UNITS is {units}, not 1 to {UNITS}")

@@ -1,0 +1,185 @@
+Co-simulated calibration
+========================
+
+The calibration row of the specification is checked on the whole circuit at transistor level with steer_cal
+acting. steer_cal (rtl/steer_cal.sv) is compiled by Verilator into a shared library that ngspice's d_cosim code
+model runs beside the transistors. Its outputs reach steer_dac's calibration ports through the kit buffers of
+benches/steer_harness.spice, and DECISION comes back through an XSPICE bridge. The bench calibrates MSB unit 0,
+both passes, while the other six units hold their preset code 8, and stops once unit 0's code is stored. Its
+stored code must lie within one trim step of the code that the model's search (model/search.py) finds on the
+same devices.
+
+Logic interface
+---------------
+
+The d_cosim shim of Verilator reads a vector port with an int shift, so no port may be wider than 31 bits.
+rtl/steer_cal_cosim.sv wraps steer_cal in three vector ports, and benches/cal_logic.spice wires them to the
+bridges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Bits
+   * - inputs[2:0]
+     - input
+     - {decision, rst_n, cal_clk}
+   * - controls[11:0]
+     - output
+     - {cal_done, strobe, bypass_n, swap, cal_mode, sel[6:0]}
+   * - trim[27:0]
+     - output
+     - trim[27:0], unit k on bits 4k+3 to 4k
+
+Verilator's header lists controls before trim, and d_cosim takes each vector from its MSB, so the pins of the
+d_cosim instance run inputs[2] to inputs[0], then controls[11] to controls[0], then trim[27] to trim[0]. Each run
+of the bench prints the port order from the generated header (build/cosim/steer_cal.h), refuses any other order,
+and then checks the wiring with a walking one. A test module with the same ports (benches/cosim/walk.sv) raises
+one output bit on each CAL_CLK edge, clears them all while RST_N is low and inverts them all while DECISION is
+high. The bench reads the 40 bridge outputs by their node names and fails unless each bit reaches its own pin.
+
+The bridges and the model run with explicit delays, because the XSPICE defaults of 1 ns would skew the strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Setting
+   * - adc_bridge (CAL_CLK, RST_N, DECISION)
+     - thresholds at 0.4 and 0.6 of VDD, 1 ps delay
+   * - d_cosim
+     - 300 ps from input to output, about a kit flop's delay
+   * - dac_bridge (40 outputs)
+     - 0 to VDD, 100 ps edges, into the harness's kit buffers
+
+Testbench
+---------
+
+benches/calibration.py writes two decks from one netlist, runs them with ngspice and prints the figures. The
+netlist holds steer_dac in steer_harness with CLK stopped, D at code 0, FSTRIM at code 16 and IOUT held at 2.0 V
+through 1 kOhm. CAL_CLK (2 MHz) and RST_N come from sources through kit buffers. The run starts from an operating
+point with RST_N high, because the Verilated flops take their asynchronous reset only on a falling edge. RST_N
+then falls at 20 ns and rises at 100 ns.
+
+steer_cal waits WAIT_CYCLES rising edges of CAL_CLK after RST_N rises. The product keeps the default of 32. The
+bench's model is built with ``-GWAIT_CYCLES=3`` (``make cosim``, variable COSIM_WAIT), the least that steer_cal's
+reset synchroniser allows, so unit 0 is selected 1.25 us into the run and its code is stored at 11.25 us. The run
+stops 0.3 us later.
+
+One extra unit cell (a w=1 l=15 nfet_01v8 source under its own w=1 l=1 cascode, on VBN and VCN) follows the DUT
+in the netlist, so that the DUT draws the same mismatch as in the other benches. The seed chooses its drain, so
+that a stuck decision, which stores code 8, cannot pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch sample
+     - Extra cell on
+     - Expected code
+   * - 1 (odd, or no mismatch)
+     - unit 0's cascode drain (CM0), 1 LSB too large
+     - near 4
+   * - 2 (even)
+     - the reference bus (DMPB)
+     - near 12
+
+Model code
+----------
+
+ngspice draws mismatch in netlist order, so the model's code is measured in a second deck that holds the same
+devices in the same order, with the d_cosim instance and its bridges replaced by DC sources on the harness inputs.
+That deck runs the search of model/search.py on static inputs. Each trial sets unit 0's trim code and the pass,
+takes an operating point and strobes the comparator once, so the decision sees the settled sense input. Each
+trial records the code read back on the DAC's own TRIM pins, the decision, the currents of the two dump cascodes
+(unit 0 on DMPM, the reference on DMPB) and both sense voltages. The bench then runs ``search.calibrate`` on the
+recorded decisions, and fails if the search asks for a code that was not strobed.
+
+The same trials give the analog figures: unit 0's error against the reference at code 8, the code at which the
+two currents balance, the two sense loads, and the bracket of the comparator offset that the eight decisions
+allow.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - code_error_steps
+     - absolute difference of the co-simulated and the model's stored code (the calibration row, at most 1)
+   * - cosim_code_a, cosim_code_b, cosim_code
+     - co-simulated pass codes, decoded from the trim pins and the decision at each strobe, and the stored code
+   * - model_code_a, model_code_b, model_code
+     - the same from the static trials
+   * - unit0_error_lsb
+     - unit 0 less the reference at code 8, in 250 nA LSB
+   * - balance_code
+     - trim code at which unit 0 equals the reference, interpolated between the strobed codes
+   * - offset_mid_mv
+     - middle of the comparator offset bracket
+   * - load_mismatch_pct
+     - sense load A over load B, less one
+   * - unit0_minus_reference_na, unit0_minus_reference_cosim_na
+     - unit 0 less the reference at code 8 in pass B, measured and co-simulated
+
+The bench also checks that steer_cal stores the rounded mean of its two pass codes and that the six waiting units
+keep code 8.
+
+Running it
+----------
+
+Build the Verilated model and the walking-one module, then run the bench at one corner. The row has two mismatch
+samples, so each corner runs twice::
+
+    make cosim
+    signoff sim signoff/steer.toml calibration --corner tt
+
+``make cosim`` needs Verilator and a C++ compiler, and writes build/cosim/. ``make signoff`` depends on it.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Unit 0 at code 8 in the two netlists
+------------------------------------
+
+Both netlists must draw the same mismatch. The log prints unit 0's current and the reference at code 8 from each.
+The co-simulation takes them in the settling cycles of pass B, 4 to 5.5 us after CAL_MODE rose, where every source
+still sits about 0.3 % under its settled current (see below). Their difference carries the mismatch and agrees
+within 1.5 nA, against a spread of several hundred nA between the two samples.
+
+CODE8_TABLE
+
+Bias disturbance when CAL_MODE rises
+------------------------------------
+
+When CAL_MODE rises, every source's current drops by about 43 % and recovers over about 5 us (tt, sample 1: the
+reference on DMPB is 18.5 uA 0.25 us after the edge, 27.5 uA at the first strobe 1.75 us after it, and 32.1 uA
+after 6.5 us). Unit 0 and the reference fall together, so their ratio holds, but pass A of the first unit is
+decided on currents about 15 % low. The comparator offset is then a larger share of each decision, which moves
+pass A by one code at ff_hot in sample 1 (co-simulation 3, model 4). The stored codes still agree, because the two
+passes are averaged. The 32-cycle wait after RST_N does not cover this, because CAL_MODE rises at its end.
+
+Simulator settings and CPU time
+-------------------------------
+
+Both decks run at ``reltol`` 1e-4 with KLU. ngspice lowers ``trtol`` from 7 to 1 once XSPICE devices are present,
+which doubles the time steps around each strobe, so the co-simulation restores 7 with ``set xtrtol=7``. The static
+trials use ``trtol`` 40, because their inputs come from the operating point and their transient only has to
+regenerate the latch.
+
+CONVERGENCE
+
+CPU_TEXT
+
+All seven units
+---------------
+
+``make calibrate-all`` runs the same bench with CALIBRATE_UNITS=7 at tt, both mismatch samples. The harness is
+then benches/steer_harness_trim.spice, which buffers all 28 trim bits from the logic, and the run lasts until
+CAL_DONE rises. The static trials of unit k hold the other units at code 8.
+
+ALL_TABLE
