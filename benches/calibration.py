@@ -153,11 +153,18 @@ def trials(wave, vdd, unit=0):
         raise BenchFault(f"SEL{unit} never fell, so unit {unit} stored no code")
     start, stop = rises[0], falls[0]
 
+    # pair each strobe of this unit with its own falling edge
+    # The last strobe of the unit before falls on the same clock edge as this unit's SEL rises.
     strobe = column(wave, "v(xh.stb)")
     rises = [when for when in crossings(times, strobe, level) if start < when < stop]
-    falls = [when for when in crossings(times, strobe, level, rising=False) if start < when <= stop + 50e-9]
-    if len(rises) != len(falls) or any(fall <= rise for rise, fall in zip(rises, falls)):
-        raise BenchFault(f"the strobe pulses of unit {unit} do not pair up")
+    every_fall = crossings(times, strobe, level, rising=False)
+    falls = []
+    for index, rise in enumerate(rises):
+        fall = next((when for when in every_fall if when > rise), None)
+        limit = rises[index + 1] if index + 1 < len(rises) else stop + 50e-9
+        if fall is None or fall > limit:
+            raise BenchFault(f"the strobe of unit {unit} at {rise * 1e6:.3f} us does not fall before the next one")
+        falls.append(fall)
 
     pins = [f"v(xh.t{4 * unit + bit})" for bit in range(4)]
     found = []
@@ -530,6 +537,8 @@ def main(argv):
                         help="ngspice reltol of both decks; halved once at tt for doc/calibration.rst")
     parser.add_argument("--units", type=int, default=int(os.environ.get("CALIBRATE_UNITS", "1")),
                         help="units to calibrate, 1 in the sign-off bench and 7 for make calibrate-all")
+    parser.add_argument("--decode", action="store_true",
+                        help="decode the waveforms and trials already in SIGNOFF_DIR without simulating again")
     options = parser.parse_args(argv[1:])
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -588,12 +597,15 @@ def bench(folder, header, netlist, vdd, seed, options):
     stop = 250e-9 + (wait_cycles + 20 * units - 1) * CYCLE + 300e-9
 
     # run the measurement, then the co-simulation
-    start = cpu_seconds()
-    run_ngspice(folder, "measure", measure_deck(header, netlist, kit, skew, vdd, options.reltol, units))
-    say(f"measurement took {cpu_seconds() - start:.0f} CPU seconds")
-    start = cpu_seconds()
-    run_ngspice(folder, "cosim", cosim_deck(header, netlist, kit, skew, vdd, stop, options.reltol, units))
-    say(f"co-simulation took {cpu_seconds() - start:.0f} CPU seconds")
+    if options.decode:
+        say(f"decoding the finished run in {folder}")
+    else:
+        start = cpu_seconds()
+        run_ngspice(folder, "measure", measure_deck(header, netlist, kit, skew, vdd, options.reltol, units))
+        say(f"measurement took {cpu_seconds() - start:.0f} CPU seconds")
+        start = cpu_seconds()
+        run_ngspice(folder, "cosim", cosim_deck(header, netlist, kit, skew, vdd, stop, options.reltol, units))
+        say(f"co-simulation took {cpu_seconds() - start:.0f} CPU seconds")
     wave = read_table(folder / "cosim_wave.txt")
     times = column(wave, "time")
 
