@@ -141,7 +141,72 @@ samples, so each corner runs twice::
 Results
 -------
 
-RESULTS_TABLE
+The table holds the figures of ``signoff sim signoff/steer.toml calibration`` at each corner, on the schematic
+with the drawn unit_array from its merged extraction, as committed with this document. The offset bracket is the
+range of comparator offset that the eight static decisions allow. CPU time is ngspice's, measurement deck plus
+co-simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Co-simulation, A B stored
+     - Model, A B stored
+     - code_error_steps
+     - unit0_error_lsb
+     - Offset bracket
+     - CPU time
+   * - tt
+     - 1
+     - 4 6 5
+     - 4 6 5
+     - 0
+     - +0.702
+     - -0.23 to +1.30 mV
+     - 67 + 149 s
+   * - tt
+     - 2
+     - 11 13 12
+     - 11 13 12
+     - 0
+     - -1.165
+     - +2.10 to +3.73 mV
+     - 72 + 143 s
+   * - ss_cold
+     - 1
+     - 4 6 5
+     - 4 6 5
+     - 0
+     - +0.719
+     - -0.09 to +1.42 mV
+     - 130 + 224 s
+   * - ss_cold
+     - 2
+     - 11 13 12
+     - 11 13 12
+     - 0
+     - -1.142
+     - +1.93 to +4.71 mV
+     - 111 + 199 s
+   * - ff_hot
+     - 1
+     - 3 6 5
+     - 4 6 5
+     - 0
+     - +0.700
+     - -0.21 to +1.03 mV
+     - 100 + 204 s
+   * - ff_hot
+     - 2
+     - 11 14 13
+     - 11 14 13
+     - 0
+     - -1.180
+     - +2.91 to +5.05 mV
+     - 97 + 250 s
+
+Every run meets the row. Sample 1 stores 5 and sample 2 stores 12 or 13, as the extra cell asks.
 
 Unit 0 at code 8 in the two netlists
 ------------------------------------
@@ -151,7 +216,44 @@ The co-simulation takes them in the settling cycles of pass B, 4 to 5.5 us after
 still sits about 0.3 % under its settled current (see below). Their difference carries the mismatch and agrees
 within 1.5 nA, against a spread of several hundred nA between the two samples.
 
-CODE8_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Measured, unit and reference
+     - Co-simulated, unit and reference
+     - Difference, measured and co-simulated
+   * - tt
+     - 1
+     - 32.3623, 32.1868 uA
+     - 32.2588, 32.0845 uA
+     - +175.5, +174.3 nA
+   * - tt
+     - 2
+     - 32.1778, 32.4690 uA
+     - 32.0430, 32.3336 uA
+     - -291.2, -290.6 nA
+   * - ss_cold
+     - 1
+     - 32.3399, 32.1602 uA
+     - 32.2351, 32.0568 uA
+     - +179.7, +178.3 nA
+   * - ss_cold
+     - 2
+     - 32.1568, 32.4424 uA
+     - 32.0246, 32.3098 uA
+     - -285.6, -285.2 nA
+   * - ff_hot
+     - 1
+     - 32.4116, 32.2365 uA
+     - 32.2887, 32.1144 uA
+     - +175.1, +174.3 nA
+   * - ff_hot
+     - 2
+     - 32.2225, 32.5174 uA
+     - 32.0607, 32.3545 uA
+     - -294.9, -293.8 nA
 
 Bias disturbance when CAL_MODE rises
 ------------------------------------
@@ -171,15 +273,89 @@ which doubles the time steps around each strobe, so the co-simulation restores 7
 trials use ``trtol`` 40, because their inputs come from the operating point and their transient only has to
 regenerate the latch.
 
-CONVERGENCE
+Halving ``reltol`` to 5e-5 in both decks (``CALIBRATE_RELTOL=5e-5``) at tt leaves the codes of both samples
+unchanged (4 6 5 and 11 13 12, co-simulation and model alike), and moves unit 0 less the reference in the
+co-simulation by under 0.01 nA (+174.31 and -290.58 nA). That run took 71 + 196 and 76 + 194 CPU seconds.
 
-CPU_TEXT
+The budget is 300 CPU seconds a run. The tt runs above took 216 and 215 s, on a machine with about three other
+simulations running; the ss_cold and ff_hot runs took 304 to 354 s with about six, so the same run costs up to a
+half more on a busy machine. Each run parses the netlist twice (about 20 s each). The eight static trials take
+about 8 s each, an operating point of 2.7 s and about 100 time steps of strobe. The co-simulation of 11.55 us
+takes about 2,600 accepted time steps, of which each strobe with its trim edge takes about 200 and each quiet
+CAL_CLK edge about 17.
 
 All seven units
 ---------------
 
 ``make calibrate-all`` runs the same bench with CALIBRATE_UNITS=7 at tt, both mismatch samples. The harness is
 then benches/steer_harness_trim.spice, which buffers all 28 trim bits from the logic, and the run lasts until
-CAL_DONE rises. The static trials of unit k hold the other units at code 8.
+CAL_DONE rises, 71.25 us after the start. The static trials of unit k hold the other units at code 8. In sample 2
+the extra cell sits on the reference bus, so every unit is 1 LSB short of it.
 
-ALL_TABLE
+The table holds the run of build/calibrate-all, as committed with this document. Its bench first stopped on the
+strobe of unit 0 that falls as SEL1 rises, and the figures come from the same waveforms and trials decoded again
+with ``benches/calibration.py --decode`` after that was mended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Sample 1, co-simulation A B stored
+     - Sample 1, model A B stored
+     - Sample 1, unit error at code 8
+     - Sample 2, co-simulation A B stored
+     - Sample 2, model A B stored
+     - Sample 2, unit error at code 8
+   * - 0
+     - 4 6 5
+     - 4 6 5
+     - +0.716 LSB
+     - 11 13 12
+     - 11 13 12
+     - -1.153 LSB
+   * - 1
+     - 7 10 9
+     - 7 10 9
+     - -0.212 LSB
+     - 11 12 12
+     - 11 13 12
+     - -1.035 LSB
+   * - 2
+     - 8 10 9
+     - 8 10 9
+     - -0.346 LSB
+     - 12 14 13
+     - 12 14 13
+     - -1.276 LSB
+   * - 3
+     - 6 8 7
+     - 6 8 7
+     - +0.174 LSB
+     - 11 12 12
+     - 11 12 12
+     - -0.997 LSB
+   * - 4
+     - 7 9 8
+     - 7 9 8
+     - -0.001 LSB
+     - 12 13 13
+     - 12 13 13
+     - -1.251 LSB
+   * - 5
+     - 8 10 9
+     - 8 10 9
+     - -0.345 LSB
+     - 11 12 12
+     - 11 13 12
+     - -1.024 LSB
+   * - 6
+     - 7 9 8
+     - 7 9 8
+     - -0.000 LSB
+     - 11 13 12
+     - 11 13 12
+     - -1.115 LSB
+
+Every unit of both samples stores the model's code (worst code error 0 steps). Two passes differ by one code
+(sample 2, units 1 and 5, pass B), while the stored codes agree. The run took 1,455 CPU seconds for sample 1
+(473 s of static trials, 982 s of co-simulation) and 1,622 s for sample 2 (690 and 932 s).
