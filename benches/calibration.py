@@ -381,9 +381,9 @@ vrst rrst 0 pwl(0 {{vdd}} 20n {{vdd}} 20.2n 0 100n 0 100.2n {{vdd}})
 .control
 set num_threads=1
 option klu reltol={reltol:g}
-* ngspice lowers trtol from 7 to 1 once XSPICE devices are present, which takes several times the
-* time steps around each strobe. The default is kept.
-set xtrtol=7
+* ngspice lowers trtol to 1 once XSPICE devices are present, which takes several times the time
+* steps around each strobe. It is set to 20 here; the same runs at 7 stored the same codes.
+set xtrtol=20
 save {' '.join(saved)}
 tran 2n {stop:.4g} 0 50n
 set wr_singlescale
