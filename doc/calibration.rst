@@ -121,8 +121,12 @@ Figures
      - middle of the comparator offset bracket
    * - load_mismatch_pct
      - sense load A over load B, less one
+   * - unit0_code8_ua, unit0_code8_cosim_ua
+     - unit 0 at code 8 in pass B, measured and co-simulated
    * - unit0_minus_reference_na, unit0_minus_reference_cosim_na
      - unit 0 less the reference at code 8 in pass B, measured and co-simulated
+   * - wait_cycles
+     - WAIT_CYCLES of the Verilated model
 
 The bench also checks that steer_cal stores the rounded mean of its two pass codes and that the six waiting units
 keep code 8.
@@ -144,7 +148,7 @@ Results
 The table holds the figures of ``signoff sim signoff/steer.toml calibration`` at each corner, on the schematic
 with the drawn unit_array from its merged extraction, as committed with this document. The offset bracket is the
 range of comparator offset that the eight static decisions allow. CPU time is ngspice's, measurement deck plus
-co-simulation.
+co-simulation, and the whole run is a few seconds longer.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +168,7 @@ co-simulation.
      - 0
      - +0.702
      - -0.23 to +1.30 mV
-     - 67 + 149 s
+     - 61 + 106 s
    * - tt
      - 2
      - 11 13 12
@@ -172,7 +176,7 @@ co-simulation.
      - 0
      - -1.165
      - +2.10 to +3.73 mV
-     - 72 + 143 s
+     - 63 + 103 s
    * - ss_cold
      - 1
      - 4 6 5
@@ -180,7 +184,7 @@ co-simulation.
      - 0
      - +0.719
      - -0.09 to +1.42 mV
-     - 130 + 224 s
+     - 67 + 83 s
    * - ss_cold
      - 2
      - 11 13 12
@@ -188,7 +192,7 @@ co-simulation.
      - 0
      - -1.142
      - +1.93 to +4.71 mV
-     - 111 + 199 s
+     - 61 + 89 s
    * - ff_hot
      - 1
      - 3 6 5
@@ -196,7 +200,7 @@ co-simulation.
      - 0
      - +0.700
      - -0.21 to +1.03 mV
-     - 100 + 204 s
+     - 63 + 91 s
    * - ff_hot
      - 2
      - 11 14 13
@@ -204,7 +208,7 @@ co-simulation.
      - 0
      - -1.180
      - +2.91 to +5.05 mV
-     - 97 + 250 s
+     - 61 + 86 s
 
 Every run meets the row. Sample 1 stores 5 and sample 2 stores 12 or 13, as the extra cell asks.
 
@@ -227,62 +231,66 @@ within 1.5 nA, against a spread of several hundred nA between the two samples.
    * - tt
      - 1
      - 32.3623, 32.1868 uA
-     - 32.2588, 32.0845 uA
+     - 32.2587, 32.0844 uA
      - +175.5, +174.3 nA
    * - tt
      - 2
      - 32.1778, 32.4690 uA
-     - 32.0430, 32.3336 uA
+     - 32.0429, 32.3335 uA
      - -291.2, -290.6 nA
    * - ss_cold
      - 1
      - 32.3399, 32.1602 uA
-     - 32.2351, 32.0568 uA
+     - 32.2350, 32.0567 uA
      - +179.7, +178.3 nA
    * - ss_cold
      - 2
      - 32.1568, 32.4424 uA
-     - 32.0246, 32.3098 uA
+     - 32.0245, 32.3097 uA
      - -285.6, -285.2 nA
    * - ff_hot
      - 1
      - 32.4116, 32.2365 uA
-     - 32.2887, 32.1144 uA
+     - 32.2885, 32.1142 uA
      - +175.1, +174.3 nA
    * - ff_hot
      - 2
      - 32.2225, 32.5174 uA
-     - 32.0607, 32.3545 uA
+     - 32.0606, 32.3544 uA
      - -294.9, -293.8 nA
 
 Bias disturbance when CAL_MODE rises
 ------------------------------------
 
-When CAL_MODE rises, every source's current drops by about 43 % and recovers over about 5 us (tt, sample 1: the
-reference on DMPB is 18.5 uA 0.25 us after the edge, 27.5 uA at the first strobe 1.75 us after it, and 32.1 uA
-after 6.5 us). Unit 0 and the reference fall together, so their ratio holds, but pass A of the first unit is
-decided on currents about 15 % low. The comparator offset is then a larger share of each decision, which moves
-pass A by one code at ff_hot in sample 1 (co-simulation 3, model 4). The stored codes still agree, because the two
-passes are averaged. The 32-cycle wait after RST_N does not cover this, because CAL_MODE rises at its end.
+When CAL_MODE rises, the current of every source drops by about 45 % and recovers over about 6 us. In the tt run
+of sample 1 the reference on DMPB falls from 32.18 uA to 17.65 uA, is 27.68 uA at the first strobe 1.75 us after
+the edge, and 32.13 uA after 6.5 us, against 32.19 uA settled. The other corners and the other sample are alike
+(17.6 to 17.7 uA at the lowest, 27.2 to 28.0 uA at the first strobe). The bench does not show which block causes
+it. Unit 0 and the reference fall together, so their ratio holds, but pass A of the first unit is decided on
+currents about 15 % low, where the comparator offset is a larger share of each decision. At ff_hot in sample 1
+this moves pass A by one code (co-simulation 3, model 4). The stored codes still agree, because the two passes
+are averaged. The 32-cycle wait after RST_N does not cover this, because CAL_MODE rises at its end.
 
 Simulator settings and CPU time
 -------------------------------
 
 Both decks run at ``reltol`` 1e-4 with KLU. ngspice lowers ``trtol`` from 7 to 1 once XSPICE devices are present,
-which doubles the time steps around each strobe, so the co-simulation restores 7 with ``set xtrtol=7``. The static
-trials use ``trtol`` 40, because their inputs come from the operating point and their transient only has to
-regenerate the latch.
+which takes several times the time steps around each strobe. The co-simulation sets it to 20 with
+``set xtrtol=20``, and the static trials use ``trtol`` 40, because their inputs come from the operating point and
+their transient only has to regenerate the latch. The six runs of the table were also made with the co-simulation
+at ``trtol`` 7, and stored the same pass and stored codes at every corner and sample, with unit 0 less the
+reference within 0.1 nA of the figures above.
 
 Halving ``reltol`` to 5e-5 in both decks (``CALIBRATE_RELTOL=5e-5``) at tt leaves the codes of both samples
-unchanged (4 6 5 and 11 13 12, co-simulation and model alike), and moves unit 0 less the reference in the
-co-simulation by under 0.01 nA (+174.31 and -290.58 nA). That run took 71 + 196 and 76 + 194 CPU seconds.
+unchanged (4 6 5 and 11 13 12, co-simulation and model alike), and unit 0 less the reference in the
+co-simulation stays at +174.31 and -290.58 nA. That run took 53 + 96 and 58 + 95 CPU seconds.
 
-The budget is 300 CPU seconds a run. The tt runs above took 216 and 215 s, on a machine with about three other
-simulations running; the ss_cold and ff_hot runs took 304 to 354 s with about six, so the same run costs up to a
-half more on a busy machine. Each run parses the netlist twice (about 20 s each). The eight static trials take
-about 8 s each, an operating point of 2.7 s and about 100 time steps of strobe. The co-simulation of 11.55 us
-takes about 2,600 accepted time steps, of which each strobe with its trim edge takes about 200 and each quiet
-CAL_CLK edge about 17.
+The budget is 300 CPU seconds a run, and each run of the table took 147 to 167 s, all but a few seconds of it in
+ngspice. Each run parses the netlist twice (about 20 s each). The eight static trials take 6 to 8 s each, an
+operating point of 2.7 s and about 100 time steps of strobe. The co-simulation of 11.55 us takes about 1,900
+accepted time steps, of which each strobe with its trim edge takes about 110 and each quiet CAL_CLK edge about 12.
+The same run costs up to a half more on a machine with six other simulations running: at ``trtol`` 7 the runs took
+215 s with three others running and 304 to 354 s with six.
 
 All seven units
 ---------------
@@ -292,9 +300,9 @@ then benches/steer_harness_trim.spice, which buffers all 28 trim bits from the l
 CAL_DONE rises, 71.25 us after the start. The static trials of unit k hold the other units at code 8. In sample 2
 the extra cell sits on the reference bus, so every unit is 1 LSB short of it.
 
-The table holds the run of build/calibrate-all, as committed with this document. Its bench first stopped on the
-strobe of unit 0 that falls as SEL1 rises, and the figures come from the same waveforms and trials decoded again
-with ``benches/calibration.py --decode`` after that was mended.
+The table holds the run of build/calibrate-all, made before the co-simulation's ``trtol`` went from 7 to 20. Its
+bench first stopped on the strobe of unit 0 that falls as SEL1 rises, and the figures come from the same
+waveforms and trials decoded again with ``benches/calibration.py --decode`` after that was mended.
 
 .. list-table::
    :header-rows: 1
