@@ -70,7 +70,7 @@ def test_read_table_refuses_an_empty_file(tmp_path):
 NAMES = ["time", "v(xh.sel0)", "v(xh.sel1)", "v(xh.stb)", "v(xh.swap)", "v(decision)"] + [f"v(xh.t{bit})" for bit in range(4)]
 
 
-def search_wave(path, balance, offset=0.0, order=(0, 1)):
+def search_wave(path, balance, offset=0.0, order=(0, 1), stray_fall=False):
     """Waveform of one unit's search at 2 MHz, as steer_cal drives it, for a unit that balances at
     `balance` steps with a comparator offset of `offset` steps."""
     decide = calibration.search.step_comparator(balance, offset)
@@ -84,8 +84,13 @@ def search_wave(path, balance, offset=0.0, order=(0, 1)):
                          state["swap"] * VDD, state["decision"] * VDD] + [((state["code"] >> bit) & 1) * VDD for bit in range(4)])
         time += duration
 
+    state["stb"] = int(stray_fall)
     hold(1e-6)
     state["sel0"] = 1
+    if stray_fall:
+        # the unit before ends its last strobe on the edge that selects this one
+        hold(10e-9)
+        state["stb"] = 0
     for swap in order:
         state["swap"] = swap
         hold(1e-6)
@@ -115,6 +120,13 @@ def test_pass_codes_known_answer(tmp_path):
     assert calibration.pass_codes(found) == (4, 6)
     assert stored == 5
     assert start == pytest.approx(1e-6, abs=0.2e-6)
+
+
+def test_pass_codes_ignore_the_strobe_of_the_unit_before(tmp_path):
+    wave = search_wave(tmp_path / "wave.txt", balance=5.3, offset=1.2, stray_fall=True)
+    found, stored, _ = calibration.trials(wave, VDD)
+    assert calibration.pass_codes(found) == (4, 6)
+    assert stored == 5
 
 
 def test_pass_codes_catch_pass_b_first(tmp_path):
