@@ -51,7 +51,7 @@ crossings:
 
 # Verilated steer_cal for d_cosim, and the walking-one module that checks its pins
 # The bench's model waits COSIM_WAIT cycles after reset; the RTL's own default stays 32.
-COSIM_WAIT ?= 3
+COSIM_WAIT ?= 16
 STEER_CAL ?= rtl/steer_cal.sv
 COSIM = build/cosim
 

@@ -63,9 +63,10 @@ point with RST_N high, because the Verilated flops take their asynchronous reset
 then falls at 20 ns and rises at 100 ns.
 
 steer_cal waits WAIT_CYCLES rising edges of CAL_CLK after RST_N rises. The product keeps the default of 32. The
-bench's model is built with ``-GWAIT_CYCLES=3`` (``make cosim``, variable COSIM_WAIT), the least that steer_cal's
-reset synchroniser allows, so unit 0 is selected 1.25 us into the run and its code is stored at 11.25 us. The run
-stops 0.3 us later.
+bench's model is built with ``-GWAIT_CYCLES=16`` (``make cosim``, variable COSIM_WAIT), so unit 0 is selected
+and the six other units are parked 1.25 us into the run, its first strobe comes at 9.5 us and its code is stored
+at 17.75 us. The run stops 0.3 us later. A wait of 16 cycles is the shortest in steps of the plan's timing that
+covers the recovery of the bias after the units are parked (below).
 
 One extra unit cell (a w=1 l=15 nfet_01v8 source under its own w=1 l=1 cascode, on VBN and VCN) follows the DUT
 in the netlist, so that the DUT draws the same mismatch as in the other benches. The seed chooses its drain, so
@@ -146,7 +147,9 @@ Results
 -------
 
 The table holds the figures of ``signoff sim signoff/steer.toml calibration`` at each corner, on the schematic
-with the drawn unit_array from its merged extraction, as committed with this document. The offset bracket is the
+with the drawn unit_array from its merged extraction. These runs were made with a wait of 3 cycles and CAL_MODE
+raised at the end of the wait, before the change described under the bias disturbance below. The figures of the
+committed bench are those of the sign-off run in the README. The offset bracket is the
 range of comparator offset that the eight static decisions allow. CPU time is ngspice's, measurement deck plus
 co-simulation, and the whole run is a few seconds longer.
 
@@ -262,14 +265,19 @@ within 1.5 nA, against a spread of several hundred nA between the two samples.
 Bias disturbance when CAL_MODE rises
 ------------------------------------
 
-When CAL_MODE rises, the current of every source drops by about 45 % and recovers over about 6 us. In the tt run
-of sample 1 the reference on DMPB falls from 32.18 uA to 17.65 uA, is 27.68 uA at the first strobe 1.75 us after
-the edge, and 32.13 uA after 6.5 us, against 32.19 uA settled. The other corners and the other sample are alike
-(17.6 to 17.7 uA at the lowest, 27.2 to 28.0 uA at the first strobe). The bench does not show which block causes
-it. Unit 0 and the reference fall together, so their ratio holds, but pass A of the first unit is decided on
-currents about 15 % low, where the comparator offset is a larger share of each decision. At ff_hot in sample 1
-this moves pass A by one code (co-simulation 3, model 4). The stored codes still agree, because the two passes
-are averaged. The 32-cycle wait after RST_N does not cover this, because CAL_MODE rises at its end.
+When CAL_MODE rises and six units are parked, their source stacks collapse, and the extra gate charge pulls VBN
+down, so the current of every source drops by about 45 % and recovers over about 6 us. The first version of
+steer_cal raised CAL_MODE at the end of its wait, and with the bench's wait of 3 cycles the reference on DMPB fell
+from 32.18 uA to 17.65 uA and was still 27.68 uA at the first strobe, 1.75 us after the edge (tt, sample 1). Unit 0
+and the reference fall together, so their ratio holds, but at ff_hot in sample 1 pass A moved by one code
+(co-simulation 3, model 4). The stored codes still agreed.
+
+steer_cal now selects unit 0 and raises CAL_MODE at the start of its wait, so the wait covers the recovery. In the
+run with a wait of 16 cycles (``make cosim COSIM_WAIT=16``, then ``signoff sim signoff/steer.toml calibration
+--corner tt --samples 2``), DMPB read 32.18 uA before the edge, 18.07 uA 0.2 us after it, 31.52 uA after 4 us,
+32.11 uA after 6 us and 32.20 uA at the first strobe. Both samples stored the model's codes in both passes (4 6 5
+and 11 13 12), and each run took about 164 CPU seconds. When the selection moves from one unit to the next, one
+unit is parked as another is released, so their gate charges largely cancel.
 
 Simulator settings and CPU time
 -------------------------------

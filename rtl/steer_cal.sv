@@ -86,14 +86,15 @@ module steer_cal #(parameter int WAIT_CYCLES = 32) (
       code_a     <= '0;
     end else begin
       case (state)
-        WAITING:
-          if (wait_count == WAIT_WIDTH'(WAIT_LAST)) begin
-            state    <= CALIBRATING;
-            sel      <= 7'b1;
-            cal_mode <= 1'b1;
-          end else begin
-            wait_count <= wait_count + 1'b1;
-          end
+        // Park units 1 to 6 at the start of the wait, not at its end. Parking collapses six source
+        // stacks, whose gate charge pulls VBN down by about 45% for some 6 us, so the wait must
+        // cover that recovery as well as the start-up.
+        WAITING: begin
+          sel      <= 7'b1;
+          cal_mode <= 1'b1;
+          if (wait_count == WAIT_WIDTH'(WAIT_LAST)) state <= CALIBRATING;
+          else                                      wait_count <= wait_count + 1'b1;
+        end
 
         CALIBRATING: begin
           step <= (step == 5'(UNIT_CYCLES - 1)) ? '0 : step + 1'b1;

@@ -1,0 +1,107 @@
+# lagoon-steer datasheet
+
+lagoon-steer is a 10-bit current-steering sink DAC for SKY130, made for the excitation path of a bioimpedance front end. It sinks 0 to 255.75 uA into IOUT in steps of 250 nA over an electrode compliance of 1.1 to 2.9 V. The three MSBs steer seven thermometer units of 128 LSB and the seven LSBs steer binary sources of 1 to 64 LSB. Each MSB unit carries a 4-bit trim that a calibration controller sets once after reset, so the calibrated DNL stays within 0.8 LSB in 99% of mismatch draws.
+
+Every source is a cascoded nfet_01v8 cell, steered by a differential nfet_01v8 pair. The switch drains meet thick-oxide nfet_g5v0d10v5 cascodes on the output and on the two dump buses, whose common gate comes from a replica loop. No clamp touches the switch or source nodes, so no clamp leakage reaches IOUT, and every switch, source and cascode-source node stays below 1.75 V for any IOUT from 0 to 3.63 V.
+
+## Block diagram
+
+```
+ D[9:0], CLK -> data_path: input flops -> 3-to-7 decoder -> retiming flops
+                                                                  |
+                 switch_driver: calibration override (park, dump) -> swing-limited drivers -> switch pairs
+                                                                                     |         |
+ IREF -> bias_mirror (FSTRIM) -> VBN, VCN -> source_array: 15 cascoded segments -----+         |
+                                             7 trim DACs, keep-alive, half-step    OUTS   DMPM, DMPB
+                                                                                     |         |
+                                  cascode_bias: replica loop -> VG -> output cascode    dump cascodes
+                                                                           |               |
+                                                                         IOUT     cal_sense -> VDUMP
+                                                                                  (cross switch, 2 x 44 kOhm,
+                                                                                   bypass, StrongARM, SR latch)
+ RST_N, CAL_CLK -> steer_cal (logic) -> TRIM[27:0], CAL_MODE, SEL[6:0], SWAP, BYPASS_N, STROBE
+                                     <- DECISION
+```
+
+The analog part is steer_dac (cells/steer_dac.spice and the blocks it instantiates). The calibration controller is steer_cal (rtl/steer_cal.sv), synthesised with the stock OpenROAD flow on sky130hd. The source array (unit_array) is drawn in common centroid with a ring of dummies (doc/layout.rst).
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| IOUT | output (sink) | 0 to 3.63 V, specified 1.1 to 2.9 V | DAC current, 0 to 255.75 uA into the pin |
+| VDUMP | supply | 3.3 V | dump return; join it to VDDH at the chip level. It is a pin of its own so that the dump current can be kept out of the supply power |
+| IREF | input | about 0.7 V | 10 uA reference current, sunk by the pin |
+| FSTRIM[4:0] | input | 1.8 V CMOS | full-scale trim, code 16 nominal, about 1% a step |
+| D[9:0] | input | 1.8 V CMOS | data code, taken on the rising edge of CLK |
+| CLK | input | 1.8 V CMOS | 10 MHz sample clock |
+| CAL_CLK | input | 1.8 V CMOS | 2 MHz calibration clock |
+| RST_N | input | 1.8 V CMOS | low resets the logic and presets every trim to code 8; calibration starts when it rises |
+| CAL_DONE | output | 1.8 V CMOS | high once every MSB unit is trimmed |
+| VDDA, VDDD | supply | 1.8 V | analog bias and drivers; logic |
+| VDDH | supply | 3.3 V | replica amplifier, comparator, level shifters, calibration switches |
+| VSS | ground | 0 V | one ground for every block |
+
+The latency from D to IOUT is two CLK cycles. steer_dac alone brings the calibration interface out as ports (TRIM[27:0], CAL_MODE, SEL[6:0], SWAP, BYPASS_N, STROBE, DECISION), and steer_cal drives them through buffer cells.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.62 | 1.8 | 1.98 | V |
+| VDDH, VDUMP | 2.97 | 3.3 | 3.63 | V |
+| Temperature | 0 | 25 | 85 | C |
+| IREF | | 10 | | uA |
+| CLK | | 10 | | MHz |
+| CAL_CLK | | 2 | | MHz |
+| IOUT voltage, specified | 1.1 | | 2.9 | V |
+| IOUT voltage, safe for the circuit | 0 | | 3.63 | V |
+| Load in the benches | | 1 kOhm in parallel with 5 pF, returned to 2.0 V | | |
+
+The circuit was simulated at three corners: tt (1.8 and 3.3 V, 25 C), ss_cold (slow devices, 1.62 and 2.97 V, 0 C, resistors and capacitors high) and ff_hot (fast devices, 1.98 and 3.63 V, 85 C, resistors and capacitors low).
+
+## Electrical characteristics
+
+Min, typ and max are taken over the three corners, and over both mismatch seeds where a row is sampled. Typ is the tt figure. The source column says where each figure comes from: the model (the Python model fed with block simulations at the same corner and seed), the schematic, or the schematic with the drawn source array simulated from its extraction (array extracted). Every figure is from `signoff run signoff/steer.toml` or `signoff run signoff/array.toml`, and the bench that prints it is named.
+
+<!-- characteristics: written by doc/datasheet.py from the run's values.csv; do not edit by hand -->
+<!-- end of characteristics -->
+
+## Calibration
+
+After RST_N rises, steer_cal waits 32 CAL_CLK cycles (16 us) so that the bias and the replica loop have settled, then trims units 0 to 6 in turn. While a unit is trimmed, CAL_MODE steers every binary source, the extra LSB and a half-step cell to DMPB and the unit to DMPM, parks the other six units, holds FSTRIM at code 16 and opens the bypass of the two sense loads. The comparator then sees the unit against the binary sum plus one LSB. CLK is not needed during calibration.
+
+Each unit is searched twice, MSB first, with the sense loads exchanged in the second pass, and stores the rounded average of the two codes, which cancels the comparator offset and the load mismatch.
+
+| Event | CAL_CLK rising edges after SEL selects the unit |
+|---|---|
+| first trial of pass A (code 8) | 2 |
+| STROBE high (falling edge, 750 ns after the trial) | 3.5 |
+| decision registered, STROBE low, next trial | 4 |
+| SWAP high, pass B | 10 |
+| first trial of pass B | 12 |
+| code stored, next unit selected | 20 |
+
+A unit takes 20 cycles (10 us), and CAL_DONE rises on the 172nd rising edge after RST_N rises, about 86 us at 2 MHz. Until then IOUT carries only the keep-alive current. The controller's states and its test are in doc/logic.rst, and the co-simulated calibration with the transistors is in doc/calibration.rst.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the noise at the comparator input while calibrating is an estimate from a `.noise` run of the whole circuit in its calibration state (bench sense_noise). It stays near 0.3 mV rms, an eighth of one trim step, at every corner. The output noise of the DAC in normal operation has not been simulated.
+
+## Typical curves
+
+The plots are made by `python3 doc/datasheet.py`, from the values of the last sign-off run and from the model at tt with the block figures of its first seed.
+
+![Transfer curve](datasheet_transfer.png)
+
+![DNL and INL of one calibrated draw](datasheet_linearity.png)
+
+![Calibrated DNL and INL over 1,000 draws](datasheet_histogram.png)
+
+![Full-scale step into 1 kOhm and 5 pF](datasheet_step.png)
+
+![Layout of the source array](unit_array.png)
+
+## What is not verified
+
+<!-- not verified: kept by hand -->
