@@ -56,8 +56,11 @@ Sequence
 
 While RST_N is low, every trim is at code 8, and SEL, CAL_MODE, SWAP, BYPASS_N, STROBE and CAL_DONE are low.
 After RST_N rises, steer_cal counts WAIT_CYCLES rising edges (16 us) and then calibrates units 0 to 6 in turn.
-A unit takes 20 cycles (10 us). The table gives the events in cycles from the rising edge at which SEL selects
-the unit.
+SEL selects unit 0 and CAL_MODE and BYPASS_N rise on the third edge, at the start of the wait, because parking
+units 1 to 6 pulls the bias down for some 6 us (doc/calibration.rst), and the wait must cover that recovery as
+well as the start-up. A unit takes 20 cycles (10 us). The table gives the events in cycles from the rising edge at
+which the unit's calibration starts, which is the edge that selects it for units 1 to 6 and the 32nd edge for
+unit 0.
 
 .. list-table::
    :header-rows: 1
@@ -159,8 +162,8 @@ Each calibration is checked for the following:
 
 - every trial code, both pass codes and the stored code of each unit, against the model;
 - the other units' trims (stored codes before the unit, 8 after it) at every strobe;
-- CAL_MODE rising on the 32nd edge after RST_N (the default wait), the first strobe after the 35th, and no strobe
-  before the wait;
+- CAL_MODE rising on the third edge after RST_N, the first strobe after the 35th (the default wait of 32), and
+  no strobe before the wait;
 - each strobe rising on a falling edge 750 ns after the trim change (1750 ns after SEL or SWAP for a pass's first
   bit), and falling half a cycle later on a rising edge;
 - CAL_DONE on the 172nd edge, with SEL, CAL_MODE, SWAP, BYPASS_N and STROBE low and the codes held for 20 cycles;
