@@ -262,17 +262,18 @@ strobe_rise to strobe_fall and the STROBE port.
      - 49.98
      - flow_setup (at least 0)
    * - hold_slack_ns, worst of both corners
-     - 0.116
+     - 0.122
      - flow_hold (at least 0)
    * - cells (tap cells included)
-     - 458
+     - 471
      -
    * - area_um2
-     - 3613.5
+     - 3712.3
      -
 
 The worst setup slack is that of the 50 ns bound on RST_N. Of the clocked paths, DECISION into the trim registers
 has the least setup slack (95.6 ns at the slow corner), and the half-cycle path into strobe_rise has 246.6 ns. The
 worst hold slack is the removal check of the synchronised reset at the fast corner. The figures are from
-``signoff sim signoff/steer.toml flow --corner tt`` at commit 7f8a28f, which took 312 s of CPU time
-(310 s of wall time).
+``signoff sim signoff/steer.toml flow --corner tt`` on the controller that parks the units at the start of
+its wait, which took 190 s of CPU time (198 s of wall time). The detail of the paths above is from the earlier run
+of the first version, which gave the same setup slack.
