@@ -5,7 +5,7 @@
 #
 # Each named bench is run at one corner (tt unless --corner names another) as it stands and once more
 # with every reltol in its .control block halved, through `signoff sim` on a scratch configuration
-# under build/convergence/. Every binding row of the bench is checked, the locked ones and the
+# under build/convergence/. A bench's post script runs after both. Every binding row of the bench is checked, the locked ones and the
 # project's own.
 import argparse
 import pathlib
@@ -58,6 +58,14 @@ def limits_of(bench, rows):
     return found
 
 
+def bench_entry(name, deck, post=None):
+    """A [[bench]] table of the scratch configuration, with the bench's post script where it has one."""
+    text = f'[[bench]]\nname = "{name}"\ndeck = "{deck}"\n'
+    if post:
+        text += f'post = "{post}"\n'
+    return text
+
+
 def corner_names(limits):
     return [corner["name"] for corner in limits["corner"]]
 
@@ -86,7 +94,8 @@ def main(arguments):
     options = parse_arguments(arguments, corner_names(limits))
     corner = options.corner
     rows = limits["spec"] + config.get("spec", [])
-    decks = {entry["name"]: entry["deck"] for entry in config["bench"]}
+    decks = {entry["name"]: entry["deck"] for entry in config["bench"] if "deck" in entry}
+    posts = {entry["name"]: entry.get("post") for entry in config["bench"]}
     scratch = ROOT / "build" / "convergence"
     scratch.mkdir(parents=True, exist_ok=True)
     failed = False
@@ -104,8 +113,8 @@ def main(arguments):
         variables = "".join(f'{key} = "{value}"\n' for key, value in config.get("vars", {}).items())
         scratch_config.write_text(
             f'include = "signoff/steer.limits.toml"\n\n[vars]\n{variables}{cells}\n'
-            f'[[bench]]\nname = "{bench}"\ndeck = "{decks[bench]}"\n\n'
-            f'[[bench]]\nname = "{bench}_half"\ndeck = "{halved.relative_to(ROOT)}"\n')
+            + bench_entry(bench, decks[bench], posts[bench]) + "\n"
+            + bench_entry(f"{bench}_half", halved.relative_to(ROOT), posts[bench]))
 
         print(f"convergence: {bench} at {corner}, as written and with reltol halved", flush=True)
         base_output = run(scratch_config, bench, corner)

@@ -7,7 +7,7 @@
 #   cells        48 independent unit cells on bias_mirror, mismatch on: cell sigma
 #   comparators  independent cal_sense copies, mismatch on: load mismatch and comparator offset
 #   output       every analog block but data_path, mismatch off: output resistance at full scale,
-#                settling time constant and falling-step tail into 1 kOhm parallel 5 pF to 2.0 V
+#                settling time constant and falling-step tail of IOUT into 1 kOhm parallel 5 pF to 2.0 V
 import math
 import os
 import pathlib
@@ -27,7 +27,7 @@ SIGMA_CELLS = 48
 COMPARATORS = 6
 SEARCH_STEPS = 6
 SENSE_CURRENT = 32e-6
-TAIL_NS = (10, 15, 20, 30, 40, 60, 80, 120, 160)
+TAIL_NS = (2, 5, 10, 15, 20, 30, 40, 60, 80, 120, 160)
 LSB = 250e-9
 
 # Differential noise at the comparator input while calibrating, from the sense_noise bench (.noise estimate,
@@ -247,7 +247,8 @@ def output_deck(env, waveform):
               "option klu reltol=1e-7 abstol=1e-15 vntol=1e-9", f"echo \"# model output\" > {waveform}.txt"]
 
     # code 0, then full scale at two output levels
-    lines += ["op", "let current = -i(vsense)", f"echo \"zero_a $&current\" >> {waveform}.txt",
+    lines += ["op", "let current = -i(vsense)", "let volts = v(iout)", f"echo \"zero_a $&current\" >> {waveform}.txt",
+              f"echo \"zero_v $&volts\" >> {waveform}.txt",
               f"alter vlevel dc = {vdd:g}", "op",
               "let full_a = -i(vsense)", "let full_v = v(iout)", "set full_a = $&full_a", "set full_v = $&full_v",
               f"echo \"full_a $&full_a\" >> {waveform}.txt", f"echo \"full_v $&full_v\" >> {waveform}.txt",
@@ -257,7 +258,7 @@ def output_deck(env, waveform):
 
     # steps up at 10 ns and down at 210 ns
     lines += ["alter vret dc = 2.0", "alter vlevel dc = 0", "option reltol=1e-5 abstol=1e-13 vntol=1e-7",
-              "save v(iout) i(vsense)", "tran 0.05n 420n 0 0.2n",
+              "save v(iout) i(vsense)", "tran 0.1n 420n 0 0.5n",
               "let pin = -i(vsense)", f"wrdata {waveform}_wave.txt v(iout) pin",
               "echo \"model output: done\"", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -310,10 +311,11 @@ def comparator_figures(values):
     return loads.mean(), relative, offsets, np.max(high - low)
 
 
-def output_figures(values, time, volts, pin):
+def output_figures(values, time, volts):
     r_out = values["raise_v"] / values["raise_a"]
     tau = settling.time_constant(time, volts, 10.2e-9, 210e-9, values["full_v"])
-    tail = settling.tail(time, pin, 10.2e-9, 210.2e-9, values["zero_a"], values["full_a"], np.array(TAIL_NS) * 1e-9)
+    tail_v = settling.tail(time, volts, 10.2e-9, 210.2e-9, values["zero_v"], values["full_v"], np.array(TAIL_NS) * 1e-9)
+    tail = -tail_v / transfer.LOAD_OHM
     return r_out, tau, tail
 
 
@@ -328,13 +330,13 @@ def main():
     cells = readout.read(simulate(env, "cells", cells_deck(env, "cells.txt")))
     comparators = readout.read(simulate(env, "comparators", comparator_deck(env, "comparators.txt")))
     output_path = simulate(env, "output", output_deck(env, "output"))
-    output = readout.read(output_path, ("zero_a", "full_a", "full_v", "raise_a", "raise_v"))
-    time, (volts, pin) = settling.read_waveform(output_path.with_name("output_wave.txt"))
+    output = readout.read(output_path, ("zero_a", "zero_v", "full_a", "full_v", "raise_a", "raise_v"))
+    time, (volts, _) = settling.read_waveform(output_path.with_name("output_wave.txt"))
 
     units, binaries, extra, half, keepalive = static_figures(static)
     sigma, cell_mean = cell_sigma(cells)
     load_ohm, load_mismatch, offsets, resolution = comparator_figures(comparators)
-    r_out, tau, tail = output_figures(output, time, volts, pin)
+    r_out, tau, tail = output_figures(output, time, volts)
     noise_v = SENSE_NOISE_MV_RMS[corner] * 1e-3
 
     params = draws.Parameters(

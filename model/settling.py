@@ -1,9 +1,9 @@
 # Step response of the output
 #
 #   tau      = (t(0.1 %) - t(10 %)) / ln(100)      last times the error leaves each band after a rising step
-#   tail(t)  = (I_pin(t_fall + t) - I_zero) + (I_pin(t_rise + t) - I_full)
-# The drain capacitance of the output carries the same current after either step with opposite signs, so the
-# sum keeps only what the falling step adds, the recharge of OUTS through the output cascode.
+#   tail(t)  = (V(t_fall + t) - V_zero) + (V(t_rise + t) - V_full)
+# The output pole gives the same error after either step with opposite signs, so the sum keeps only what
+# the falling step adds, the recharge of OUTS through the output cascode.
 import math
 
 import numpy as np
@@ -65,13 +65,14 @@ def time_constant(time, value, step_s, end_s, final):
     return (t001 - t10) / math.log(100)
 
 
-def tail(time, pin, rise_s, fall_s, low, high, delays_s):
-    """Pin current that the falling step leaves beyond the mirror image of the rising one, at each delay."""
+def tail(time, signal, rise_s, fall_s, low, high, delays_s):
+    """What the falling step leaves beyond the mirror image of the rising one, at each delay. low and high
+    are the settled values before the rising and after it."""
     delays_s = np.asarray(delays_s, dtype=float)
     if not rise_s < fall_s:
         raise ValueError("the rising step must come first")
     if fall_s + delays_s[-1] > time[-1] or rise_s + delays_s[-1] > fall_s:
         raise ValueError("the record does not hold the last tail point after both steps")
-    falling = np.interp(fall_s + delays_s, time, pin) - low
-    rising = np.interp(rise_s + delays_s, time, pin) - high
+    falling = np.interp(fall_s + delays_s, time, signal) - low
+    rising = np.interp(rise_s + delays_s, time, signal) - high
     return falling + rising

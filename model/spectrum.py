@@ -1,8 +1,9 @@
 # Output spectrum of a full-scale sine
 #
 #   code(k)  = round(511.5 + 511.5 sin(2 pi k / 200)),   one period of 50 kHz at 10 MS/s
-#   p(t)     = I(code(k)) held for a sample + tail(t - t_k) * max(0, I(k-1) - I(k)) / I_fs
-#   V(f)     = -R_load P(f) / (1 + j 2 pi f tau)
+#   p(t)     = I(code(k)) held for a sample
+#   q(t)     = sum over falling steps of tail(t - t_k) * (I(k-1) - I(k)) / I_fs
+#   V(f)     = -R_load (P(f) / (1 + j 2 pi f tau) + Q(f))       the tail is read at the output, after the pole
 #   SFDR     = |V(f0)| / max |V(n f0)|, n = 2 .. fs / (2 f0)
 import numpy as np
 
@@ -44,6 +45,11 @@ def output_spectrum(sample_currents, tau_s, tail_times_s=(), tail_a=(), full_sca
     step_s = 1.0 / (sample_rate * oversample)
     held = np.repeat(sample_currents, oversample, axis=-1)
 
+    # settle through the output pole
+    spectrum = np.fft.rfft(held, axis=-1)
+    frequency = np.fft.rfftfreq(held.shape[-1], step_s)
+    spectrum = spectrum / (1 + 2j * np.pi * frequency * tau_s)
+
     # add the tail of every falling step
     if len(tail_times_s):
         if full_scale_a is None or not full_scale_a > 0:
@@ -52,12 +58,7 @@ def output_spectrum(sample_currents, tau_s, tail_times_s=(), tail_a=(), full_sca
         impulses = np.zeros_like(held)
         impulses[..., ::oversample] = falling
         kernel = tail_kernel(tail_times_s, tail_a, full_scale_a, held.shape[-1], step_s)
-        held = held + np.fft.irfft(np.fft.rfft(impulses, axis=-1) * np.fft.rfft(kernel), n=held.shape[-1], axis=-1)
-
-    # settle through the output pole
-    spectrum = np.fft.rfft(held, axis=-1)
-    frequency = np.fft.rfftfreq(held.shape[-1], step_s)
-    spectrum = spectrum / (1 + 2j * np.pi * frequency * tau_s)
+        spectrum = spectrum + np.fft.rfft(impulses, axis=-1) * np.fft.rfft(kernel)
     return np.abs(spectrum[..., : samples // 2 + 1])
 
 

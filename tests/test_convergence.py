@@ -69,3 +69,11 @@ def test_unknown_corner_or_no_bench_fails():
 def test_corners_come_from_the_limits():
     limits = {"corner": [{"name": "tt"}, {"name": "ss_cold"}, {"name": "ff_hot"}]}
     assert convergence.corner_names(limits) == ["tt", "ss_cold", "ff_hot"]
+
+
+def test_scratch_bench_keeps_its_post_script():
+    entry = convergence.bench_entry("agreement_half", "build/convergence/agreement_half.sp",
+                                    "python3 benches/agreement.py")
+    assert entry == ('[[bench]]\nname = "agreement_half"\ndeck = "build/convergence/agreement_half.sp"\n'
+                     'post = "python3 benches/agreement.py"\n')
+    assert "post" not in convergence.bench_entry("sense", "benches/sense.sp")
