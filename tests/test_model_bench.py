@@ -1,0 +1,166 @@
+# Model and agreement benches
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from model import transfer
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LSB = 250e-9
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load("model")
+agreement = load("agreement")
+
+
+# model bench
+
+def test_cell_sigma_of_known_currents():
+    currents = 250e-9 * (1 + 0.01 * np.tile([-1.0, 1.0], bench.SIGMA_CELLS // 2))
+    values = {f"cell{index}": value for index, value in enumerate(currents)}
+    sigma, mean = bench.cell_sigma(values)
+    expected = 0.01 * np.sqrt(bench.SIGMA_CELLS / (bench.SIGMA_CELLS - 1))
+    assert sigma == pytest.approx(expected, rel=1e-9)
+    assert mean == pytest.approx(250e-9)
+
+
+def test_missing_cell_fails():
+    values = {f"cell{index}": 250e-9 for index in range(bench.SIGMA_CELLS - 1)}
+    with pytest.raises(ValueError, match="missing"):
+        bench.cell_sigma(values)
+
+
+def comparator_values(offsets_mv, mismatch_mv=None):
+    values = {}
+    mismatch_mv = mismatch_mv if mismatch_mv is not None else [0.0] * bench.COMPARATORS
+    for copy, (offset, mismatch) in enumerate(zip(offsets_mv, mismatch_mv)):
+        values.update({f"load{copy}": 44e3, f"mismatch{copy}": mismatch * 1e-3,
+                       f"vin_low{copy}": (offset - 0.2) * 1e-3, f"vin_high{copy}": (offset + 0.2) * 1e-3,
+                       f"tried_low{copy}": 1, f"tried_high{copy}": 1})
+    return values
+
+
+def test_comparator_offsets_are_the_middle_of_each_bracket():
+    offsets = np.linspace(-2.0, 3.0, bench.COMPARATORS)
+    mismatch = np.linspace(1.0, -1.5, bench.COMPARATORS)
+    load_ohm, relative, found, resolution = bench.comparator_figures(comparator_values(offsets, mismatch))
+    assert load_ohm == pytest.approx(44e3)
+    assert found * 1e3 == pytest.approx(offsets)
+    assert resolution == pytest.approx(0.4e-3)
+
+    # v(SA) - v(SB) of +1 mV at 32 uA means load A is the smaller one
+    assert relative[0] == pytest.approx(-1e-3 / (44e3 * 32e-6))
+
+
+def test_comparator_that_never_changed_its_mind_fails():
+    values = comparator_values([0.5] * bench.COMPARATORS)
+    values["tried_high2"] = 0
+    with pytest.raises(ValueError, match="comparator 2"):
+        bench.comparator_figures(values)
+
+
+def test_static_figures_take_the_half_step_from_the_difference():
+    values = {f"unit{unit}_code{code}": (126 + 0.25 * code) * LSB for unit in range(7) for code in range(16)}
+    values.update({f"binary{bit}": LSB * 2 ** bit for bit in range(7)})
+    values.update({"keepalive": 57e-9, "extra": 250e-9, "extra_and_half": 278e-9})
+    units, binaries, extra, half, keepalive = bench.static_figures(values)
+    assert units.shape == (7, 16)
+    assert units[3, 8] == pytest.approx(128 * LSB)
+    assert half == pytest.approx(28e-9)
+    assert binaries[6] == pytest.approx(64 * LSB)
+
+
+def test_unknown_kit_cell_fails():
+    with pytest.raises(RuntimeError, match="nokit"):
+        bench.kit_cells(["sky130_fd_sc_hd__nokit_1"], "")
+
+
+def test_kit_cell_already_in_the_netlist_is_left_out():
+    netlist = ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n"
+    assert bench.kit_cells(["sky130_fd_sc_hd__buf_2"], netlist) == ""
+    assert bench.kit_cells(["sky130_fd_sc_hd__buf_2"], "").startswith(".subckt sky130_fd_sc_hd__buf_2 ")
+
+
+def test_bench_without_its_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_DIR"):
+        bench.environment()
+
+
+# agreement
+
+CODES = [0, 1, 127, 128, 255, 256, 383, 384, 511, 512, 639, 640, 767, 768, 1022, 1023]
+
+
+def agreement_values(error_lsb=None, order=None):
+    units = LSB * np.array([128.0, 128.3, 127.8, 128.1, 127.9, 128.2, 128.0])
+    binaries = LSB * 2.0 ** np.arange(7)
+    keep, r_out = 57e-9, 400e6
+    full_v = 2.0 - 1e3 * transfer.static_sum(units, binaries, keep)[-1]
+    curve = transfer.with_output_resistance(transfer.static_sum(units, binaries, keep), r_out, full_v)
+    measured = curve[CODES].copy()
+    step = (measured[-1] - measured[0]) / 1023
+    for code, error in (error_lsb or {}).items():
+        measured[CODES.index(code)] += error * step
+    order = order or list(range(16))
+    values = {}
+    for index, position in enumerate(order):
+        values[f"code{index}"] = CODES[position]
+        values[f"current{index}"] = measured[position]
+    values.update({f"unit{unit}": units[unit] for unit in range(7)})
+    values.update({f"binary{bit}": binaries[bit] for bit in range(7)})
+    full_v = 2.0 - 1e3 * measured[-1]
+    raised_a = measured[-1] + 0.9 / r_out
+    values.update({"keepalive": keep, "full_v": full_v, "raised_v": full_v + 0.9, "raised_a": raised_a})
+    return values
+
+
+def test_model_fed_from_its_own_run_agrees_exactly():
+    codes, errors, r_out, step = agreement.compare(agreement_values())
+    assert np.abs(errors).max() < 1e-6
+    assert r_out == pytest.approx(400e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [None, list(range(15, -1, -1))])
+def test_worst_code_and_sign_in_either_order(order):
+    codes, errors, _, _ = agreement.compare(agreement_values({384: -0.2, 767: 0.12}, order))
+    worst = int(np.argmax(np.abs(errors)))
+    assert codes[worst] == 384
+    assert errors[worst] == pytest.approx(-0.2, abs=1e-4)
+    codes, errors, _, _ = agreement.compare(agreement_values({384: 0.12, 767: -0.2}, order))
+    assert codes[int(np.argmax(np.abs(errors)))] == 767
+
+
+def test_repeated_code_fails():
+    values = agreement_values()
+    values["code3"] = 127
+    with pytest.raises(ValueError, match="distinct"):
+        agreement.compare(values)
+
+
+def test_agreement_without_its_file_fails(tmp_path, capsys):
+    assert agreement.main(["agreement", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_agreement_with_a_garbled_file_fails(capsys):
+    assert agreement.main(["agreement", str(CASES / "model_static_garbled.txt")]) == 1
+
+
+def test_agreement_reads_its_file_back(tmp_path, capsys):
+    values = agreement_values({511: 0.05})
+    path = tmp_path / "agreement.txt"
+    path.write_text("".join(f"{name} {float(value)!r}\n" for name, value in values.items()))
+    assert agreement.main(["agreement", str(path)]) == 0
+    output = capsys.readouterr().out
+    assert "worst_code = 511" in output
+    assert float(output.split("max_error_lsb = ")[1]) == pytest.approx(0.05, abs=1e-4)
