@@ -2,7 +2,7 @@
 # Model against transistors
 #
 #   S(code)  = I_keep + units on + binaries on         segment currents of the same run, at full scale
-#   R_out    = (V_raised - V_full) / (I_raised - I_full)
+#   R_out    = (V(return 3.0 V) - V(return 2.0 V)) / (I(return 3.0 V) - I(return 2.0 V)), at full scale
 #   error(c) = (I_measured(c) - I_model(c)) / step,    step = (I(1023) - I(0)) / 1023 of the transistors
 import os
 import pathlib
@@ -21,7 +21,7 @@ CODES = 16
 def expected_names():
     names = [f"code{index}" for index in range(CODES)] + [f"current{index}" for index in range(CODES)]
     names += [f"unit{unit}" for unit in range(transfer.UNITS)] + [f"binary{bit}" for bit in range(transfer.BITS)]
-    return names + ["keepalive", "full_v", "raised_v", "raised_a"]
+    return names + ["keepalive", "full_v", "raise_v", "raise_a"]
 
 
 def compare(values):
@@ -41,8 +41,9 @@ def compare(values):
     binaries = readout.series(values, "binary", transfer.BITS)
     if min(units + binaries) <= 0:
         raise ValueError("a segment carries no current at full scale")
-    full_scale = measured[-1]
-    r_out = (values["raised_v"] - values["full_v"]) / (values["raised_a"] - full_scale)
+    if not values["raise_a"] > 0:
+        raise ValueError(f"full scale did not grow with the output voltage ({values['raise_a']:.3g} A)")
+    r_out = values["raise_v"] / values["raise_a"]
     sums = transfer.static_sum(units, binaries, values["keepalive"])
     model = transfer.with_output_resistance(sums, r_out, values["full_v"])[codes]
 

@@ -70,62 +70,118 @@ save @m.xh.xdut.xswitch.xbit4.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitc
 save @m.xh.xdut.xswitch.xbit6.xso.msky130_fd_pr__nfet_01v8[id]
 save @m.xh.xdut.xsrc.xck.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 1560n 0 2n
+set numdgt=12
 echo "# agreement" > agreement.txt
 
-* settled output at each code, from the last 28 ns before the next code arrives
-compose codes values 0 1 127 128 255 256 383 384 511 512 639 640 767 768 1022 1023
-let k = 0
-while k < 16
-  let tstart = 250n + k*80n
-  let tend = 278n + k*80n
-  let code_k = codes[k]
-  meas tran vout_k avg v(iout) from=$&tstart to=$&tend
-  let current = (2.0 - vout_k)/1k
-  echo "code$&k $&code_k" >> agreement.txt
-  echo "current$&k $&current" >> agreement.txt
-  let k = k + 1
-end
+* settled load current at each code, from the last 28 ns before the next code arrives
+* Each value is printed, because echo keeps only six digits.
+let load_current = (v(ret) - v(iout))/1k
+meas tran current0 avg load_current from=250n to=278n
+let code0 = 0
+print code0 >> agreement.txt
+print current0 >> agreement.txt
+meas tran current1 avg load_current from=330n to=358n
+let code1 = 1
+print code1 >> agreement.txt
+print current1 >> agreement.txt
+meas tran current2 avg load_current from=410n to=438n
+let code2 = 127
+print code2 >> agreement.txt
+print current2 >> agreement.txt
+meas tran current3 avg load_current from=490n to=518n
+let code3 = 128
+print code3 >> agreement.txt
+print current3 >> agreement.txt
+meas tran current4 avg load_current from=570n to=598n
+let code4 = 255
+print code4 >> agreement.txt
+print current4 >> agreement.txt
+meas tran current5 avg load_current from=650n to=678n
+let code5 = 256
+print code5 >> agreement.txt
+print current5 >> agreement.txt
+meas tran current6 avg load_current from=730n to=758n
+let code6 = 383
+print code6 >> agreement.txt
+print current6 >> agreement.txt
+meas tran current7 avg load_current from=810n to=838n
+let code7 = 384
+print code7 >> agreement.txt
+print current7 >> agreement.txt
+meas tran current8 avg load_current from=890n to=918n
+let code8 = 511
+print code8 >> agreement.txt
+print current8 >> agreement.txt
+meas tran current9 avg load_current from=970n to=998n
+let code9 = 512
+print code9 >> agreement.txt
+print current9 >> agreement.txt
+meas tran current10 avg load_current from=1050n to=1078n
+let code10 = 639
+print code10 >> agreement.txt
+print current10 >> agreement.txt
+meas tran current11 avg load_current from=1130n to=1158n
+let code11 = 640
+print code11 >> agreement.txt
+print current11 >> agreement.txt
+meas tran current12 avg load_current from=1210n to=1238n
+let code12 = 767
+print code12 >> agreement.txt
+print current12 >> agreement.txt
+meas tran current13 avg load_current from=1290n to=1318n
+let code13 = 768
+print code13 >> agreement.txt
+print current13 >> agreement.txt
+meas tran current14 avg load_current from=1370n to=1398n
+let code14 = 1022
+print code14 >> agreement.txt
+print current14 >> agreement.txt
+meas tran current15 avg load_current from=1450n to=1478n
+let code15 = 1023
+print code15 >> agreement.txt
+print current15 >> agreement.txt
 
 * segment currents through their output switches at full scale
-meas tran segment avg @m.xh.xdut.xswitch.xunit0.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "unit0 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xunit1.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "unit1 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xunit2.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "unit2 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xunit3.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "unit3 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xunit4.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "unit4 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xunit5.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "unit5 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xunit6.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "unit6 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xbit0.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "binary0 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xbit1.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "binary1 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xbit2.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "binary2 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xbit3.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "binary3 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xbit4.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "binary4 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xbit5.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "binary5 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xswitch.xbit6.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "binary6 $&segment" >> agreement.txt
-meas tran segment avg @m.xh.xdut.xsrc.xck.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-echo "keepalive $&segment" >> agreement.txt
+meas tran unit0 avg @m.xh.xdut.xswitch.xunit0.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print unit0 >> agreement.txt
+meas tran unit1 avg @m.xh.xdut.xswitch.xunit1.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print unit1 >> agreement.txt
+meas tran unit2 avg @m.xh.xdut.xswitch.xunit2.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print unit2 >> agreement.txt
+meas tran unit3 avg @m.xh.xdut.xswitch.xunit3.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print unit3 >> agreement.txt
+meas tran unit4 avg @m.xh.xdut.xswitch.xunit4.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print unit4 >> agreement.txt
+meas tran unit5 avg @m.xh.xdut.xswitch.xunit5.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print unit5 >> agreement.txt
+meas tran unit6 avg @m.xh.xdut.xswitch.xunit6.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print unit6 >> agreement.txt
+meas tran binary0 avg @m.xh.xdut.xswitch.xbit0.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print binary0 >> agreement.txt
+meas tran binary1 avg @m.xh.xdut.xswitch.xbit1.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print binary1 >> agreement.txt
+meas tran binary2 avg @m.xh.xdut.xswitch.xbit2.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print binary2 >> agreement.txt
+meas tran binary3 avg @m.xh.xdut.xswitch.xbit3.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print binary3 >> agreement.txt
+meas tran binary4 avg @m.xh.xdut.xswitch.xbit4.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print binary4 >> agreement.txt
+meas tran binary5 avg @m.xh.xdut.xswitch.xbit5.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print binary5 >> agreement.txt
+meas tran binary6 avg @m.xh.xdut.xswitch.xbit6.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print binary6 >> agreement.txt
+meas tran keepalive avg @m.xh.xdut.xsrc.xck.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
+print keepalive >> agreement.txt
 
-* full scale with the return at 3.0 V
-meas tran vout_full avg v(iout) from=1450n to=1478n
-meas tran vout_raised avg v(iout) from=1530n to=1558n
-meas tran vret_raised avg v(ret) from=1530n to=1558n
-let current = (vret_raised - vout_raised)/1k
-echo "full_v $&vout_full" >> agreement.txt
-echo "raised_v $&vout_raised" >> agreement.txt
-echo "raised_a $&current" >> agreement.txt
+* full scale with the return raised to 3.0 V, as differences from the reading at 2.0 V
+meas tran full_v avg v(iout) from=1450n to=1478n
+let rise_current = load_current - current15
+let rise_voltage = v(iout) - full_v
+meas tran raise_a avg rise_current from=1530n to=1558n
+meas tran raise_v avg rise_voltage from=1530n to=1558n
+print full_v >> agreement.txt
+print raise_a >> agreement.txt
+print raise_v >> agreement.txt
 echo "agreement: 16 codes written to agreement.txt"
 .endc
 .end

@@ -1,12 +1,12 @@
 # Deck results
 #
-# The model's decks echo one "name value" pair a line into a results file of their own. A value that
+# The model's decks write one "name value" or "name = value" pair a line into a results file of their own. A value that
 # ngspice could not compute (a failed meas keeps an old value, a missing vector prints an error line
 # instead) must never reach the model, so every line is checked and every expected name must appear.
 import math
 import re
 
-LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s+(\S+)$")
+LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)(?:\s*=\s*|\s+)(\S+)$")
 
 
 def parse(text, expected=(), source="results"):

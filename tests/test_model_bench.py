@@ -119,9 +119,7 @@ def agreement_values(error_lsb=None, order=None):
         values[f"current{index}"] = measured[position]
     values.update({f"unit{unit}": units[unit] for unit in range(7)})
     values.update({f"binary{bit}": binaries[bit] for bit in range(7)})
-    full_v = 2.0 - 1e3 * measured[-1]
-    raised_a = measured[-1] + 0.9 / r_out
-    values.update({"keepalive": keep, "full_v": full_v, "raised_v": full_v + 0.9, "raised_a": raised_a})
+    values.update({"keepalive": keep, "full_v": 2.0 - 1e3 * measured[-1], "raise_v": 0.9, "raise_a": 0.9 / r_out})
     return values
 
 
@@ -139,6 +137,13 @@ def test_worst_code_and_sign_in_either_order(order):
     assert errors[worst] == pytest.approx(-0.2, abs=1e-4)
     codes, errors, _, _ = agreement.compare(agreement_values({384: 0.12, 767: -0.2}, order))
     assert codes[int(np.argmax(np.abs(errors)))] == 767
+
+
+def test_full_scale_that_falls_with_the_output_voltage_fails():
+    values = agreement_values()
+    values["raise_a"] = -2e-9
+    with pytest.raises(ValueError, match="full scale"):
+        agreement.compare(values)
 
 
 def test_repeated_code_fails():
