@@ -71,7 +71,8 @@ def corner_names(limits):
 
 
 def sim_command(config, bench, corner):
-    return ["signoff", "sim", str(config), bench, "--corner", corner]
+    # Mismatch stays off, so a row run over samples gives one figure here too.
+    return ["signoff", "sim", str(config), bench, "--samples", "0", "--corner", corner]
 
 
 def run(config, bench, corner):

@@ -113,7 +113,7 @@ def static_deck(env, results):
     lines.append(f"xsrc vbn vcn {TRIM_PORTS} cal {' '.join(drains)} outs dmpb vdda 0 source_array")
     lines += ["", "* drains held at the switch-drain target", "vhold hold 0 0.8"]
     lines += [f"v{node} hold {node} 0" for node in drains + ["outs", "dmpb"]]
-    lines += ["", ".control", "set num_threads=1", "option klu reltol=1e-7 abstol=1e-15 vntol=1e-9",
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12", "option klu reltol=1e-7 abstol=1e-15 vntol=1e-9",
               f"echo \"# model static\" > {results}"]
 
     # every trim code on every unit
@@ -122,15 +122,15 @@ def static_deck(env, results):
         lines += [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(4)]
         lines.append("op")
         for unit in range(transfer.UNITS):
-            lines += [f"let current = i(vcm{unit})", f"echo \"unit{unit}_code{code} $&current\" >> {results}"]
+            lines += [f"let unit{unit}_code{code} = i(vcm{unit})", f"print unit{unit}_code{code} >> {results}"]
 
     # binaries, keep-alive and extra LSB at the last code, then the half-step cell
     for bit in range(transfer.BITS):
-        lines += [f"let current = i(vcb{bit})", f"echo \"binary{bit} $&current\" >> {results}"]
-    lines += ["let current = i(vouts)", f"echo \"keepalive $&current\" >> {results}",
-              "let current = i(vdmpb)", f"echo \"extra $&current\" >> {results}",
+        lines += [f"let binary{bit} = i(vcb{bit})", f"print binary{bit} >> {results}"]
+    lines += ["let keepalive = i(vouts)", f"print keepalive >> {results}",
+              "let extra = i(vdmpb)", f"print extra >> {results}",
               f"alter vcal dc = {vdd:g}", "op",
-              "let current = i(vdmpb)", f"echo \"extra_and_half $&current\" >> {results}",
+              "let extra_and_half = i(vdmpb)", f"print extra_and_half >> {results}",
               "echo \"model static: done\"", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -143,10 +143,10 @@ def cells_deck(env, results):
         lines += [f"vmeter{cell} hold drain{cell} 0",
                   f"xcascode{cell} drain{cell} vcn source{cell} 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
                   f"xsource{cell} source{cell} vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
-    lines += ["", ".control", "set num_threads=1", "option klu reltol=1e-7 abstol=1e-15 vntol=1e-9", "op",
-              f"echo \"# model cells\" > {results}"]
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12", "option klu reltol=1e-7 abstol=1e-15 vntol=1e-9",
+              "op", f"echo \"# model cells\" > {results}"]
     for cell in range(SIGMA_CELLS):
-        lines += [f"let current = i(vmeter{cell})", f"echo \"cell{cell} $&current\" >> {results}"]
+        lines += [f"let cell{cell} = i(vmeter{cell})", f"print cell{cell} >> {results}"]
     lines += ["echo \"model cells: done\"", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -243,21 +243,20 @@ def output_deck(env, waveform):
               "xdload decision 0 0 logic logic decision_load sky130_fd_sc_hd__buf_2",
               "cw_drm drm 0 20f", "cw_drb drb 0 20f", "",
               "* load: 1 kOhm parallel 5 pF to 2.0 V", "vsense iout load 0", "rload load ret 1k", "cload load ret 5p",
-              "vret ret 0 2.0", "", ".control", "set num_threads=1",
+              "vret ret 0 2.0", "", ".control", "set num_threads=1", "set numdgt=12",
               "option klu reltol=1e-7 abstol=1e-15 vntol=1e-9", f"echo \"# model output\" > {waveform}.txt"]
 
-    # code 0, then full scale at two output levels
-    lines += ["op", "let current = -i(vsense)", "let volts = v(iout)", f"echo \"zero_a $&current\" >> {waveform}.txt",
-              f"echo \"zero_v $&volts\" >> {waveform}.txt",
-              f"alter vlevel dc = {vdd:g}", "op",
-              "let full_a = -i(vsense)", "let full_v = v(iout)", "set full_a = $&full_a", "set full_v = $&full_v",
-              f"echo \"full_a $&full_a\" >> {waveform}.txt", f"echo \"full_v $&full_v\" >> {waveform}.txt",
-              "alter vret dc = 2.9", "op",
-              "let current = -i(vsense) - $full_a", "let volts = v(iout) - $full_v",
-              f"echo \"raise_a $&current\" >> {waveform}.txt", f"echo \"raise_v $&volts\" >> {waveform}.txt"]
+    # code 0, then full scale with the return at 2.0 and 2.9 V
+    lines += ["op", "let zero_a = -i(vsense)", "let zero_v = v(iout)",
+              f"print zero_a >> {waveform}.txt", f"print zero_v >> {waveform}.txt",
+              f"alter vlevel dc = {vdd:g}", "dc vret 2.0 2.9 0.9",
+              "let full_a = -i(vsense)[0]", "let full_v = v(iout)[0]",
+              "let raise_a = i(vsense)[0] - i(vsense)[1]", "let raise_v = v(iout)[1] - v(iout)[0]",
+              f"print full_a >> {waveform}.txt", f"print full_v >> {waveform}.txt",
+              f"print raise_a >> {waveform}.txt", f"print raise_v >> {waveform}.txt"]
 
     # steps up at 10 ns and down at 210 ns
-    lines += ["alter vret dc = 2.0", "alter vlevel dc = 0", "option reltol=1e-5 abstol=1e-13 vntol=1e-7",
+    lines += ["alter vlevel dc = 0", "option reltol=1e-5 abstol=1e-13 vntol=1e-7",
               "save v(iout) i(vsense)", "tran 0.1n 420n 0 0.5n",
               "let pin = -i(vsense)", f"wrdata {waveform}_wave.txt v(iout) pin",
               "echo \"model output: done\"", ".endc", ".end", ""]

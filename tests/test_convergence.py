@@ -48,6 +48,7 @@ def test_corner_reaches_the_command():
     command = convergence.sim_command("build/convergence/sense_ss_cold.toml", "sense_half", "ss_cold")
     assert command[-2:] == ["--corner", "ss_cold"]
     assert command[3] == "sense_half"
+    assert command[4:6] == ["--samples", "0"]
 
 
 def test_corner_defaults_to_typical():
