@@ -22,43 +22,45 @@ cload iout ret 5p
 vret ret 0 pwl(0 2.0 1480n 2.0 1490n 3.0)
 
 * clock, rising edges at 40 ns + k x 80 ns, stopped after the edge that applies full scale
-* The clock's falling edges fall with the data edges, so the simulator steps through one burst
-* instead of two.
+* The data edges come 1 ns before the clock's falling edges, so the simulator steps through one
+* burst for both, but the two sets of breakpoints never coincide.
 vclk rclk 0 pulse(0 {vdd} 40n 0.2n 0.2n 39.8n 80n 18)
 
-* codes in rising order, one a period, code 0 until 160 ns
-* Bit sources written by benches/code_pwl.py --start-ns 160 --period-ns 80 with the codes below. Code k is
+* codes in rising order, one a period, code 0 until 159 ns
+* Bit sources written by benches/code_pwl.py --start-ns 159 --period-ns 80 with the codes below. Code k is
 * taken at 120 ns + k x 80 ns and reaches the switches at 200 ns + k x 80 ns. Every step rises, so no
 * reading carries the falling-step tail of OUTS.
-vd0 rd0 0 pwl(0n 0 159.8n 0 160n {vdd} 319.8n {vdd} 320n 0 399.8n 0 400n {vdd} 479.8n {vdd} 480n 0 559.8n 0
-+ 560n {vdd} 639.8n {vdd} 640n 0 719.8n 0 720n {vdd} 799.8n {vdd} 800n 0 879.8n 0 880n {vdd} 959.8n {vdd} 960n
-+ 0 1039.8n 0 1040n {vdd} 1119.8n {vdd} 1120n 0 1279.8n 0 1280n {vdd})
-vd1 rd1 0 pwl(0n 0 239.8n 0 240n {vdd} 319.8n {vdd} 320n 0 399.8n 0 400n {vdd} 479.8n {vdd} 480n 0 559.8n 0
-+ 560n {vdd} 639.8n {vdd} 640n 0 719.8n 0 720n {vdd} 799.8n {vdd} 800n 0 879.8n 0 880n {vdd} 959.8n {vdd} 960n
-+ 0 1039.8n 0 1040n {vdd} 1119.8n {vdd} 1120n 0 1199.8n 0 1200n {vdd})
-vd2 rd2 0 pwl(0n 0 239.8n 0 240n {vdd} 319.8n {vdd} 320n 0 399.8n 0 400n {vdd} 479.8n {vdd} 480n 0 559.8n 0
-+ 560n {vdd} 639.8n {vdd} 640n 0 719.8n 0 720n {vdd} 799.8n {vdd} 800n 0 879.8n 0 880n {vdd} 959.8n {vdd} 960n
-+ 0 1039.8n 0 1040n {vdd} 1119.8n {vdd} 1120n 0 1199.8n 0 1200n {vdd})
-vd3 rd3 0 pwl(0n 0 239.8n 0 240n {vdd} 319.8n {vdd} 320n 0 399.8n 0 400n {vdd} 479.8n {vdd} 480n 0 559.8n 0
-+ 560n {vdd} 639.8n {vdd} 640n 0 719.8n 0 720n {vdd} 799.8n {vdd} 800n 0 879.8n 0 880n {vdd} 959.8n {vdd} 960n
-+ 0 1039.8n 0 1040n {vdd} 1119.8n {vdd} 1120n 0 1199.8n 0 1200n {vdd})
-vd4 rd4 0 pwl(0n 0 239.8n 0 240n {vdd} 319.8n {vdd} 320n 0 399.8n 0 400n {vdd} 479.8n {vdd} 480n 0 559.8n 0
-+ 560n {vdd} 639.8n {vdd} 640n 0 719.8n 0 720n {vdd} 799.8n {vdd} 800n 0 879.8n 0 880n {vdd} 959.8n {vdd} 960n
-+ 0 1039.8n 0 1040n {vdd} 1119.8n {vdd} 1120n 0 1199.8n 0 1200n {vdd})
-vd5 rd5 0 pwl(0n 0 239.8n 0 240n {vdd} 319.8n {vdd} 320n 0 399.8n 0 400n {vdd} 479.8n {vdd} 480n 0 559.8n 0
-+ 560n {vdd} 639.8n {vdd} 640n 0 719.8n 0 720n {vdd} 799.8n {vdd} 800n 0 879.8n 0 880n {vdd} 959.8n {vdd} 960n
-+ 0 1039.8n 0 1040n {vdd} 1119.8n {vdd} 1120n 0 1199.8n 0 1200n {vdd})
-vd6 rd6 0 pwl(0n 0 239.8n 0 240n {vdd} 319.8n {vdd} 320n 0 399.8n 0 400n {vdd} 479.8n {vdd} 480n 0 559.8n 0
-+ 560n {vdd} 639.8n {vdd} 640n 0 719.8n 0 720n {vdd} 799.8n {vdd} 800n 0 879.8n 0 880n {vdd} 959.8n {vdd} 960n
-+ 0 1039.8n 0 1040n {vdd} 1119.8n {vdd} 1120n 0 1199.8n 0 1200n {vdd})
-vd7 rd7 0 pwl(0n 0 319.8n 0 320n {vdd} 479.8n {vdd} 480n 0 639.8n 0 640n {vdd} 799.8n {vdd} 800n 0 959.8n 0
-+ 960n {vdd} 1119.8n {vdd} 1120n 0 1199.8n 0 1200n {vdd})
-vd8 rd8 0 pwl(0n 0 479.8n 0 480n {vdd} 799.8n {vdd} 800n 0 1119.8n 0 1120n {vdd})
-vd9 rd9 0 pwl(0n 0 799.8n 0 800n {vdd})
+vd0 rd0 0 pwl(0n 0 158.8n 0 159n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
++ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
++ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1278.8n 0 1279n {vdd})
+vd1 rd1 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
++ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
++ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
+vd2 rd2 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
++ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
++ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
+vd3 rd3 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
++ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
++ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
+vd4 rd4 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
++ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
++ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
+vd5 rd5 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
++ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
++ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
+vd6 rd6 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
++ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
++ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
+vd7 rd7 0 pwl(0n 0 318.8n 0 319n {vdd} 478.8n {vdd} 479n 0 638.8n 0 639n {vdd} 798.8n {vdd} 799n 0 958.8n 0
++ 959n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
+vd8 rd8 0 pwl(0n 0 478.8n 0 479n {vdd} 798.8n {vdd} 799n 0 1118.8n 0 1119n {vdd})
+vd9 rd9 0 pwl(0n 0 798.8n 0 799n {vdd})
 
 .control
 set num_threads=1
-option klu reltol=1e-6 abstol=1e-13 vntol=1e-7
+* Gear integration and a 1 pA abstol. With the trapezoidal rule and 0.1 pA, one seed's run stopped at
+* 320 ns with a time step too small on a data source's branch current.
+option klu method=gear reltol=1e-6 abstol=1e-12 vntol=1e-7
 save v(iout) v(ret)
 save @m.xh.xdut.xswitch.xunit0.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xunit1.xso.msky130_fd_pr__nfet_01v8[id]
 save @m.xh.xdut.xswitch.xunit2.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xunit3.xso.msky130_fd_pr__nfet_01v8[id]
