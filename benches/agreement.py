@@ -2,8 +2,10 @@
 # Model against transistors
 #
 #   S(code)  = I_keep + units on + binaries on         segment currents of the same run, at full scale
-#   R_out    = (V(return 3.0 V) - V(return 2.0 V)) / (I(return 3.0 V) - I(return 2.0 V)), at full scale
-#   error(c) = (I_measured(c) - I_model(c)) / step,    step = (I(1023) - I(0)) / 1023 of the transistors
+#   error(c) = (I_measured(c) - S(c)) / step,          step = (I(1023) - I(0)) / 1023 of the transistors
+# The prediction leaves out the output resistance. The model bench measures about 360 MOhm at full scale,
+# which moves these codes by under 0.001 LSB, while a step of the output in this run kicks the bias for
+# microseconds and reads a full-scale change of the wrong sign 50 to 80 ns later.
 import os
 import pathlib
 import sys
@@ -21,7 +23,7 @@ CODES = 16
 def expected_names():
     names = [f"code{index}" for index in range(CODES)] + [f"current{index}" for index in range(CODES)]
     names += [f"unit{unit}" for unit in range(transfer.UNITS)] + [f"binary{bit}" for bit in range(transfer.BITS)]
-    return names + ["keepalive", "full_v", "raise_v", "raise_a"]
+    return names + ["keepalive", "full_v"]
 
 
 def compare(values):
@@ -41,16 +43,12 @@ def compare(values):
     binaries = readout.series(values, "binary", transfer.BITS)
     if min(units + binaries) <= 0:
         raise ValueError("a segment carries no current at full scale")
-    if not values["raise_a"] > 0:
-        raise ValueError(f"full scale did not grow with the output voltage ({values['raise_a']:.3g} A)")
-    r_out = values["raise_v"] / values["raise_a"]
-    sums = transfer.static_sum(units, binaries, values["keepalive"])
-    model = transfer.with_output_resistance(sums, r_out, values["full_v"])[codes]
+    model = transfer.static_sum(units, binaries, values["keepalive"])[codes]
 
     step = (measured[-1] - measured[0]) / (transfer.CODES - 1)
     if not step > 0:
         raise ValueError("full scale does not exceed code 0")
-    return codes, (measured - model) / step, r_out, step
+    return codes, (measured - model) / step, step
 
 
 def main(argv):
@@ -63,14 +61,15 @@ def main(argv):
             return 1
         path = pathlib.Path(folder) / "agreement.txt"
     try:
-        codes, errors, r_out, step = compare(readout.read(path, expected_names()))
+        values = readout.read(path, expected_names())
+        codes, errors, step = compare(values)
     except (OSError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
     for code, error in zip(codes, errors):
         print(f"agreement: code {code:4d} transistors less model {error:+.4f} LSB")
     worst = int(np.argmax(np.abs(errors)))
-    print(f"agreement: average step {step * 1e9:.3f} nA, output resistance {r_out / 1e6:.1f} MOhm")
+    print(f"agreement: average step {step * 1e9:.3f} nA, full scale at {values['full_v']:.5f} V")
     print(f"agreement: worst at code {codes[worst]}, {errors[worst]:+.4f} LSB")
     print(f"worst_code = {codes[worst]}")
     print(f"worst_error_lsb = {errors[worst]:.5f}")

@@ -16,10 +16,10 @@ xh iout vdump vdda vddd vddh vdrv 0
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rclk 0 0 0 0 hi
 + 0 0 0 hi 0 0 0 0 0 0 0 0 0 0 0 decision steer_harness
 
-* load: 1 kOhm parallel 5 pF to 2.0 V, the return raised to 3.0 V once full scale has settled
+* load: 1 kOhm parallel 5 pF to 2.0 V
 rload iout ret 1k
 cload iout ret 5p
-vret ret 0 pwl(0 2.0 1480n 2.0 1490n 3.0)
+vret ret 0 2.0
 
 * clock, rising edges at 40 ns + k x 80 ns, stopped after the edge that applies full scale
 * The data edges come 1 ns before the clock's falling edges, so the simulator steps through one
@@ -71,7 +71,7 @@ save @m.xh.xdut.xswitch.xbit2.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitc
 save @m.xh.xdut.xswitch.xbit4.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xbit5.xso.msky130_fd_pr__nfet_01v8[id]
 save @m.xh.xdut.xswitch.xbit6.xso.msky130_fd_pr__nfet_01v8[id]
 save @m.xh.xdut.xsrc.xck.msky130_fd_pr__nfet_01v8[id]
-tran 0.1n 1560n 0 2n
+tran 0.1n 1480n 0 2n
 set numdgt=12
 echo "# agreement" > agreement.txt
 
@@ -175,15 +175,9 @@ print binary6 >> agreement.txt
 meas tran keepalive avg @m.xh.xdut.xsrc.xck.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
 print keepalive >> agreement.txt
 
-* full scale with the return raised to 3.0 V, as differences from the reading at 2.0 V
+* output voltage at full scale
 meas tran full_v avg v(iout) from=1450n to=1478n
-let rise_current = load_current - current15
-let rise_voltage = v(iout) - full_v
-meas tran raise_a avg rise_current from=1530n to=1558n
-meas tran raise_v avg rise_voltage from=1530n to=1558n
 print full_v >> agreement.txt
-print raise_a >> agreement.txt
-print raise_v >> agreement.txt
 echo "agreement: 16 codes written to agreement.txt"
 .endc
 .end

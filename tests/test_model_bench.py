@@ -105,10 +105,8 @@ CODES = [0, 1, 127, 128, 255, 256, 383, 384, 511, 512, 639, 640, 767, 768, 1022,
 def agreement_values(error_lsb=None, order=None):
     units = LSB * np.array([128.0, 128.3, 127.8, 128.1, 127.9, 128.2, 128.0])
     binaries = LSB * 2.0 ** np.arange(7)
-    keep, r_out = 57e-9, 400e6
-    full_v = 2.0 - 1e3 * transfer.static_sum(units, binaries, keep)[-1]
-    curve = transfer.with_output_resistance(transfer.static_sum(units, binaries, keep), r_out, full_v)
-    measured = curve[CODES].copy()
+    keep = 57e-9
+    measured = transfer.static_sum(units, binaries, keep)[CODES].copy()
     step = (measured[-1] - measured[0]) / 1023
     for code, error in (error_lsb or {}).items():
         measured[CODES.index(code)] += error * step
@@ -119,30 +117,30 @@ def agreement_values(error_lsb=None, order=None):
         values[f"current{index}"] = measured[position]
     values.update({f"unit{unit}": units[unit] for unit in range(7)})
     values.update({f"binary{bit}": binaries[bit] for bit in range(7)})
-    values.update({"keepalive": keep, "full_v": 2.0 - 1e3 * measured[-1], "raise_v": 0.9, "raise_a": 0.9 / r_out})
+    values.update({"keepalive": keep, "full_v": 2.0 - 1e3 * measured[-1]})
     return values
 
 
 def test_model_fed_from_its_own_run_agrees_exactly():
-    codes, errors, r_out, step = agreement.compare(agreement_values())
+    codes, errors, step = agreement.compare(agreement_values())
     assert np.abs(errors).max() < 1e-6
-    assert r_out == pytest.approx(400e6, rel=1e-3)
+    assert step == pytest.approx(LSB * (896.3 + 127) / 1023, rel=1e-9)
 
 
 @pytest.mark.parametrize("order", [None, list(range(15, -1, -1))])
 def test_worst_code_and_sign_in_either_order(order):
-    codes, errors, _, _ = agreement.compare(agreement_values({384: -0.2, 767: 0.12}, order))
+    codes, errors, _ = agreement.compare(agreement_values({384: -0.2, 767: 0.12}, order))
     worst = int(np.argmax(np.abs(errors)))
     assert codes[worst] == 384
     assert errors[worst] == pytest.approx(-0.2, abs=1e-4)
-    codes, errors, _, _ = agreement.compare(agreement_values({384: 0.12, 767: -0.2}, order))
+    codes, errors, _ = agreement.compare(agreement_values({384: 0.12, 767: -0.2}, order))
     assert codes[int(np.argmax(np.abs(errors)))] == 767
 
 
-def test_full_scale_that_falls_with_the_output_voltage_fails():
+def test_segment_without_current_fails():
     values = agreement_values()
-    values["raise_a"] = -2e-9
-    with pytest.raises(ValueError, match="full scale"):
+    values["binary4"] = 0.0
+    with pytest.raises(ValueError, match="segment"):
         agreement.compare(values)
 
 
