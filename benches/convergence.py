@@ -70,15 +70,15 @@ def corner_names(limits):
     return [corner["name"] for corner in limits["corner"]]
 
 
-def sim_command(config, bench, corner):
-    # Mismatch stays off, so a row run over samples gives one figure here too.
-    return ["signoff", "sim", str(config), bench, "--samples", "0", "--corner", corner]
+def sim_command(config, benches, corner):
+    # Both runs go side by side. Mismatch stays off, so a row run over samples gives one figure here too.
+    return ["signoff", "sim", str(config), *benches, "--samples", "0", "-j", str(len(benches)), "--corner", corner]
 
 
-def run(config, bench, corner):
-    result = subprocess.run(sim_command(config, bench, corner), cwd=ROOT, capture_output=True, text=True)
+def run(config, benches, corner):
+    result = subprocess.run(sim_command(config, benches, corner), cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
-        raise RuntimeError(f"signoff sim {bench} at {corner} failed:\n{result.stdout}{result.stderr}")
+        raise RuntimeError(f"signoff sim {' '.join(benches)} at {corner} failed:\n{result.stdout}{result.stderr}")
     return result.stdout
 
 
@@ -118,11 +118,10 @@ def main(arguments):
             + bench_entry(f"{bench}_half", halved.relative_to(ROOT), posts[bench]))
 
         print(f"convergence: {bench} at {corner}, as written and with reltol halved", flush=True)
-        base_output = run(scratch_config, bench, corner)
-        tight_output = run(scratch_config, f"{bench}_half", corner)
+        output = run(scratch_config, [bench, f"{bench}_half"], corner)
         for name, limit in checked:
-            base = figure_value(base_output, bench, name)
-            tight = figure_value(tight_output, f"{bench}_half", name)
+            base = figure_value(output, bench, name)
+            tight = figure_value(output, f"{bench}_half", name)
             shift = abs(tight - base)
             verdict = "within" if shift < limit / 10 else "NOT within"
             failed |= shift >= limit / 10

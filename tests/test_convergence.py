@@ -45,10 +45,10 @@ def test_limits_are_every_binding_row():
 
 
 def test_corner_reaches_the_command():
-    command = convergence.sim_command("build/convergence/sense_ss_cold.toml", "sense_half", "ss_cold")
+    command = convergence.sim_command("build/convergence/sense_ss_cold.toml", ["sense", "sense_half"], "ss_cold")
     assert command[-2:] == ["--corner", "ss_cold"]
-    assert command[3] == "sense_half"
-    assert command[4:6] == ["--samples", "0"]
+    assert command[3:5] == ["sense", "sense_half"]
+    assert command[5:9] == ["--samples", "0", "-j", "2"]
 
 
 def test_corner_defaults_to_typical():
