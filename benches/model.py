@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
 # Model bench
-#
-# Runs the block decks at the corner and seed that signoff names, then the mismatch draws of the model.
-#   static       source_array on bias_mirror, mismatch off: segments, 16 trim codes of every unit,
-#                keep-alive, extra LSB and half-step cell, drains held at the switch-drain target
-#   cells        48 independent unit cells on bias_mirror, mismatch on: cell sigma
-#   comparators  independent cal_sense copies, mismatch on: load mismatch and comparator offset
-#   output       every analog block but data_path, mismatch off: output resistance at full scale,
-#                settling time constant and falling-step tail of IOUT into 1 kOhm parallel 5 pF to 2.0 V
-import math
 import os
 import pathlib
 import re
@@ -35,7 +26,7 @@ LSB = 250e-9
 SENSE_NOISE_MV_RMS = {"tt": 0.31, "ss_cold": 0.30, "ff_hot": 0.32}
 
 # Log lines that void a run. A failed analysis leaves the previous plot current, so the values that the
-# deck echoes afterwards would be stale rather than missing.
+# deck writes afterwards would be stale rather than missing.
 FAILURE = re.compile(r"error|fail|singular|timestep too small|aborted|not converge|no such vector", re.I)
 
 
@@ -66,7 +57,7 @@ def preamble(title, env, mismatch):
     netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
     lines = [title, f".include {env['SIGNOFF_HEADER']}"]
     if not mismatch:
-        # Centre the draws on nominal devices; the model adds mismatch itself from the cell sigma.
+        # Centre the draws on nominal devices, because the model adds mismatch itself from the cell sigma.
         lines.append(".param MC_MM_SWITCH=0")
     lines += [f".include {netlist}", f".include {ROOT / 'cells' / 'source_array.spice'}",
               kit_cells(["sky130_fd_sc_hd__buf_2"], netlist.read_text()), ""]
@@ -101,6 +92,8 @@ xldd ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 TRIM_PORTS = " ".join(f"t{bit}" for _ in range(transfer.UNITS) for bit in range(4))
 
 
+# source_array on bias_mirror with nominal devices: every unit at all 16 trim codes, the binaries, the
+# keep-alive, the extra LSB and the half-step cell, drains held at the switch-drain target
 def static_deck(env, results):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [preamble("model static: segment currents of source_array, nominal devices", env, False), BIAS]
@@ -135,6 +128,7 @@ def static_deck(env, results):
     return "\n".join(lines)
 
 
+# 48 independent unit cells on bias_mirror, mismatch on
 def cells_deck(env, results):
     lines = [preamble("model cells: unit-cell spread at the array's bias", env, True), BIAS]
     lines += ["xbias iref fs4 lo lo lo lo lo vbn vcn iba ibr ibd vdda 0 bias_mirror", BIAS_LOADS]
@@ -151,6 +145,7 @@ def cells_deck(env, results):
     return "\n".join(lines)
 
 
+# independent cal_sense copies with their loads, mismatch on
 def comparator_deck(env, results):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [preamble("model comparators: load mismatch and offset of independent cal_sense copies", env, True)]
@@ -211,6 +206,8 @@ def comparator_deck(env, results):
     return "\n".join(lines)
 
 
+# every analog block but data_path with nominal devices: full scale at two output voltages and full-scale
+# steps into 1 kOhm parallel 5 pF to 2.0 V
 def output_deck(env, waveform):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [preamble("model output: full-scale steps of the analog path into its load, nominal devices", env, False)]
