@@ -34,6 +34,23 @@ def halve_reltol(deck_text):
     return text
 
 
+def figure_from_logs(folder, bench, corner, name):
+    """A figure as the bench's post script or deck printed it, from the run folder. signoff's own summary
+    line leaves out all but the first figures of a bench that prints many."""
+    run = pathlib.Path(folder) / "spec" / bench / corner
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
+    for log in ("post.log", "run.log"):
+        path = run / log
+        if not path.exists():
+            continue
+        found = pattern.findall(path.read_text())
+        if len(found) > 1:
+            raise ValueError(f"{bench}: figure {name} printed {len(found)} times in {path}")
+        if found:
+            return float(found[0])
+    raise ValueError(f"{bench}: figure {name} is not in the logs under {run}")
+
+
 def figure_value(output, bench, name):
     # signoff sim prints "BENCH CORNER: name=value, name=value, ..."
     pattern = re.compile(rf"^{re.escape(bench)} \S+: .*?\b{re.escape(name)}=([-+0-9.eE]+)(?:,|$)", re.M)
@@ -70,13 +87,14 @@ def corner_names(limits):
     return [corner["name"] for corner in limits["corner"]]
 
 
-def sim_command(config, benches, corner):
+def sim_command(config, benches, corner, out):
     # Both runs go side by side. Mismatch stays off, so a row run over samples gives one figure here too.
-    return ["signoff", "sim", str(config), *benches, "--samples", "0", "-j", str(len(benches)), "--corner", corner]
+    return ["signoff", "sim", str(config), *benches, "--samples", "0", "-j", str(len(benches)), "--out", str(out),
+            "--corner", corner]
 
 
-def run(config, benches, corner):
-    result = subprocess.run(sim_command(config, benches, corner), cwd=ROOT, capture_output=True, text=True)
+def run(config, benches, corner, out):
+    result = subprocess.run(sim_command(config, benches, corner, out), cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"signoff sim {' '.join(benches)} at {corner} failed:\n{result.stdout}{result.stderr}")
     return result.stdout
@@ -118,10 +136,11 @@ def main(arguments):
             + bench_entry(f"{bench}_half", halved.relative_to(ROOT), posts[bench]))
 
         print(f"convergence: {bench} at {corner}, as written and with reltol halved", flush=True)
-        output = run(scratch_config, [bench, f"{bench}_half"], corner)
+        out = scratch / f"{bench}_{corner}_runs"
+        run(scratch_config, [bench, f"{bench}_half"], corner, out)
         for name, limit in checked:
-            base = figure_value(output, bench, name)
-            tight = figure_value(output, f"{bench}_half", name)
+            base = figure_from_logs(out, bench, corner, name)
+            tight = figure_from_logs(out, f"{bench}_half", corner, name)
             shift = abs(tight - base)
             verdict = "within" if shift < limit / 10 else "NOT within"
             failed |= shift >= limit / 10

@@ -45,10 +45,11 @@ def test_limits_are_every_binding_row():
 
 
 def test_corner_reaches_the_command():
-    command = convergence.sim_command("build/convergence/sense_ss_cold.toml", ["sense", "sense_half"], "ss_cold")
+    command = convergence.sim_command("build/convergence/sense_ss_cold.toml", ["sense", "sense_half"], "ss_cold",
+                                      "build/convergence/sense_ss_cold_runs")
     assert command[-2:] == ["--corner", "ss_cold"]
     assert command[3:5] == ["sense", "sense_half"]
-    assert command[5:9] == ["--samples", "0", "-j", "2"]
+    assert command[5:11] == ["--samples", "0", "-j", "2", "--out", "build/convergence/sense_ss_cold_runs"]
 
 
 def test_corner_defaults_to_typical():
@@ -78,3 +79,28 @@ def test_scratch_bench_keeps_its_post_script():
     assert entry == ('[[bench]]\nname = "agreement_half"\ndeck = "build/convergence/agreement_half.sp"\n'
                      'post = "python3 benches/agreement.py"\n')
     assert "post" not in convergence.bench_entry("sense", "benches/sense.sp")
+
+
+def run_folder(tmp_path, post, log="run.log"):
+    folder = tmp_path / "spec" / "agreement" / "tt"
+    folder.mkdir(parents=True)
+    (folder / log).write_text(post)
+    return tmp_path
+
+
+def test_figure_is_read_from_the_post_log(tmp_path):
+    folder = run_folder(tmp_path, "agreement: worst at code 640\nworst_error_lsb = -0.17\nmax_error_lsb = 0.17878\n",
+                        "post.log")
+    assert convergence.figure_from_logs(folder, "agreement", "tt", "max_error_lsb") == pytest.approx(0.17878)
+    assert convergence.figure_from_logs(folder, "agreement", "tt", "worst_error_lsb") == pytest.approx(-0.17)
+
+
+def test_figure_missing_twice_or_garbled_in_the_logs_fails(tmp_path):
+    folder = run_folder(tmp_path, "max_error_lsb = 0.1\nmax_error_lsb = 0.2\n")
+    with pytest.raises(ValueError, match="2 times"):
+        convergence.figure_from_logs(folder, "agreement", "tt", "max_error_lsb")
+    with pytest.raises(ValueError, match="not in the logs"):
+        convergence.figure_from_logs(folder, "agreement", "tt", "settle_ns")
+    with pytest.raises(ValueError):
+        convergence.figure_from_logs(run_folder(tmp_path / "x", "max_error_lsb = 0.1x\n"), "agreement", "tt",
+                                     "max_error_lsb")
