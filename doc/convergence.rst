@@ -140,3 +140,32 @@ ss_cold and ff_hot, with the drawn array simulated from its merged extraction as
      - 0.05 LSB
 
 Every shift is far under a tenth of its limit.
+
+Agreement of the model with the transistors
+-------------------------------------------
+
+The agreement bench runs the whole circuit through 16 codes with ``reltol`` 1e-6 and compares the settled load
+current at each code with the sum of the segment currents that the same run reads through the output switches at
+full scale (benches/agreement.sp, benches/agreement.py). The row allows 0.25 LSB, so halving ``reltol`` must move
+``max_error_lsb`` by less than 0.025 LSB. The bench and its copy with ``reltol`` 5e-7 were run side by side at tt by
+``python3 benches/convergence.py agreement``, with mismatch off and the drawn array simulated from its merged
+extraction. That run stopped before printing its verdict, because signoff's summary line left the figure out, so
+the figures below were read from the two post logs. The script now reads them from there itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - As written
+     - reltol halved
+     - Shift
+     - Tenth of the limit
+   * - tt
+     - agreement, max_error_lsb
+     - 0.17878 LSB (code 640)
+     - 0.17886 LSB (code 640)
+     - 0.00008 LSB
+     - 0.025 LSB
+
+The shift is far under a tenth of the limit. The run as written took 758 s of CPU time and the halved one 940 s.
