@@ -5,7 +5,7 @@
 #
 # Each named bench is run at one corner (tt unless --corner names another) as it stands and once more
 # with every reltol in its .control block halved, through `signoff sim` on a scratch configuration
-# under build/convergence/. Every binding row of the bench is checked, the locked ones and the
+# under build/convergence/. A bench's post script runs after both. Every binding row of the bench is checked, the locked ones and the
 # project's own.
 import argparse
 import pathlib
@@ -34,6 +34,23 @@ def halve_reltol(deck_text):
     return text
 
 
+def figure_from_logs(folder, bench, corner, name):
+    """A figure as the bench's post script or deck printed it, from the run folder. signoff's own summary
+    line leaves out all but the first figures of a bench that prints many."""
+    run = pathlib.Path(folder) / "spec" / bench / corner
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
+    for log in ("post.log", "run.log"):
+        path = run / log
+        if not path.exists():
+            continue
+        found = pattern.findall(path.read_text())
+        if len(found) > 1:
+            raise ValueError(f"{bench}: figure {name} printed {len(found)} times in {path}")
+        if found:
+            return float(found[0])
+    raise ValueError(f"{bench}: figure {name} is not in the logs under {run}")
+
+
 def figure_value(output, bench, name):
     # signoff sim prints "BENCH CORNER: name=value, name=value, ..."
     pattern = re.compile(rf"^{re.escape(bench)} \S+: .*?\b{re.escape(name)}=([-+0-9.eE]+)(?:,|$)", re.M)
@@ -58,18 +75,28 @@ def limits_of(bench, rows):
     return found
 
 
+def bench_entry(name, deck, post=None):
+    """A [[bench]] table of the scratch configuration, with the bench's post script where it has one."""
+    text = f'[[bench]]\nname = "{name}"\ndeck = "{deck}"\n'
+    if post:
+        text += f'post = "{post}"\n'
+    return text
+
+
 def corner_names(limits):
     return [corner["name"] for corner in limits["corner"]]
 
 
-def sim_command(config, bench, corner):
-    return ["signoff", "sim", str(config), bench, "--corner", corner]
+def sim_command(config, benches, corner, out):
+    # Both runs go side by side. Mismatch stays off, so a row run over samples gives one figure here too.
+    return ["signoff", "sim", str(config), *benches, "--samples", "0", "-j", str(len(benches)), "--out", str(out),
+            "--corner", corner]
 
 
-def run(config, bench, corner):
-    result = subprocess.run(sim_command(config, bench, corner), cwd=ROOT, capture_output=True, text=True)
+def run(config, benches, corner, out):
+    result = subprocess.run(sim_command(config, benches, corner, out), cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
-        raise RuntimeError(f"signoff sim {bench} at {corner} failed:\n{result.stdout}{result.stderr}")
+        raise RuntimeError(f"signoff sim {' '.join(benches)} at {corner} failed:\n{result.stdout}{result.stderr}")
     return result.stdout
 
 
@@ -86,7 +113,8 @@ def main(arguments):
     options = parse_arguments(arguments, corner_names(limits))
     corner = options.corner
     rows = limits["spec"] + config.get("spec", [])
-    decks = {entry["name"]: entry["deck"] for entry in config["bench"]}
+    decks = {entry["name"]: entry["deck"] for entry in config["bench"] if "deck" in entry}
+    posts = {entry["name"]: entry.get("post") for entry in config["bench"]}
     scratch = ROOT / "build" / "convergence"
     scratch.mkdir(parents=True, exist_ok=True)
     failed = False
@@ -104,15 +132,15 @@ def main(arguments):
         variables = "".join(f'{key} = "{value}"\n' for key, value in config.get("vars", {}).items())
         scratch_config.write_text(
             f'include = "signoff/steer.limits.toml"\n\n[vars]\n{variables}{cells}\n'
-            f'[[bench]]\nname = "{bench}"\ndeck = "{decks[bench]}"\n\n'
-            f'[[bench]]\nname = "{bench}_half"\ndeck = "{halved.relative_to(ROOT)}"\n')
+            + bench_entry(bench, decks[bench], posts[bench]) + "\n"
+            + bench_entry(f"{bench}_half", halved.relative_to(ROOT), posts[bench]))
 
         print(f"convergence: {bench} at {corner}, as written and with reltol halved", flush=True)
-        base_output = run(scratch_config, bench, corner)
-        tight_output = run(scratch_config, f"{bench}_half", corner)
+        out = scratch / f"{bench}_{corner}_runs"
+        run(scratch_config, [bench, f"{bench}_half"], corner, out)
         for name, limit in checked:
-            base = figure_value(base_output, bench, name)
-            tight = figure_value(tight_output, f"{bench}_half", name)
+            base = figure_from_logs(out, bench, corner, name)
+            tight = figure_from_logs(out, f"{bench}_half", corner, name)
             shift = abs(tight - base)
             verdict = "within" if shift < limit / 10 else "NOT within"
             failed |= shift >= limit / 10
