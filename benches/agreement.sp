@@ -60,7 +60,7 @@ vd9 rd9 0 pwl(0n 0 798.8n 0 799n {vdd})
 set num_threads=1
 * Gear integration and a 1 pA abstol. With the trapezoidal rule and 0.1 pA, one seed's run stopped at
 * 320 ns with a time step too small on a data source's branch current.
-option klu method=gear reltol=1e-6 abstol=1e-12 vntol=1e-7
+option klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
 save v(iout) v(ret)
 save @m.xh.xdut.xswitch.xunit0.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xunit1.xso.msky130_fd_pr__nfet_01v8[id]
 save @m.xh.xdut.xswitch.xunit2.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xunit3.xso.msky130_fd_pr__nfet_01v8[id]

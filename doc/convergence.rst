@@ -189,3 +189,27 @@ the figures below were read from the two post logs. The script now reads them fr
      - 0.025 LSB
 
 The shift is far under a tenth of the limit. The run as written took 758 s of CPU time and the halved one 940 s.
+
+CI runs the agreement bench with ``reltol`` 1e-4, because at 1e-6 one run takes 12 to 20 minutes of CPU time. The
+bench was run at ff_hot with both mismatch samples at three tolerances (``signoff sim signoff/steer.toml agreement
+--corner ff_hot --samples 2``), and the figure moved by less than 0.001 LSB over a factor of 100 in ``reltol``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Sample 1
+     - Sample 2
+     - CPU time a run
+   * - 1e-6
+     - 0.37672 LSB
+     - 0.29743 LSB
+     - about 915 s
+   * - 1e-5
+     - 0.37632 LSB
+     - 0.29699 LSB
+     - about 410 s
+   * - 1e-4
+     - 0.37711 LSB
+     - 0.29719 LSB
+     - about 220 s
