@@ -119,11 +119,130 @@ def write_table(datasheet, text):
     pathlib.Path(datasheet).write_text(f"{head}{START}\n{text}\n{END}{tail}")
 
 
+def model_parameters(folder, corner="tt"):
+    """The model's parameters, rebuilt from the files of one finished run of the model bench."""
+    import importlib.util
+
+    import numpy as np
+
+    from model import draws, readout, settling
+
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    folder = pathlib.Path(folder)
+    static = readout.read(folder / "static.txt")
+    cells = readout.read(folder / "cells.txt")
+    comparators = readout.read(folder / "comparators.txt")
+    output = readout.read(folder / "output.txt", ("zero_a", "zero_v", "full_a", "full_v", "raise_a", "raise_v"))
+    time, (volts, _) = settling.read_waveform(folder / "output_wave.txt")
+
+    units, binaries, extra, half, keepalive = bench.static_figures(static)
+    sigma, _ = bench.cell_sigma(cells)
+    load_ohm, load_mismatch, offsets, _ = bench.comparator_figures(comparators)
+    r_out, tau, tail = bench.output_figures(output, time, volts)
+    params = draws.Parameters(
+        unit_codes=units, binaries=binaries, extra_lsb=extra, half_step=half, keepalive=keepalive,
+        r_out=r_out, v_ref=output["full_v"], tau_s=tau, tail_times_s=np.array(bench.TAIL_NS) * 1e-9,
+        tail_a=tail, tail_full_scale_a=output["full_a"] - output["zero_a"], cell_sigma=sigma,
+        load_ohm=load_ohm, load_mismatch_sigma=load_mismatch.std(ddof=1),
+        offset_sigma_v=offsets.std(ddof=1), noise_v=bench.SENSE_NOISE_MV_RMS[corner] * 1e-3,
+        load_mismatch_mean=load_mismatch.mean(), offset_mean_v=offsets.mean())
+    return params.check(), (time, volts, output)
+
+
+def plot_all(values_path, model_run, folder):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    from model import calibration, draws, transfer
+
+    params, (time, volts, output) = model_parameters(model_run)
+    size = (5.0, 3.0)
+
+    # draw one calibrated part
+    rng = draws.generator("datasheet", 1)
+    units, binaries, extra, half, keep = draws.draw_segments(params, rng, 1)
+    loads = params.load_mismatch_mean + params.load_mismatch_sigma * rng.standard_normal()
+    offset = params.offset_mean_v + params.offset_sigma_v * rng.standard_normal()
+    comparator = calibration.SenseComparator(params.load_ohm, loads, offset, params.noise_v, rng)
+    stored, _ = calibration.calibrate_units(units[0], binaries[0].sum() + extra[0] + half[0], comparator)
+    current = draws.curve(params, units[0], stored, binaries[0], keep[0])
+    untrimmed = draws.curve(params, units[0], calibration.preset_trims(transfer.UNITS), binaries[0], keep[0])
+    dnl, inl = transfer.linearity(current)
+    dnl_u, inl_u = transfer.linearity(untrimmed)
+    codes = np.arange(transfer.CODES)
+
+    print("datasheet: transfer curve", flush=True)
+    figure, axis = plt.subplots(figsize=size)
+    axis.plot(codes, current * 1e6, lw=1)
+    axis.set_xlabel("code")
+    axis.set_ylabel("IOUT (uA)")
+    axis.set_title("Transfer curve, model at tt", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / "datasheet_transfer.png", dpi=100)
+    plt.close(figure)
+
+    print("datasheet: linearity of one draw", flush=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.0), sharex=True)
+    top.plot(codes[1:], dnl_u, lw=0.6, color="0.6", label="before trim")
+    top.plot(codes[1:], dnl, lw=0.8, label="calibrated")
+    top.set_ylabel("DNL (LSB)")
+    top.legend(fontsize=7)
+    bottom.plot(codes, inl_u, lw=0.6, color="0.6")
+    bottom.plot(codes, inl, lw=0.8)
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("code")
+    top.set_title(f"One mismatch draw, model at tt, trims {' '.join(str(code) for code in stored)}", fontsize=9)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / "datasheet_linearity.png", dpi=100)
+    plt.close(figure)
+
+    print(f"datasheet: {draws.DRAWS} draws for the histogram", flush=True)
+    result = draws.run(params, draws.generator("tt", 1))
+    figure, axis = plt.subplots(figsize=size)
+    axis.hist(result.dnl, bins=40, alpha=0.7, label="calibrated DNL")
+    axis.hist(result.inl, bins=40, alpha=0.5, label="calibrated INL")
+    for worst, name in ((result.dnl, "DNL"), (result.inl, "INL")):
+        axis.axvline(np.percentile(worst, 99), ls="--", lw=0.8, color="k")
+    axis.axvline(0.8, color="r", lw=0.8)
+    axis.set_xlabel("worst |DNL| or |INL| of a draw (LSB); dashed: 99th percentile, red: DNL limit")
+    axis.set_ylabel("draws")
+    axis.legend(fontsize=7)
+    axis.set_title(f"{draws.DRAWS} mismatch draws, model at tt, seed 1", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(folder / "datasheet_histogram.png", dpi=100)
+    plt.close(figure)
+
+    print("datasheet: full-scale step", flush=True)
+    band = 0.5 * transfer.LOAD_OHM * 250e-9
+    figure, axis = plt.subplots(figsize=size)
+    window = (time > 0) & (time < 400e-9)
+    axis.plot(time[window] * 1e9, volts[window], lw=1)
+    axis.axhline(output["full_v"] + band, lw=0.5, color="r")
+    axis.axhline(output["full_v"] - band, lw=0.5, color="r")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("IOUT (V)")
+    axis.set_title(f"Full-scale steps into 1 kOhm and 5 pF, tau {params.tau_s * 1e9:.2f} ns, model bench at tt",
+                   fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / "datasheet_step.png", dpi=100)
+    plt.close(figure)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="datasheet")
     parser.add_argument("--values", default="build/signoff/steer/spec/values.csv")
     parser.add_argument("--array-values", default="build/signoff/array/spec/values.csv")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--model-run", default="build/signoff/steer/spec/model/tt_sample_1")
     parser.add_argument("--no-plots", action="store_true")
     options = parser.parse_args(arguments)
 
@@ -136,8 +255,8 @@ def main(arguments):
     print(f"datasheet: characteristics written to {options.datasheet}", flush=True)
 
     if not options.no_plots:
-        from doc import plots
-        plots.main(options.values)
+        print(f"datasheet: plots from the model run in {options.model_run}", flush=True)
+        plot_all(options.values, options.model_run, ROOT / "doc")
     return 0
 
 
