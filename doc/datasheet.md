@@ -104,4 +104,13 @@ The plots are made by `python3 doc/datasheet.py`, from the values of the last si
 
 ## What is not verified
 
-<!-- not verified: kept by hand -->
+The following were not simulated or do not meet the specification, and you should allow for them:
+
+- The model does not agree with the transistors within 0.25 LSB at ff_hot (agreement row, listed in signoff/pending). After a code step that switches many segments, the bias of the array recovers over about a microsecond, and a code read 50 ns after it arrives still carries a few tenths of an LSB of that kick (doc/failures/agreement-bias-kick.md). The same slow error is below the 0.5 LSB of the settling row, and the model's SFDR does not include it.
+- Calibration was co-simulated for unit 0 only at the three corners, with a wait of 16 CAL_CLK cycles in place of 32. All seven units were calibrated once at tt outside CI (doc/calibration.rst).
+- DNL, INL and SFDR come from the model, which draws the mismatch of the sources, the sense loads and the comparator around block figures measured in ngspice. It leaves out the bleed mismatch, glitch energy and the output noise.
+- Noise is a `.noise` estimate, because ngspice devices make no noise in a transient run.
+- Only the source array is drawn. Every other block is simulated from its schematic with estimated wire loads, and the levels above the array have no layout.
+- The corners are tt, ss_cold and ff_hot. Six further crossings of supply, temperature, process and passives were run on each block's shortest bench only (doc/crossings.rst).
+- Mismatch is off in the whole-circuit rows, except where a row is sampled over two or thirty seeds.
+- The calibration controller was timed by the stock OpenROAD flow on sky130hd with the platform's single RC setting at both corners.
