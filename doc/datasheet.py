@@ -67,7 +67,7 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
             raise ValueError(f"{path} has no row, where, value and unit columns")
         for record in reader:
-            corner = record["where"].split()[0]
+            corner = record["where"].replace(",", " ").split()[0]
             if corner not in CORNERS:
                 raise ValueError(f"{path}: unknown corner in {record['where']!r}")
             found.setdefault(record["row"], []).append((corner, float(record["value"]), record["unit"]))
@@ -212,10 +212,10 @@ def plot_all(values_path, model_run, folder):
     for worst, name in ((result.dnl, "DNL"), (result.inl, "INL")):
         axis.axvline(np.percentile(worst, 99), ls="--", lw=0.8, color="k")
     axis.axvline(0.8, color="r", lw=0.8)
-    axis.set_xlabel("worst |DNL| or |INL| of a draw (LSB); dashed: 99th percentile, red: DNL limit")
+    axis.set_xlabel("worst |DNL|, |INL| of a draw (LSB)")
     axis.set_ylabel("draws")
     axis.legend(fontsize=7)
-    axis.set_title(f"{draws.DRAWS} mismatch draws, model at tt, seed 1", fontsize=9)
+    axis.set_title(f"{draws.DRAWS} draws, model at tt; dashed 99th percentile, red DNL limit", fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "datasheet_histogram.png", dpi=100)
     plt.close(figure)

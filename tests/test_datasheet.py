@@ -17,6 +17,11 @@ def test_reads_corners_and_samples():
     assert values["settling"][1] == ("ss_cold", 52.55, "ns")
 
 
+def test_reads_a_sigma_row():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    assert values["comparator_offset"] == [("ff_hot", 2.0564, "mV")]
+
+
 def test_spread_takes_least_and_greatest_in_either_order():
     entries = [("tt", 46.65, "ns"), ("ss_cold", 52.55, "ns"), ("ff_hot", 47.84, "ns")]
     assert datasheet.spread(entries) == (46.65, [46.65], 52.55)

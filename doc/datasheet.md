@@ -62,9 +62,37 @@ The circuit was simulated at three corners: tt (1.8 and 3.3 V, 25 C), ss_cold (s
 
 ## Electrical characteristics
 
-Min, typ and max are taken over the three corners, and over both mismatch seeds where a row is sampled. Typ is the tt figure. The source column says where each figure comes from: the model (the Python model fed with block simulations at the same corner and seed), the schematic, or the schematic with the drawn source array simulated from its extraction (array extracted). Every figure is from `signoff run signoff/steer.toml` or `signoff run signoff/array.toml`, and the bench that prints it is named.
+Min, typ and max are taken over the three corners, and over both mismatch seeds where a row is sampled. Typ is the tt figure. The source column says where each figure comes from: the model (the Python model fed with block simulations at the same corner and seed), the schematic, or the schematic with the drawn source array simulated from its extraction (array extracted). Every figure is from `signoff run signoff/steer.toml` or `signoff run signoff/array.toml` in the CI run of the committed configurations on a clean clone (`.ci/run`), and the bench that prints it is named. The agreement row misses its limit of 0.25 LSB at ss_cold and ff_hot (see below).
 
 <!-- characteristics: written by doc/datasheet.py from the run's values.csv; do not edit by hand -->
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| DNL after calibration, 99th percentile | 1,000 mismatch draws a seed | 0.289 | 0.302, 0.329 | 0.354 | LSB | model | model |
+| INL after calibration, 99th percentile | 1,000 mismatch draws a seed | 0.411 | 0.411, 0.429 | 0.439 | LSB | model | model |
+| DNL before trim, 99th percentile | every trim at code 8 | 0.511 | 0.533, 0.566 | 0.603 | LSB | model | model |
+| INL before trim, 99th percentile | every trim at code 8 | 0.558 | 0.59, 0.595 | 0.617 | LSB | model | model |
+| SFDR, 1st percentile | 50 kHz full-scale sine, 10 MS/s | 69.7 | 69.9, 69.7 | 69.9 | dBc | model | model |
+| Full-scale error before calibration | FSTRIM 16, clocked at 10 MS/s | 0.228 | 0.228 | 0.228 | % | function | array extracted |
+| Endpoint INL at 16 codes before calibration | nominal devices | 0.0765 | 0.165 | 0.274 | LSB | function | array extracted |
+| Model against transistors, settled current at 16 codes | same mismatch draw | 0.0786 | 0.221, 0.181 | 0.377 | LSB | agreement | array extracted |
+| Calibrated code of unit 0 against the model | steer_cal co-simulated, unit 0 skewed by 1 LSB | 0 | 0, 0 | 1.00 | steps | calibration | array extracted |
+| Full-scale shift | IOUT 1.1 to 2.9 V | 0.0128 | 0.0192 | 0.0264 | LSB | compliance | array extracted |
+| Highest switch, source or cascode-source node | IOUT 0 to 3.63 V, five codes and calibration | 1.10 | 1.19 | 1.32 | V | headroom | array extracted |
+| Full-scale step settling to 0.5 LSB | 1 kOhm and 5 pF, worse direction | 46.7 | 46.7 | 52.6 | ns | settling | array extracted |
+| IOUT current at code 0 | IOUT 1.1 to 2.9 V | 56.2 |  | 56.2 | nA | leakage | array extracted |
+| Supply power, output and dump currents excluded | mid-scale codes at 10 MS/s | 69.1 | 69.1 | 69.1 | uW | power | array extracted |
+| Start-up of the switch drain | from supplies at 90% | 2.54 | 3.29 | 3.88 | us | startup | array extracted |
+| Replica loop phase margin |  | 87.6 | 87.9 | 88.3 | deg | stability | schematic |
+| Replica loop gain margin |  | 38.3 | 40.4 | 41.8 | dB | stability | schematic |
+| Comparator input for one trim step | calibration state | 2.15 | 2.51 | 2.87 | mV | sense | array extracted |
+| Comparator input 750 ns after an eight-step trim change | in trim steps | 0.00381 | 0.0185 | 0.059 | steps | sense | array extracted |
+| Comparator input rating less its highest input | calibration and normal operation | 1.37 | 1.70 | 2.03 | V | sense | array extracted |
+| Differential noise at the comparator input | .noise estimate, 10 Hz to 1 GHz | 0.298 | 0.305 | 0.324 | mV | sense_noise | array extracted |
+| Comparator offset, sigma of 30 samples | with its sense loads | 1.57 | 1.76 | 2.06 | mV | comparator_offset | schematic |
+| Unit-cell current sigma over mean | 48 cells a seed | 0.992 | 1.07, 1.12 | 1.15 | % | unit_sigma | schematic |
+| Leakage of a parked MSB unit into DMPM | six units parked, IOUT 2.9 V | 4.33e-05 | 0.00115 | 0.129 | nA | park | array extracted |
+| OUTS capacitance | every output switch off | 0.0945 | 0.102 | 0.107 | pF | outs_cap | schematic |
+| Largest MSB unit error against 126 binary cells | mismatch off | 0.000115 | 0.000115 | 0.000147 | LSB | array | extracted (flat) |
 <!-- end of characteristics -->
 
 ## Calibration
@@ -90,7 +118,7 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 
 ## Typical curves
 
-The plots are made by `python3 doc/datasheet.py`, from the values of the last sign-off run and from the model at tt with the block figures of its first seed.
+The table and the plots are written by `python3 doc/datasheet.py` (it needs matplotlib), from the values of the last sign-off run and from the model at tt with the block figures that the model bench measured for its first seed in that run.
 
 ![Transfer curve](datasheet_transfer.png)
 
@@ -106,7 +134,7 @@ The plots are made by `python3 doc/datasheet.py`, from the values of the last si
 
 The following were not simulated or do not meet the specification, and you should allow for them:
 
-- The model does not agree with the transistors within 0.25 LSB at ff_hot (agreement row, listed in signoff/pending). After a code step that switches many segments, the bias of the array recovers over about a microsecond, and a code read 50 ns after it arrives still carries a few tenths of an LSB of that kick (doc/failures/agreement-bias-kick.md). The same slow error is below the 0.5 LSB of the settling row, and the model's SFDR does not include it.
+- The model does not agree with the transistors within 0.25 LSB at ss_cold (0.352 LSB, seed 1) and ff_hot (0.377 and 0.297 LSB), while tt gives 0.221 and 0.181 LSB (agreement row, listed in signoff/pending). After a code step that switches many segments, the bias of the array recovers over about a microsecond, and a code read 50 ns after it arrives still carries a few tenths of an LSB of that kick (doc/failures/agreement-bias-kick.md). The same slow error is below the 0.5 LSB of the settling row, and the model's SFDR does not include it.
 - Calibration was co-simulated for unit 0 only at the three corners, with a wait of 16 CAL_CLK cycles in place of 32. All seven units were calibrated once at tt outside CI (doc/calibration.rst).
 - DNL, INL and SFDR come from the model, which draws the mismatch of the sources, the sense loads and the comparator around block figures measured in ngspice. It leaves out the bleed mismatch, glitch energy and the output noise.
 - Noise is a `.noise` estimate, because ngspice devices make no noise in a transient run.

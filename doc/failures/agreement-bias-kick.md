@@ -2,7 +2,7 @@
 
 ## What failed
 
-The agreement bench compares the settled load current at 16 codes with the model's prediction from the segment currents of the same run. At ff_hot the worst error was 0.377 LSB (sample 1, code 640) and 0.297 LSB (sample 2, code 640), against 0.25 LSB. At tt the same bench gave 0.221 and 0.181 LSB, within the limit. ss_cold has not been run outside CI.
+The agreement bench compares the settled load current at 16 codes with the model's prediction from the segment currents of the same run. At ff_hot the worst error was 0.377 LSB (sample 1, code 640) and 0.297 LSB (sample 2, code 640), against 0.25 LSB. At ss_cold it gave 0.352 LSB in sample 1 and 0.079 LSB in sample 2, and at tt 0.221 and 0.181 LSB, within the limit (the CI run in the README).
 
 ## Cause
 
