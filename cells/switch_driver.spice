@@ -10,17 +10,25 @@ xlpn SEL CAL_MODE VSS VSS VDDA VDDA PN sky130_fd_sc_hd__nand2b_1
 xlpk PN VSS VSS VDDA VDDA PK sky130_fd_sc_hd__inv_1
 xlnd PN NO VSS VSS VDDA VDDA ND sky130_fd_sc_hd__nand2_1
 
+* fall paths
+* A gate falls only through a device held by the other gate, so it starts down once the other gate has
+* risen past VLOW plus a threshold, and the pair crosses high however fast the fall is. The fall devices
+* are low-threshold because their sources sit near VLOW with body effect, where standard devices are
+* nearly off at ss_cold.
+
 * output side
 xpo GO NO VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise
-xno GO NO LO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, so the gates cross high
-xeo LO PN VLOW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xno GO NO MO VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MSB gate within 50 mV of VLOW in 1.3 ns at ss_cold
+xco MO GD LO VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ waits for GD, as wide as xno
+xeo LO PN VLOW VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as wide as xno
 xko GO PK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park to VSS
 xso OUT GO C VSS sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={0.29*wswitch} as={0.29*wswitch} pd={2*wswitch+0.58} ps={2*wswitch+0.58}
 
 * dump side
 xpd GD ND VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise
-xnd GD ND LD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, so the gates cross high
-xed LD PN VLOW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnd GD ND MD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xno
+xcd MD GO LD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ waits for GO
+xed LD PN VLOW VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xeo
 xkd GD PK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park to VSS
 xsd DUMP GD C VSS sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={0.29*wswitch} as={0.29*wswitch} pd={2*wswitch+0.58} ps={2*wswitch+0.58}
 
@@ -33,8 +41,9 @@ cw_gd GD VSS 2f
 .subckt switch_driver TM0 TM1 TM2 TM3 TM4 TM5 TM6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 CAL_MODE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 CM0 CM1 CM2 CM3 CM4 CM5 CM6 CB0 CB1 CB2 CB3 CB4 CB5 CB6 OUTS DMPM DMPB VLOW VDDA VSS
 
 * driver low level
-* VLOW is a diode fed by IBD from the bias mirror. The falling gates dump their charge into it, so the MIM holds it
-* to a few mV while the diode returns it.
+* VLOW is a diode fed by IBD from the bias mirror. The falling gates dump their charge into it. When all fourteen
+* segments switch, the MIM holds the rise to about 50 mV at ss_cold and 100 mV at ff_hot, and the diode returns
+* it over about 100 ns.
 xvl VLOW VLOW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.55 V at 1 uA
 xcvl VLOW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF against gate charge
 
