@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 GDS = build/gds/unit_array.gds
 
-.PHONY: test unit signoff sim convergence crossings gds extracted picture flow cosim calibrate-all clean FORCE
+.PHONY: test unit signoff sim convergence crossings gds extracted picture flow cosim calibrate-all sine clean FORCE
 
 # tests, then the whole sign-off
 test: unit signoff
@@ -79,6 +79,15 @@ $(COSIM)/walk.so: benches/cosim/walk.sv
 # every MSB unit's calibration at tt, mismatch samples 1 and 2, outside CI (doc/calibration.rst)
 calibrate-all: extracted cosim
 	CALIBRATE_UNITS=7 signoff sim $(SIGNOFF_CONFIG) calibration --corner tt --samples 2 --out build/calibrate-all
+
+# one period of the 50 kHz sine through the whole circuit, the corners side by side, outside CI (doc/sine.rst)
+# CORNER given on the command line picks the corners, for example CORNER=tt or CORNER=ss_cold,ff_hot.
+comma := ,
+SINE_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt$(comma)ss_cold$(comma)ff_hot)
+
+sine: extracted
+	signoff sim benches/sine.toml sine --corner $(SINE_CORNERS) -j $(words $(subst $(comma), ,$(SINE_CORNERS))) \
+		--out build/sine/$(subst $(comma),_,$(SINE_CORNERS))
 
 clean:
 	rm -rf build
