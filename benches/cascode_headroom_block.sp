@@ -55,7 +55,7 @@ vdrm drm 0 3.63
 vdrb drb 0 3.63
 
 * device under test
-xdut outs dmpm dmpb iout drm drb vg rsw rsw vbn vcn iba ibr vdda_blk vddh_blk 0 cascode_bias
+xdut outs dmpm dmpb iout drm drb outs dmpm dmpb lo iba ibr vdda_blk vddh_blk 0 cascode_bias
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 gmin=1e-15
 .control
@@ -66,15 +66,15 @@ echo "cascode_headroom_block: full scale, IOUT and DRM at 3.63 V"
 op
 let vhi = v(vdda)
 set gate_on = "$&vhi"
-let vg_v = v(vg)
-let rsw_v = v(rsw)
+let go_v = v(xdut.go)
+let gm_v = v(xdut.gm)
 let dmpm_idle = v(dmpm)
 let dmpb_fs = v(dmpb)
 let ivddh_ua = -i(vhb)*1e6
 let ivdda_ua = -i(vab)*1e6
 let power = -i(vhb)*v(vddh_blk)*1e6 - i(vab)*v(vdda_blk)*1e6
-echo "vg_v = $&vg_v"
-echo "rsw_v = $&rsw_v"
+echo "go_v = $&go_v"
+echo "gm_v = $&gm_v"
 echo "dmpm_idle_v = $&dmpm_idle"
 echo "dmpb_fs_v = $&dmpb_fs"
 echo "vddh_current_ua = $&ivddh_ua"

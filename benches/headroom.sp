@@ -47,7 +47,7 @@ vd9 rd9 0 pwl(0n 0 3599.8n 0 3600n {vdd})
 .control
 set num_threads=1
 option klu reltol=1e-4
-save v(xh.xdut.outs) v(xh.xdut.dmpm) v(xh.xdut.dmpb) v(xh.xdut.rsw) v(xh.xdut.cm0) v(xh.xdut.cm1)
+save v(xh.xdut.outs) v(xh.xdut.dmpm) v(xh.xdut.dmpb) v(xh.xdut.cm0) v(xh.xdut.cm1)
 + v(xh.xdut.cm2) v(xh.xdut.cm3) v(xh.xdut.cm4) v(xh.xdut.cm5) v(xh.xdut.cm6) v(xh.xdut.cb0) v(xh.xdut.cb1)
 + v(xh.xdut.cb2) v(xh.xdut.cb3) v(xh.xdut.cb4) v(xh.xdut.cb5) v(xh.xdut.cb6) v(xh.xdut.xsrc.sm0)
 + v(xh.xdut.xsrc.sm1) v(xh.xdut.xsrc.sm2) v(xh.xdut.xsrc.sm3) v(xh.xdut.xsrc.sm4) v(xh.xdut.xsrc.sm5)
@@ -60,8 +60,8 @@ save v(xh.xdut.outs) v(xh.xdut.dmpm) v(xh.xdut.dmpb) v(xh.xdut.rsw) v(xh.xdut.cm
 + v(xh.xdut.xsrc.xtrim0.to) v(xh.xdut.xsrc.xtrim1.to) v(xh.xdut.xsrc.xtrim2.to) v(xh.xdut.xsrc.xtrim3.to)
 + v(xh.xdut.xsrc.xtrim4.to) v(xh.xdut.xsrc.xtrim5.to) v(xh.xdut.xsrc.xtrim6.to) v(xh.xdut.xsrc.xtrim0.tt)
 + v(xh.xdut.xsrc.xtrim1.tt) v(xh.xdut.xsrc.xtrim2.tt) v(xh.xdut.xsrc.xtrim3.tt) v(xh.xdut.xsrc.xtrim4.tt)
-+ v(xh.xdut.xsrc.xtrim5.tt) v(xh.xdut.xsrc.xtrim6.tt) v(xh.xdut.xcasc.rcas) v(xh.xdut.xcasc.rsrc0)
-+ v(xh.xdut.xcasc.rsrc15) v(xh.xdut.drm) v(xh.xdut.drb)
++ v(xh.xdut.xsrc.xtrim5.tt) v(xh.xdut.xsrc.xtrim6.tt) v(xh.xdut.xcasc.kds)
++ v(xh.xdut.drm) v(xh.xdut.drb)
 tran 1n 10.8u 0 10n
 
 * highest voltage of each node in each state
@@ -71,7 +71,7 @@ let worst = 0
 let worst_cal = 0
 set worst_node = none
 set worst_cal_node = none
-foreach node outs dmpm dmpb rsw cm0 cm1 cm2 cm3 cm4 cm5 cm6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 xsrc.sm0 xsrc.sm1 xsrc.sm2 xsrc.sm3 xsrc.sm4 xsrc.sm5 xsrc.sm6 xsrc.sb0 xsrc.sb1 xsrc.sb2 xsrc.sb3 xsrc.sb4 xsrc.sb5 xsrc.sb6 xsrc.sx xsrc.sk xsrc.chs xsrc.shs xsrc.xtrim0.tq xsrc.xtrim1.tq xsrc.xtrim2.tq xsrc.xtrim3.tq xsrc.xtrim4.tq xsrc.xtrim5.tq xsrc.xtrim6.tq xsrc.xtrim0.th xsrc.xtrim1.th xsrc.xtrim2.th xsrc.xtrim3.th xsrc.xtrim4.th xsrc.xtrim5.th xsrc.xtrim6.th xsrc.xtrim0.to xsrc.xtrim1.to xsrc.xtrim2.to xsrc.xtrim3.to xsrc.xtrim4.to xsrc.xtrim5.to xsrc.xtrim6.to xsrc.xtrim0.tt xsrc.xtrim1.tt xsrc.xtrim2.tt xsrc.xtrim3.tt xsrc.xtrim4.tt xsrc.xtrim5.tt xsrc.xtrim6.tt xcasc.rcas xcasc.rsrc0 xcasc.rsrc15
+foreach node outs dmpm dmpb cm0 cm1 cm2 cm3 cm4 cm5 cm6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 xsrc.sm0 xsrc.sm1 xsrc.sm2 xsrc.sm3 xsrc.sm4 xsrc.sm5 xsrc.sm6 xsrc.sb0 xsrc.sb1 xsrc.sb2 xsrc.sb3 xsrc.sb4 xsrc.sb5 xsrc.sb6 xsrc.sx xsrc.sk xsrc.chs xsrc.shs xsrc.xtrim0.tq xsrc.xtrim1.tq xsrc.xtrim2.tq xsrc.xtrim3.tq xsrc.xtrim4.tq xsrc.xtrim5.tq xsrc.xtrim6.tq xsrc.xtrim0.th xsrc.xtrim1.th xsrc.xtrim2.th xsrc.xtrim3.th xsrc.xtrim4.th xsrc.xtrim5.th xsrc.xtrim6.th xsrc.xtrim0.to xsrc.xtrim1.to xsrc.xtrim2.to xsrc.xtrim3.to xsrc.xtrim4.to xsrc.xtrim5.to xsrc.xtrim6.to xsrc.xtrim0.tt xsrc.xtrim1.tt xsrc.xtrim2.tt xsrc.xtrim3.tt xsrc.xtrim4.tt xsrc.xtrim5.tt xsrc.xtrim6.tt xcasc.kds
   let peak = vecmax(v(xh.xdut.$node)*in_normal)
   if peak > worst
     let worst = peak

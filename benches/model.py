@@ -235,7 +235,7 @@ def output_deck(env, waveform):
               "xbias iref fs4 lo lo lo lo lo vbn vcn iba ibr ibd vdda 0 bias_mirror",
               f"xsrc vbn vcn {trims} lo {cm} {cb} outs dmpb vdda 0 source_array",
               f"xswitch {tm} {tb} lo {sel} {cm} {cb} outs dmpm dmpb ibd vdda 0 switch_driver",
-              "xcasc outs dmpm dmpb iout drm drb vg rsw rsw vbn vcn iba ibr vdda vddh 0 cascode_bias",
+              "xcasc outs dmpm dmpb iout drm drb outs dmpm dmpb lo iba ibr vdda vddh 0 cascode_bias",
               "xsense drm drb vdump lo lo lo decision vdda vddh 0 cal_sense",
               "xdload decision 0 0 logic logic decision_load sky130_fd_sc_hd__buf_2",
               "cw_drm drm 0 20f", "cw_drb drb 0 20f", "",

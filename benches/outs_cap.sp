@@ -37,7 +37,7 @@ xbtb6 0 0 0 logic logic tb6 sky130_fd_sc_hd__buf_2
 xbias iref fs4 lo lo lo lo lo vbn vcn iba ibr ibd vdda 0 bias_mirror
 xsrc vbn vcn lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo lo t8 lo cm0 cm1 cm2 cm3 cm4 cm5 cm6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 outs dmpb vdda 0 source_array
 xswitch tm0 tm1 tm2 tm3 tm4 tm5 tm6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 lo lo lo lo lo lo lo lo cm0 cm1 cm2 cm3 cm4 cm5 cm6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 outs dmpm dmpb ibd vdda 0 switch_driver
-xcasc outs dmpm dmpb iout drm drb vg rsw rsw vbn vcn iba ibr vdda vddh 0 cascode_bias
+xcasc outs dmpm dmpb iout drm drb outs dmpm dmpb lo iba ibr vdda vddh 0 cascode_bias
 
 * output load: 1 kOhm parallel 5 pF to 2.0 V
 vsense iout load 0

@@ -1,64 +1,85 @@
+* drain_hold
+* One cascode's gate amplifier. It holds SENSE, the cascode's source, at REF whatever current the cascode
+* carries, so a segment's common node sits at the same voltage on either side of its switch pair.
+.subckt drain_hold SENSE GATE REF NTB VDDA VDDH VSS tails=3 boost=3 cgate=11
+
+* tail
+xtail TAIL NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m={tails} mult={tails} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA a copy of the diode
+
+* input pair
+* Thin oxide for its threshold at a 0.72 V input, in weak inversion for headroom under the tail. Thick
+* cascodes on VDDA hold its drains near 1 V while the gate swings on VDDH.
+xinr DREF REF TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xins DSEN SENSE TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkr LOAD VDDA DREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xks GATE VDDA DSEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror load
+xpr LOAD LOAD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the mirror pole sits far above the crossing
+xps GATE LOAD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dominant pole
+xcg GATE VSS sky130_fd_pr__cap_mim_m3_1 w={cgate} l={cgate} $ crossing at 20 to 50 MHz, under the cascode's source pole
+
+* slew boost
+* A full-scale step needs the gate about 460 mV higher, which the tail alone would slew in 25 ns. A second
+* pair, 16 to 1 unbalanced, carries a sixteenth of its tail on the reference side at balance, and all of it
+* once SENSE falls about 100 mV under REF. That current pulls the gate up at twice its size, so it acts on
+* large steps only and leaves the loop's small-signal margins almost as they are.
+xbt BTAIL NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m={boost} mult={boost} ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbr BDR REF BTAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs VDDA SENSE BTAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 x xbr
+xbk BLD VDDA BDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp1 BLD BLD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp2 GATE BLD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xbp1
+
+* fall boost
+* The mirror image for a falling step, which leaves the cascode on until its gate is down and lifts SENSE.
+* Its small device sinks from the gate once SENSE is about 100 mV over REF, so less charge is left on
+* SENSE for the keep-alive to take back.
+xft FTAIL NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m={boost} mult={boost} ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfr VDDA REF FTAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 x xfs
+xfs FDR SENSE FTAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfk GATE VDDA FDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends drain_hold
+
 * cascode_bias
-.subckt cascode_bias OUTS DMPM DMPB IOUT DRM DRB VG RSW FB VBN VCN IBA IBR VDDA VDDH VSS
+.subckt cascode_bias OUTS DMPM DMPB IOUT DRM DRB FBO FBM FBB CAL_MODE IBA IBR VDDA VDDH VSS
 
 * output and dump cascodes
-* Each cascode carries the full-scale density of the replica (4 uA in W=0.75) at the largest current
-* of its own node, so no switch drain sits below the replica's at any code.
-xcout IOUT VG OUTS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 255.75 uA at replica density
-xcdm DRM VG DMPM VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 224 uA at replica density
-xcdb DRB VG DMPB VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 uA at replica density
+* Each gate has its own drain_hold, which holds the cascode's source at REF from the keep-alive to full
+* scale. One gate for all three would leave each source at REF less a VGS that follows its own current.
+xcout IOUT GO OUTS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 255.75 uA at 5.3 uA/um
+xcdm DRM GM DMPM VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 224 uA at 5.3 uA/um
+xcdb DRB GB DMPB VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the density width, so its source pole clears the crossing
 
-* replica stack
-* Sixteen separate w=1 cells and cascodes, as in the array. One wide device carries more current per
-* um than 1 um cells in the kit model, so it would misplace the replica density.
-xrs0 RSRC0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc0 RCAS VCN RSRC0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs1 RSRC1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc1 RCAS VCN RSRC1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs2 RSRC2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc2 RCAS VCN RSRC2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs3 RSRC3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc3 RCAS VCN RSRC3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs4 RSRC4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc4 RCAS VCN RSRC4 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs5 RSRC5 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc5 RCAS VCN RSRC5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs6 RSRC6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc6 RCAS VCN RSRC6 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs7 RSRC7 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc7 RCAS VCN RSRC7 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs8 RSRC8 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc8 RCAS VCN RSRC8 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs9 RSRC9 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc9 RCAS VCN RSRC9 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs10 RSRC10 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc10 RCAS VCN RSRC10 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs11 RSRC11 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc11 RCAS VCN RSRC11 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs12 RSRC12 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc12 RCAS VCN RSRC12 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs13 RSRC13 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc13 RCAS VCN RSRC13 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs14 RSRC14 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc14 RCAS VCN RSRC14 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs15 RSRC15 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc15 RCAS VCN RSRC15 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrw RSW VDDA RCAS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 uA/um, as the MSB switch
-xrt VDDH VG RSW VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ output cascode / 64
+* gate amplifiers
+xholdo FBO GO REF NTB VDDA VDDH VSS drain_hold boost=4 $ 460 mV of gate on a full-scale step
+xholdm FBM GM REF NTB VDDA VDDH VSS drain_hold boost=4
+xholdb FBB GB REF NTB VDDA VDDH VSS drain_hold cgate=14 $ small gate, so more MIM for the same crossing
 
 * bias current mirrors
 xpba IBA IBA VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbt NTB IBA VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA to the tail diode
-xntb NTB NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low VDSAT for the tail
+xntb NTB NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low VDSAT for the tails, 42 uA in all
 xpbr IBR IBR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbl NBL IBR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA to the bleed diode
 xnbl NBL NBL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1 uA, 16 x bleed
 
 * dump bleeds
-* With no current the dump cascode source rises to about 1.75 V on leakage alone, so DMPM carries a
-* fixed 62.5 nA. DMPB carries a matched one, so the two cancel in the calibration comparison.
+* A dump cascode with no current cannot hold its source, which rises to about 1.75 V on leakage alone, so
+* DMPM carries a fixed 62.5 nA. DMPB carries a matched one, so the two cancel in the calibration comparison.
 xblm DMPM NBL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 62.5 nA
 xblb DMPB NBL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 62.5 nA, matches xblm
+
+* DMPB keep-alive
+* In normal operation DMPB carries 4 uA more, so its cascode never runs below 4 uA at full scale, where its
+* drain_hold loop would otherwise lose phase margin. It is off while CAL_MODE is high, so the calibration
+* comparison sees only the matched bleeds.
+xkdp NCAL CAL_MODE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkdn NCAL CAL_MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkds DMPB NCAL KDS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkdm KDS NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the tail diode
 
 * reference divider
 * REF is 4/9 of VDDA from nine equal segments. A ratio ignores the poly sheet spread and whatever
@@ -74,24 +95,12 @@ xrd8 RD7 RD8 VSS sky130_fd_pr__res_high_po w=0.5 l=250
 xrd9 RD8 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=250
 xcref REF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ filters VDDA, 0.4 MHz with the divider
 
-* replica amplifier
-* The input pair is thin oxide for its threshold at a 0.8 V input, so thick cascodes on VDDA hold its
-* drains under 1.3 V while the load swings on VDDH.
-xnt TAIL NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, wide for headroom at a 0.72 V input
-xni1 CIN1 REF TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, offset
-xni2 CIN2 FB TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, offset
-xnk1 DLD VDDA CIN1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnk2 VG VDDA CIN2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpl1 DLD DLD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpl2 VG DLD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* VG decoupling
-xcvg VG VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ dominant pole, about 2 pF
-
 * wire loads
 cw_outs OUTS VSS 10f
 cw_dmpm DMPM VSS 10f
 cw_dmpb DMPB VSS 5f
-cw_vg VG VSS 20f
-cw_rsw RSW VSS 5f
+cw_go GO VSS 10f
+cw_gm GM VSS 10f
+cw_gb GB VSS 5f
+cw_ref REF VSS 20f
 .ends cascode_bias
