@@ -19,8 +19,6 @@ UNITS = 7
 
 SA = "xh.xdut.xsense.sa"
 SB = "xh.xdut.xsense.sb"
-DUMP_M = "@m.xh.xdut.xcasc.xcdm.msky130_fd_pr__nfet_g5v0d10v5[id]"
-DUMP_B = "@m.xh.xdut.xcasc.xcdb.msky130_fd_pr__nfet_g5v0d10v5[id]"
 
 # logic's control outputs in the order of controls[11:0], bit 0 first, as the harness names them
 CONTROL_NODES = [f"rsel{k}" for k in range(7)] + ["rcal", "rswap", "rbyp", "rstb", "cal_done"]
@@ -203,12 +201,14 @@ def pass_codes(found):
 
 # model code from the measurement deck
 
-TRIAL_FIELDS = ["swap", "t0", "t1", "t2", "t3", "decision", "unit", "reference", "sa", "sb", "vdump"]
+TRIAL_FIELDS = ["swap", "t0", "t1", "t2", "t3", "decision", "sa", "input", "vdump", "supply"]
 
 
 def read_trials(path, vdd):
-    """Static trials of the measurement deck: swap, code read on the DAC's TRIM pins, decision, the two
-    dump currents and the sense voltages."""
+    """Static trials of the measurement deck: swap, code read on the DAC's TRIM pins, decision, SA, the
+    comparator input SB - SA, VDUMP and the current that the VDUMP pin delivers, with the unit and
+    reference currents split from them (dump_currents). The input is written on its own, because echo
+    keeps six digits and would round each sense voltage to 10 uV."""
     path = pathlib.Path(path)
     if not path.exists():
         raise BenchFault(f"{path.name} is missing, so the measurement did not finish")
@@ -227,10 +227,58 @@ def read_trials(path, vdd):
         if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
             raise BenchFault(f"{path.name}:{number}: a trim pin or the decision sits between the rails")
         rows.append({"swap": round(values["swap"]), "code": sum((values[f"t{bit}"] > vdd / 2) << bit for bit in range(4)),
-                     "decision": values["decision"] > vdd / 2, "unit": values["unit"], "reference": values["reference"],
-                     "input": values["sb"] - values["sa"], "sa": values["sa"], "sb": values["sb"], "vdump": values["vdump"]})
+                     "decision": values["decision"] > vdd / 2, "input": values["input"], "sa": values["sa"],
+                     "sb": values["sa"] + values["input"], "vdump": values["vdump"], "supply": values["supply"]})
     if not rows:
         raise BenchFault(f"{path.name} holds no trial")
+    return dump_currents(rows)
+
+
+# dump currents from the sense loads
+
+def preset_rows(rows):
+    """The trials at the preset code in pass A and in pass B."""
+    found = []
+    for swap in (0, 1):
+        row = next((row for row in rows if row["swap"] == swap and row["code"] == search.PRESET), None)
+        if row is None:
+            raise BenchFault(f"the unit was not strobed at code {search.PRESET} in pass {'AB'[swap]}")
+        found.append(row)
+    return found
+
+
+def load_drops(row):
+    drop_a, drop_b = row["vdump"] - row["sa"], row["vdump"] - row["sb"]
+    if not (drop_a > 0 and drop_b > 0):
+        raise BenchFault(f"a sense load carries no current (drops {drop_a:.4g} and {drop_b:.4g} V)")
+    return drop_a, drop_b
+
+
+def load_ratio(rows):
+    """Load A over load B from the preset code in both passes. Pass A puts the unit on load A and the
+    reference on load B, pass B exchanges them, so the currents drop out of the ratio."""
+    (a_first, b_first), (a_second, b_second) = (load_drops(row) for row in preset_rows(rows))
+    return ((a_first * a_second) / (b_first * b_second)) ** 0.5
+
+
+def split(supply, drop_a, drop_b, swap, ratio):
+    """(unit, reference) from the VDUMP pin current, which is their sum with the bypass open, and the
+    drops across the two loads."""
+    if not supply > 0:
+        raise BenchFault(f"the VDUMP pin delivers {supply:.4g} A, so neither dump current is read")
+    if swap:
+        unit_over_reference = drop_b / drop_a * ratio
+    else:
+        unit_over_reference = drop_a / drop_b / ratio
+    reference = supply / (1 + unit_over_reference)
+    return supply - reference, reference
+
+
+def dump_currents(rows):
+    """Rows with the unit's and the reference's current added."""
+    ratio = load_ratio(rows)
+    for row in rows:
+        row["unit"], row["reference"] = split(row["supply"], *load_drops(row), row["swap"], ratio)
     return rows
 
 
@@ -367,7 +415,7 @@ def logic_instance(units):
 
 def cosim_deck(header, netlist, kit, skew, vdd, stop, reltol, units):
     saved = ["v(xh.stb)", "v(xh.swap)", "v(xh.cal)", "v(xh.byp)", "v(decision)", "v(cal_clk)", "v(rst_n)", "v(cal_done)",
-             f"v({SA})", f"v({SB})", DUMP_M, DUMP_B]
+             f"v({SA})", f"v({SB})", "v(vdump)", "i(vdump)"]
     saved += [f"v(xh.sel{k})" for k in range(min(units + 1, 7))]
     saved += [f"v(xh.t{bit})" for bit in range(4 * units)] + [f"v({node})" for node in trim_nodes(units)[4 * units:]]
     return head("calibration: steer_cal co-simulated with the whole circuit", header, netlist, kit, units) + analog_part(
@@ -404,7 +452,7 @@ def static_search(vdd, unit, units):
     lines = [f"* unit {unit}"]
     lines += [f"alter vsel{k} dc = {vdd if k == unit else 0:g}" for k in range(7)]
     lines += [f"alter vt{bit} dc = {vdd if bit % 4 == 3 else 0:g}" for bit in range(4 * units) if bit not in pins]
-    lines.append(f'echo "# swap t0_v t1_v t2_v t3_v decision_v unit_a reference_a sa_v sb_v vdump_v" > trials{unit}.txt')
+    lines.append(f'echo "# swap t0_v t1_v t2_v t3_v decision_v sa_v sb_minus_sa_v vdump_v supply_a" > trials{unit}.txt')
     for swap in (0, 1):
         lines += ["", f"* unit {unit}, pass {'AB'[swap]}", f"alter vswap dc = {swap * vdd:g}"]
         for bit in (3, 2, 1, 0):
@@ -415,12 +463,13 @@ def static_search(vdd, unit, units):
                 "tran 1n 120n 0 5n",
                 *(f"meas tran t{other} find v(xh.t{pins[other]}) at=2n" for other in range(4)),
                 "meas tran level find v(decision) at=115n",
-                f"meas tran unit find {DUMP_M} at=2n",
-                f"meas tran reference find {DUMP_B} at=2n",
                 f"meas tran sa find v({SA}) at=2n",
                 f"meas tran sb find v({SB}) at=2n",
                 "meas tran dump find v(vdump) at=2n",
-                f'echo "{swap} $&t0 $&t1 $&t2 $&t3 $&level $&unit $&reference $&sa $&sb $&dump" >> trials{unit}.txt',
+                "meas tran branch find i(vdump) at=2n",
+                "let sense_input = sb - sa",
+                "let supply = -branch",
+                f'echo "{swap} $&t0 $&t1 $&t2 $&t3 $&level $&sa $&sense_input $&dump $&supply" >> trials{unit}.txt',
                 # keep the bit while the unit reads smaller than its reference
                 f"set kept{bit} = {vdd:g}",
                 f"if level {'>' if swap == 0 else '<'} {half:g}",
@@ -432,7 +481,7 @@ def static_search(vdd, unit, units):
 
 
 def measure_deck(header, netlist, kit, skew, vdd, reltol, units):
-    probes = f"v({SA}) v({SB}) v(vdump) v(decision) {' '.join(f'v(xh.t{bit})' for bit in range(4 * units))} {DUMP_M} {DUMP_B}"
+    probes = f"v({SA}) v({SB}) v(vdump) v(decision) {' '.join(f'v(xh.t{bit})' for bit in range(4 * units))} i(vdump)"
     trims = "\n".join(f"vt{bit} rt{bit} 0 {'{vdd}' if bit % 4 == 3 else '0'}" for bit in range(4 * units))
     sels = "\n".join(f"vsel{k} rsel{k} 0 0" for k in range(7))
     searches = "\n\n".join(static_search(vdd, unit, units) for unit in range(units))
@@ -645,9 +694,41 @@ def bench(folder, header, netlist, vdd, seed, options):
     return 0
 
 
+# co-simulated dump currents
+
+def settling_window(wave, vdd, found, unit=0, settle=0.75e-6, margin=50e-9):
+    """From `settle` after SWAP rises to `margin` before the first strobe of pass B, where the unit sits
+    at the preset code with the loads exchanged."""
+    strobes = [when for when, _, swap, _ in found if swap]
+    if not strobes:
+        raise BenchFault(f"unit {unit} has no strobe in pass B")
+    times = column(wave, "time")
+    rises = [when for when in crossings(times, column(wave, "v(xh.swap)"), vdd / 2) if when < strobes[0]]
+    if not rises:
+        raise BenchFault(f"SWAP does not rise before the first strobe of pass B of unit {unit}")
+    start, stop = rises[-1] + settle, strobes[0] - margin
+    if stop - start < 0.25e-6:
+        raise BenchFault(f"pass B of unit {unit} leaves {(stop - start) * 1e9:.0f} ns to read its dump currents")
+    for when in (start, (start + stop) / 2, stop):
+        code = sum((value_at(times, column(wave, f"v(xh.t{4 * unit + bit})"), when) > vdd / 2) << bit for bit in range(4))
+        if code != search.PRESET:
+            raise BenchFault(f"unit {unit} holds code {code}, not {search.PRESET}, at {when * 1e6:.3f} us in pass B")
+    return start, stop
+
+
+def cosim_currents(wave, start, stop, ratio):
+    """(unit, reference) in pass B, averaged from start to stop, from the VDUMP pin and the sense nodes."""
+    times = column(wave, "time")
+    dump = average(times, column(wave, "v(vdump)"), start, stop)
+    row = {"vdump": dump, "sa": average(times, column(wave, f"v({SA})"), start, stop),
+           "sb": average(times, column(wave, f"v({SB})"), start, stop)}
+    supply = -average(times, column(wave, "i(vdump)"), start, stop)
+    return split(supply, *load_drops(row), 1, ratio)
+
+
 def unit_result(folder, wave, vdd, unit):
     """Co-simulated and model codes of one unit, with its analog figures."""
-    found, stored, selected = trials(wave, vdd, unit)
+    found, stored, _ = trials(wave, vdd, unit)
     for when, code, swap, decision in found:
         say(f"unit {unit} co-simulation: {when * 1e6:7.3f} us pass {'AB'[swap]} trial {code:2d} decision {decision}")
     code_a, code_b = pass_codes(found)
@@ -661,25 +742,21 @@ def unit_result(folder, wave, vdd, unit):
             f"input {row['input'] * 1e3:+7.3f} mV, unit {row['unit'] * 1e6:.5f} uA, reference {row['reference'] * 1e6:.5f} uA")
     model, model_a, model_b = model_codes(rows)
 
-    first = next((row for row in rows if row["swap"] == 0 and row["code"] == search.PRESET), None)
-    second = next((row for row in rows if row["swap"] == 1 and row["code"] == search.PRESET), None)
-    if first is None or second is None:
-        raise BenchFault(f"unit {unit} was not strobed at code {search.PRESET} in both passes")
+    first, second = preset_rows(rows)
     currents = {row["code"]: row["unit"] for row in rows if row["swap"] == 0}
     reference = first["reference"]
+    ratio = load_ratio(rows)
     load_a = (first["vdump"] - first["sa"]) / first["unit"]
     load_b = (first["vdump"] - first["sb"]) / reference
     low, high = offset_bracket(rows)
     finite = [bound for bound in (low, high) if abs(bound) != float("inf")]
 
-    # Compare code 8 in the settling cycles of pass B. Raising CAL_MODE disturbs the bias of every
-    # source, which is still recovering during pass A.
-    times = column(wave, "time")
-    window = (selected + 5.3e-6, selected + 6.7e-6)
-    cosim_unit = average(times, column(wave, DUMP_M), *window)
-    cosim_reference = average(times, column(wave, DUMP_B), *window)
-    say(f"unit {unit} at code 8 in pass B: {cosim_unit * 1e6:.5f} uA against {cosim_reference * 1e6:.5f} uA "
-        f"co-simulated, {second['unit'] * 1e6:.5f} uA against {second['reference'] * 1e6:.5f} uA measured")
+    # compare code 8 in the settling cycles of pass B
+    start, stop = settling_window(wave, vdd, found, unit)
+    cosim_unit, cosim_reference = cosim_currents(wave, start, stop, ratio)
+    say(f"unit {unit} at code 8 in pass B, {start * 1e6:.3f} to {stop * 1e6:.3f} us: {cosim_unit * 1e6:.5f} uA against "
+        f"{cosim_reference * 1e6:.5f} uA co-simulated, {second['unit'] * 1e6:.5f} uA against "
+        f"{second['reference'] * 1e6:.5f} uA measured")
     say(f"unit {unit}: sense loads {load_a / 1e3:.3f} and {load_b / 1e3:.3f} kOhm, "
         f"comparator offset between {low * 1e3:+.3f} and {high * 1e3:+.3f} mV")
     say(f"unit {unit}: co-simulation passes {code_a} and {code_b}, stored {stored}; "
@@ -687,7 +764,7 @@ def unit_result(folder, wave, vdd, unit):
     return {"cosim_code_a": code_a, "cosim_code_b": code_b, "cosim_code": stored, "model_code_a": model_a,
             "model_code_b": model_b, "model_code": model, "error": abs(stored - model),
             "error_lsb": (first["unit"] - reference) / LSB_A, "balance": balance_code(currents, reference),
-            "offset_mv": sum(finite) / len(finite) * 1e3, "load_mismatch_pct": (load_a / load_b - 1) * 100,
+            "offset_mv": sum(finite) / len(finite) * 1e3, "load_mismatch_pct": (ratio - 1) * 100,
             "code8": second["unit"] * 1e6, "code8_cosim": cosim_unit * 1e6,
             "difference": (second["unit"] - second["reference"]) * 1e9, "difference_cosim": (cosim_unit - cosim_reference) * 1e9}
 

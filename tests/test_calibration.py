@@ -143,6 +143,32 @@ def test_pass_codes_catch_a_wrong_trial():
         calibration.pass_codes(found)
 
 
+def test_settling_window_sits_before_the_first_strobe_of_pass_b(tmp_path):
+    wave = search_wave(tmp_path / "wave.txt", balance=5.3, offset=1.2)
+    found, _, _ = calibration.trials(wave, VDD)
+    first_b = next(when for when, _, swap, _ in found if swap)
+    start, stop = calibration.settling_window(wave, VDD, found)
+    assert start == pytest.approx(first_b - 1.75e-6 + 0.75e-6, abs=60e-9)
+    assert stop == pytest.approx(first_b - 50e-9, abs=1e-12)
+
+
+def test_settling_window_refuses_a_run_without_pass_b(tmp_path):
+    wave = search_wave(tmp_path / "wave.txt", balance=5.3, offset=1.2)
+    found, _, _ = calibration.trials(wave, VDD)
+    with pytest.raises(Fault, match="no strobe in pass B"):
+        calibration.settling_window(wave, VDD, [entry for entry in found if not entry[2]])
+
+
+def test_cosim_currents_known_answer(tmp_path):
+    # pass B: the reference on load A (45 kOhm), the unit on load B (44 kOhm)
+    names = ["time", "v(vdump)", f"v({calibration.SA})", f"v({calibration.SB})", "i(vdump)"]
+    rows = [[k * 1e-7, 3.3, 3.3 - 32e-6 * 45e3, 3.3 - 33e-6 * 44e3, -65e-6] for k in range(20)]
+    wave = calibration.read_table(write_table(tmp_path / "wave.txt", names, rows))
+    unit, reference = calibration.cosim_currents(wave, 0.5e-6, 1.5e-6, 45 / 44)
+    assert unit == pytest.approx(33e-6, rel=1e-6)
+    assert reference == pytest.approx(32e-6, rel=1e-6)
+
+
 def test_trials_refuse_a_run_that_never_stores(tmp_path):
     rows = [[k * 1e-7, VDD * (k > 3), 0, 0, 0, 0, 0, 0, 0, VDD] for k in range(20)]
     wave = calibration.read_table(write_table(tmp_path / "wave.txt", NAMES, rows))
@@ -157,8 +183,57 @@ def test_static_trials_known_answer():
     assert [(row["swap"], row["code"]) for row in rows] == [(0, 8), (0, 4), (0, 6), (0, 5), (1, 8), (1, 4), (1, 6), (1, 7)]
     assert calibration.model_codes(rows) == (5, 4, 6)
     low, high = calibration.offset_bracket(rows)
-    assert low == pytest.approx(-0.23e-3, abs=1e-7)
-    assert high == pytest.approx(1.30e-3, abs=1e-7)
+    assert low == pytest.approx(-0.236682e-3, abs=1e-10)
+    assert high == pytest.approx(1.30241e-3, abs=1e-10)
+
+
+# dump currents from the sense loads
+# The case file was written for loads of 44019.3 and 43953.5 Ohm, a reference of 32.1868 uA and the unit
+# currents below, each on load A in pass A and on load B in pass B.
+
+UNIT_CURRENTS = {(0, 8): 32.3623e-6, (0, 4): 32.1091e-6, (0, 6): 32.2296e-6, (0, 5): 32.1664e-6,
+                 (1, 8): 32.3623e-6, (1, 4): 32.1091e-6, (1, 6): 32.2296e-6, (1, 7): 32.2925e-6}
+
+
+def test_dump_currents_known_answer():
+    rows = calibration.read_trials(CASES / "calibration_trials.txt", VDD)
+    assert calibration.load_ratio(rows) == pytest.approx(44019.3 / 43953.5, rel=1e-6)
+    for row in rows:
+        assert row["unit"] == pytest.approx(UNIT_CURRENTS[(row["swap"], row["code"])], abs=0.05e-9)
+        assert row["reference"] == pytest.approx(32.1868e-6, abs=0.05e-9)
+
+
+def test_dump_currents_follow_the_exchanged_loads():
+    # unit 1 uA above the reference, loads 10% apart: pass B must not read the reference as the unit
+    ratio = 1.1
+    unit, reference = calibration.split(65e-6, 33e-6 * 1.1 * 44e3, 32e-6 * 44e3, 0, ratio)
+    assert (unit, reference) == (pytest.approx(33e-6, rel=1e-9), pytest.approx(32e-6, rel=1e-9))
+    unit, reference = calibration.split(65e-6, 32e-6 * 1.1 * 44e3, 33e-6 * 44e3, 1, ratio)
+    assert (unit, reference) == (pytest.approx(33e-6, rel=1e-9), pytest.approx(32e-6, rel=1e-9))
+
+
+def test_load_ratio_does_not_depend_on_the_currents():
+    rows = [{"swap": swap, "code": 8, "vdump": 3.3, "sa": 3.3 - current_a * 45e3, "sb": 3.3 - current_b * 44e3}
+            for swap, current_a, current_b in ((0, 33e-6, 31e-6), (1, 31e-6, 33e-6))]
+    assert calibration.load_ratio(rows) == pytest.approx(45 / 44, rel=1e-12)
+    assert calibration.load_ratio(rows[::-1]) == pytest.approx(45 / 44, rel=1e-12)
+
+
+def test_dump_currents_refuse_a_dead_supply():
+    with pytest.raises(Fault, match="VDUMP pin"):
+        calibration.split(0.0, 1.4, 1.4, 0, 1.0)
+
+
+def test_dump_currents_refuse_a_sense_node_above_vdump():
+    row = {"vdump": 3.3, "sa": 3.31, "sb": 1.9}
+    with pytest.raises(Fault, match="no current"):
+        calibration.load_drops(row)
+
+
+def test_dump_currents_need_the_preset_code_in_both_passes():
+    rows = calibration.read_trials(CASES / "calibration_trials.txt", VDD)
+    with pytest.raises(Fault, match="pass B"):
+        calibration.dump_currents([row for row in rows if not (row["swap"] == 1 and row["code"] == 8)])
 
 
 def test_offset_bracket_does_not_depend_on_order():
@@ -190,7 +265,7 @@ def test_static_trials_refuse_a_missing_file(tmp_path):
 
 def test_static_trials_refuse_a_level_between_rails(tmp_path):
     path = tmp_path / "trials.txt"
-    path.write_text("0 0 0 0 1.8 0.9 3.2e-05 3.2e-05 1.88 1.88 3.3\n")
+    path.write_text("0 0 0 0 1.8 0.9 1.88 0.001 3.3 6.4e-05\n")
     with pytest.raises(Fault, match="between the rails"):
         calibration.read_trials(path, VDD)
 
