@@ -1,4 +1,5 @@
-agreement: settled current at 16 codes against the model of the same run
+agreement: load current at the codes of the row and at codes that isolate each segment
+* Written by benches/agreement_deck.py; change the script and run it again rather than editing this deck.
 .include $ROOT/cells/source_array.spice
 .include $ROOT/cells/steer_dac.spice
 .include $ROOT/benches/steer_harness.spice
@@ -21,40 +22,54 @@ rload iout ret 1k
 cload iout ret 5p
 vret ret 0 2.0
 
-* clock, rising edges at 40 ns + k x 80 ns, stopped after the edge that applies full scale
+* clock, rising edges at 40 ns + k x 140 ns, stopped after the edge that applies full scale
 * The data edges come 1 ns before the clock's falling edges, so the simulator steps through one
 * burst for both, but the two sets of breakpoints never coincide.
-vclk rclk 0 pulse(0 {vdd} 40n 0.2n 0.2n 39.8n 80n 18)
+vclk rclk 0 pulse(0 {vdd} 40n 0.2n 0.2n 69.8n 140n 25)
 
-* codes in rising order, one a period, code 0 until 159 ns
-* Bit sources written by benches/code_pwl.py --start-ns 159 --period-ns 80 with the codes below. Code k is
-* taken at 120 ns + k x 80 ns and reaches the switches at 200 ns + k x 80 ns. Every step rises, so no
-* reading carries the falling-step tail of OUTS.
-vd0 rd0 0 pwl(0n 0 158.8n 0 159n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
-+ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
-+ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1278.8n 0 1279n {vdd})
-vd1 rd1 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
-+ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
-+ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
-vd2 rd2 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
-+ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
-+ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
-vd3 rd3 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
-+ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
-+ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
-vd4 rd4 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
-+ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
-+ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
-vd5 rd5 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
-+ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
-+ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
-vd6 rd6 0 pwl(0n 0 238.8n 0 239n {vdd} 318.8n {vdd} 319n 0 398.8n 0 399n {vdd} 478.8n {vdd} 479n 0 558.8n 0
-+ 559n {vdd} 638.8n {vdd} 639n 0 718.8n 0 719n {vdd} 798.8n {vdd} 799n 0 878.8n 0 879n {vdd} 958.8n {vdd} 959n
-+ 0 1038.8n 0 1039n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
-vd7 rd7 0 pwl(0n 0 318.8n 0 319n {vdd} 478.8n {vdd} 479n 0 638.8n 0 639n {vdd} 798.8n {vdd} 799n 0 958.8n 0
-+ 959n {vdd} 1118.8n {vdd} 1119n 0 1198.8n 0 1199n {vdd})
-vd8 rd8 0 pwl(0n 0 478.8n 0 479n {vdd} 798.8n {vdd} 799n 0 1118.8n 0 1119n {vdd})
-vd9 rd9 0 pwl(0n 0 798.8n 0 799n {vdd})
+* 23 codes in rising order, one a period
+* Code k is taken at 180 ns + k x 140 ns and reaches the switches at 320 ns + k x 140 ns.
+* Every step rises, so no reading carries the falling-step tail of OUTS.
+vd0 rd0 0 pwl(0n 0 248.8n 0 249n {vdd} 388.8n {vdd} 389n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0 1508.8n
++ 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd}
++ 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n
++ 0 3188.8n 0 3189n {vdd})
+vd1 rd1 0 pwl(0n 0 388.8n 0 389n {vdd} 528.8n {vdd} 529n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0 1508.8n
++ 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd}
++ 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n
++ 0 3048.8n 0 3049n {vdd})
+vd2 rd2 0 pwl(0n 0 528.8n 0 529n {vdd} 668.8n {vdd} 669n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0 1508.8n
++ 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd}
++ 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n
++ 0 3048.8n 0 3049n {vdd})
+vd3 rd3 0 pwl(0n 0 668.8n 0 669n {vdd} 808.8n {vdd} 809n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0 1508.8n
++ 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd}
++ 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n
++ 0 3048.8n 0 3049n {vdd})
+vd4 rd4 0 pwl(0n 0 808.8n 0 809n {vdd} 948.8n {vdd} 949n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0 1508.8n
++ 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd}
++ 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n
++ 0 3048.8n 0 3049n {vdd})
+vd5 rd5 0 pwl(0n 0 948.8n 0 949n {vdd} 1088.8n {vdd} 1089n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0
++ 1508.8n 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n
++ {vdd} 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd}
++ 2769n 0 3048.8n 0 3049n {vdd})
+vd6 rd6 0 pwl(0n 0 1088.8n 0 1089n {vdd} 1368.8n {vdd} 1369n 0 1508.8n 0 1509n {vdd} 1648.8n {vdd} 1649n 0
++ 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd} 2208.8n {vdd} 2209n 0 2348.8n 0 2349n
++ {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n 0 3048.8n 0 3049n {vdd})
+vd7 rd7 0 pwl(0n 0 1368.8n 0 1369n {vdd} 1648.8n {vdd} 1649n 0 1928.8n 0 1929n {vdd} 2208.8n {vdd} 2209n 0
++ 2488.8n 0 2489n {vdd} 2768.8n {vdd} 2769n 0 2908.8n 0 2909n {vdd})
+vd8 rd8 0 pwl(0n 0 1648.8n 0 1649n {vdd} 2208.8n {vdd} 2209n 0 2768.8n 0 2769n {vdd})
+vd9 rd9 0 pwl(0n 0 2208.8n 0 2209n {vdd})
+
+* window marks
+* A source on a node of its own puts a breakpoint at both ends of every reading window, so that each
+* average has samples at its limits however long the steps between the edges grow.
+vmark mark 0 pwl(0n 0 420n 0 458n 0 560n 0 598n 0 700n 0 738n 0 840n 0 878n 0 980n 0 1018n 0 1120n 0 1158n 0
++ 1260n 0 1298n 0 1400n 0 1438n 0 1540n 0 1578n 0 1680n 0 1718n 0 1820n 0 1858n 0 1960n 0 1998n 0 2100n 0
++ 2138n 0 2240n 0 2278n 0 2380n 0 2418n 0 2520n 0 2558n 0 2660n 0 2698n 0 2800n 0 2838n 0 2940n 0 2978n 0
++ 3080n 0 3118n 0 3220n 0 3258n 0 3360n 0 3398n 0 3500n 0 3538n 0)
+rmark mark 0 1k
 
 .control
 set num_threads=1
@@ -62,122 +77,111 @@ set num_threads=1
 * 320 ns with a time step too small on a data source's branch current.
 option klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
 save v(iout) v(ret)
-save @m.xh.xdut.xswitch.xunit0.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xunit1.xso.msky130_fd_pr__nfet_01v8[id]
-save @m.xh.xdut.xswitch.xunit2.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xunit3.xso.msky130_fd_pr__nfet_01v8[id]
-save @m.xh.xdut.xswitch.xunit4.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xunit5.xso.msky130_fd_pr__nfet_01v8[id]
-save @m.xh.xdut.xswitch.xunit6.xso.msky130_fd_pr__nfet_01v8[id]
-save @m.xh.xdut.xswitch.xbit0.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xbit1.xso.msky130_fd_pr__nfet_01v8[id]
-save @m.xh.xdut.xswitch.xbit2.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xbit3.xso.msky130_fd_pr__nfet_01v8[id]
-save @m.xh.xdut.xswitch.xbit4.xso.msky130_fd_pr__nfet_01v8[id] @m.xh.xdut.xswitch.xbit5.xso.msky130_fd_pr__nfet_01v8[id]
-save @m.xh.xdut.xswitch.xbit6.xso.msky130_fd_pr__nfet_01v8[id]
-save @m.xh.xdut.xsrc.xck.msky130_fd_pr__nfet_01v8[id]
-tran 0.1n 1480n 0 2n
+* The sources put a breakpoint at every clock and data edge, so the step ceiling only has to follow
+* the settling between them.
+tran 0.1n 3540n 0 10n
 set numdgt=12
 echo "# agreement" > agreement.txt
 
-* settled load current at each code, from the last 28 ns before the next code arrives
+* load current at each code, from 100 to 138 ns after it reaches the switches
 * Each value is printed, because echo keeps only six digits.
 let load_current = (v(ret) - v(iout))/1k
-meas tran current0 avg load_current from=250n to=278n
+meas tran current0 avg load_current from=420n to=458n
 let code0 = 0
 print code0 >> agreement.txt
 print current0 >> agreement.txt
-meas tran current1 avg load_current from=330n to=358n
+meas tran current1 avg load_current from=560n to=598n
 let code1 = 1
 print code1 >> agreement.txt
 print current1 >> agreement.txt
-meas tran current2 avg load_current from=410n to=438n
-let code2 = 127
+meas tran current2 avg load_current from=700n to=738n
+let code2 = 2
 print code2 >> agreement.txt
 print current2 >> agreement.txt
-meas tran current3 avg load_current from=490n to=518n
-let code3 = 128
+meas tran current3 avg load_current from=840n to=878n
+let code3 = 4
 print code3 >> agreement.txt
 print current3 >> agreement.txt
-meas tran current4 avg load_current from=570n to=598n
-let code4 = 255
+meas tran current4 avg load_current from=980n to=1018n
+let code4 = 8
 print code4 >> agreement.txt
 print current4 >> agreement.txt
-meas tran current5 avg load_current from=650n to=678n
-let code5 = 256
+meas tran current5 avg load_current from=1120n to=1158n
+let code5 = 16
 print code5 >> agreement.txt
 print current5 >> agreement.txt
-meas tran current6 avg load_current from=730n to=758n
-let code6 = 383
+meas tran current6 avg load_current from=1260n to=1298n
+let code6 = 32
 print code6 >> agreement.txt
 print current6 >> agreement.txt
-meas tran current7 avg load_current from=810n to=838n
-let code7 = 384
+meas tran current7 avg load_current from=1400n to=1438n
+let code7 = 64
 print code7 >> agreement.txt
 print current7 >> agreement.txt
-meas tran current8 avg load_current from=890n to=918n
-let code8 = 511
+meas tran current8 avg load_current from=1540n to=1578n
+let code8 = 127
 print code8 >> agreement.txt
 print current8 >> agreement.txt
-meas tran current9 avg load_current from=970n to=998n
-let code9 = 512
+meas tran current9 avg load_current from=1680n to=1718n
+let code9 = 128
 print code9 >> agreement.txt
 print current9 >> agreement.txt
-meas tran current10 avg load_current from=1050n to=1078n
-let code10 = 639
+meas tran current10 avg load_current from=1820n to=1858n
+let code10 = 255
 print code10 >> agreement.txt
 print current10 >> agreement.txt
-meas tran current11 avg load_current from=1130n to=1158n
-let code11 = 640
+meas tran current11 avg load_current from=1960n to=1998n
+let code11 = 256
 print code11 >> agreement.txt
 print current11 >> agreement.txt
-meas tran current12 avg load_current from=1210n to=1238n
-let code12 = 767
+meas tran current12 avg load_current from=2100n to=2138n
+let code12 = 383
 print code12 >> agreement.txt
 print current12 >> agreement.txt
-meas tran current13 avg load_current from=1290n to=1318n
-let code13 = 768
+meas tran current13 avg load_current from=2240n to=2278n
+let code13 = 384
 print code13 >> agreement.txt
 print current13 >> agreement.txt
-meas tran current14 avg load_current from=1370n to=1398n
-let code14 = 1022
+meas tran current14 avg load_current from=2380n to=2418n
+let code14 = 511
 print code14 >> agreement.txt
 print current14 >> agreement.txt
-meas tran current15 avg load_current from=1450n to=1478n
-let code15 = 1023
+meas tran current15 avg load_current from=2520n to=2558n
+let code15 = 512
 print code15 >> agreement.txt
 print current15 >> agreement.txt
-
-* segment currents through their output switches at full scale
-meas tran unit0 avg @m.xh.xdut.xswitch.xunit0.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print unit0 >> agreement.txt
-meas tran unit1 avg @m.xh.xdut.xswitch.xunit1.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print unit1 >> agreement.txt
-meas tran unit2 avg @m.xh.xdut.xswitch.xunit2.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print unit2 >> agreement.txt
-meas tran unit3 avg @m.xh.xdut.xswitch.xunit3.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print unit3 >> agreement.txt
-meas tran unit4 avg @m.xh.xdut.xswitch.xunit4.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print unit4 >> agreement.txt
-meas tran unit5 avg @m.xh.xdut.xswitch.xunit5.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print unit5 >> agreement.txt
-meas tran unit6 avg @m.xh.xdut.xswitch.xunit6.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print unit6 >> agreement.txt
-meas tran binary0 avg @m.xh.xdut.xswitch.xbit0.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print binary0 >> agreement.txt
-meas tran binary1 avg @m.xh.xdut.xswitch.xbit1.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print binary1 >> agreement.txt
-meas tran binary2 avg @m.xh.xdut.xswitch.xbit2.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print binary2 >> agreement.txt
-meas tran binary3 avg @m.xh.xdut.xswitch.xbit3.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print binary3 >> agreement.txt
-meas tran binary4 avg @m.xh.xdut.xswitch.xbit4.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print binary4 >> agreement.txt
-meas tran binary5 avg @m.xh.xdut.xswitch.xbit5.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print binary5 >> agreement.txt
-meas tran binary6 avg @m.xh.xdut.xswitch.xbit6.xso.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print binary6 >> agreement.txt
-meas tran keepalive avg @m.xh.xdut.xsrc.xck.msky130_fd_pr__nfet_01v8[id] from=1450n to=1478n
-print keepalive >> agreement.txt
+meas tran current16 avg load_current from=2660n to=2698n
+let code16 = 639
+print code16 >> agreement.txt
+print current16 >> agreement.txt
+meas tran current17 avg load_current from=2800n to=2838n
+let code17 = 640
+print code17 >> agreement.txt
+print current17 >> agreement.txt
+meas tran current18 avg load_current from=2940n to=2978n
+let code18 = 767
+print code18 >> agreement.txt
+print current18 >> agreement.txt
+meas tran current19 avg load_current from=3080n to=3118n
+let code19 = 768
+print code19 >> agreement.txt
+print current19 >> agreement.txt
+meas tran current20 avg load_current from=3220n to=3258n
+let code20 = 896
+print code20 >> agreement.txt
+print current20 >> agreement.txt
+meas tran current21 avg load_current from=3360n to=3398n
+let code21 = 1022
+print code21 >> agreement.txt
+print current21 >> agreement.txt
+meas tran current22 avg load_current from=3500n to=3538n
+let code22 = 1023
+print code22 >> agreement.txt
+print current22 >> agreement.txt
 
 * output voltage at full scale
-meas tran full_v avg v(iout) from=1450n to=1478n
+meas tran full_v avg v(iout) from=3500n to=3538n
 print full_v >> agreement.txt
-echo "agreement: 16 codes written to agreement.txt"
+echo "agreement: 23 codes written to agreement.txt"
 .endc
 .end

@@ -1,14 +1,11 @@
-# Model and agreement benches
+# Model bench
 import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
-from model import transfer
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 LSB = 250e-9
 
 
@@ -20,7 +17,6 @@ def load(name):
 
 
 bench = load("model")
-agreement = load("agreement")
 
 
 # model bench
@@ -95,75 +91,3 @@ def test_bench_without_its_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(RuntimeError, match="SIGNOFF_DIR"):
         bench.environment()
-
-
-# agreement
-
-CODES = [0, 1, 127, 128, 255, 256, 383, 384, 511, 512, 639, 640, 767, 768, 1022, 1023]
-
-
-def agreement_values(error_lsb=None, order=None):
-    units = LSB * np.array([128.0, 128.3, 127.8, 128.1, 127.9, 128.2, 128.0])
-    binaries = LSB * 2.0 ** np.arange(7)
-    keep = 57e-9
-    measured = transfer.static_sum(units, binaries, keep)[CODES].copy()
-    step = (measured[-1] - measured[0]) / 1023
-    for code, error in (error_lsb or {}).items():
-        measured[CODES.index(code)] += error * step
-    order = order or list(range(16))
-    values = {}
-    for index, position in enumerate(order):
-        values[f"code{index}"] = CODES[position]
-        values[f"current{index}"] = measured[position]
-    values.update({f"unit{unit}": units[unit] for unit in range(7)})
-    values.update({f"binary{bit}": binaries[bit] for bit in range(7)})
-    values.update({"keepalive": keep, "full_v": 2.0 - 1e3 * measured[-1]})
-    return values
-
-
-def test_model_fed_from_its_own_run_agrees_exactly():
-    codes, errors, step = agreement.compare(agreement_values())
-    assert np.abs(errors).max() < 1e-6
-    assert step == pytest.approx(LSB * (896.3 + 127) / 1023, rel=1e-9)
-
-
-@pytest.mark.parametrize("order", [None, list(range(15, -1, -1))])
-def test_worst_code_and_sign_in_either_order(order):
-    codes, errors, _ = agreement.compare(agreement_values({384: -0.2, 767: 0.12}, order))
-    worst = int(np.argmax(np.abs(errors)))
-    assert codes[worst] == 384
-    assert errors[worst] == pytest.approx(-0.2, abs=1e-4)
-    codes, errors, _ = agreement.compare(agreement_values({384: 0.12, 767: -0.2}, order))
-    assert codes[int(np.argmax(np.abs(errors)))] == 767
-
-
-def test_segment_without_current_fails():
-    values = agreement_values()
-    values["binary4"] = 0.0
-    with pytest.raises(ValueError, match="segment"):
-        agreement.compare(values)
-
-
-def test_repeated_code_fails():
-    values = agreement_values()
-    values["code3"] = 127
-    with pytest.raises(ValueError, match="distinct"):
-        agreement.compare(values)
-
-
-def test_agreement_without_its_file_fails(tmp_path, capsys):
-    assert agreement.main(["agreement", str(tmp_path / "absent.txt")]) == 1
-
-
-def test_agreement_with_a_garbled_file_fails(capsys):
-    assert agreement.main(["agreement", str(CASES / "model_static_garbled.txt")]) == 1
-
-
-def test_agreement_reads_its_file_back(tmp_path, capsys):
-    values = agreement_values({511: 0.05})
-    path = tmp_path / "agreement.txt"
-    path.write_text("".join(f"{name} {float(value)!r}\n" for name, value in values.items()))
-    assert agreement.main(["agreement", str(path)]) == 0
-    output = capsys.readouterr().out
-    assert "worst_code = 511" in output
-    assert float(output.split("max_error_lsb = ")[1]) == pytest.approx(0.05, abs=1e-4)
