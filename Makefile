@@ -46,7 +46,7 @@ picture: gds
 CROSSINGS ?= ss_hot_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high,tt_cold,tt_hot
 
 crossings:
-	signoff sim benches/crossings.toml mirror_block cascode_headroom_block stability park function --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
+	signoff sim benches/crossings.toml mirror_block cascode_headroom_block stability park switch_transition function --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 	signoff sim benches/crossings.toml sense_block comparator_block --corner $(CROSSINGS) -j 2 --out build/signoff/crossings_sense
 
 # Verilated steer_cal for d_cosim, and the walking-one module that checks its pins

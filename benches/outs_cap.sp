@@ -37,7 +37,7 @@ xbtb6 0 0 0 logic logic tb6 sky130_fd_sc_hd__buf_2
 xbias iref fs4 lo lo lo lo lo vbn vcn iba ibr ibd vdda 0 bias_mirror
 xsrc vbn vcn lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo lo t8 lo cm0 cm1 cm2 cm3 cm4 cm5 cm6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 outs dmpb vdda 0 source_array
 xswitch tm0 tm1 tm2 tm3 tm4 tm5 tm6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 lo lo lo lo lo lo lo lo cm0 cm1 cm2 cm3 cm4 cm5 cm6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 outs dmpm dmpb ibd vdda 0 switch_driver
-xcasc outs dmpm dmpb iout drm drb outs dmpm dmpb lo iba ibr vdda vddh 0 cascode_bias
+xcasc outs dmpm dmpb iout drm drb fb_outs dmpm dmpb lo iba ibr vdda vddh 0 cascode_bias
 
 * output load: 1 kOhm parallel 5 pF to 2.0 V
 vsense iout load 0
@@ -49,8 +49,13 @@ vret ret 0 2.0
 rdrm drm vdump 1k
 rdrb drb vdump 1k
 
-* probe current into OUTS
+* loop break and probes
+* The inductor gives OUTS's drain_hold its input at DC and opens the loop for AC, so the cascode's gate
+* holds still as it does in the microseconds of a keep-alive tail. The amplifier's input capacitance,
+* which sits on OUTS in the circuit, is then on fb_outs, and the second probe measures it.
+lbreak outs fb_outs 1g
 iprobe 0 outs dc 0 ac 1
+iprobe_input 0 fb_outs dc 0 ac 0
 
 .control
 set num_threads=1
@@ -66,24 +71,37 @@ echo "outs_v = $&outs_v"
 * Every switch is off, as after a falling full-scale step, when OUTS recovers through the cascode in
 * weak inversion. At full scale the on switches tie OUTS to the segment nodes, so the admittance there
 * is not a node capacitance at any frequency. A scratch copy with 0.1 pF added on OUTS moved the figure
-* from 0.1019 to 0.2019 pF (tt, schematic).
+* from 0.1019 to 0.2019 pF (tt, schematic, before drain_hold).
 ac dec 2 31.6meg 316meg
 let y = 1/v(outs)
-let c_pf = imag(y)/(2*pi*real(frequency))*1e12
-let quality = imag(y)/real(y)
+let c_node = imag(y)/(2*pi*real(frequency))*1e12
+let q_node = imag(y)/real(y)
+alter iprobe ac = 0
+alter iprobe_input ac = 1
+ac dec 2 31.6meg 316meg
+let y = 1/v(fb_outs)
+let c_input = imag(y)/(2*pi*real(frequency))*1e12
+let q_input = imag(y)/real(y)
+* The node alone must be a plain capacitance. The amplifier's input is not, because its devices' drains
+* move with the input, so its part is taken at 100 MHz and its spread printed beside it.
+let c_pf = {ac1.c_node}
+let quality_min = vecmin(ac1.q_node)
 let c_low = c_pf[0]
 let c_high = c_pf[2]
 let c_mid = c_pf[1]
 let spread_pct = 100*(vecmax(c_pf) - vecmin(c_pf))/c_mid
-let quality_min = vecmin(quality)
-echo "outs_cap: $&c_low pF at 32 MHz, $&c_mid pF at 100 MHz, $&c_high pF at 316 MHz"
-echo "outs_cap: Im(Y)/Re(Y) at least $&quality_min, spread $&spread_pct %"
+let input_mid = c_input[1]
+let input_spread_pct = 100*(vecmax(c_input) - vecmin(c_input))/input_mid
+let total = c_mid + input_mid
+echo "outs_cap: node $&c_low pF at 32 MHz, $&c_mid pF at 100 MHz, $&c_high pF at 316 MHz"
+echo "outs_cap: Im(Y)/Re(Y) of the node at least $&quality_min, spread $&spread_pct %"
+echo "outs_cap: amplifier input $&input_mid pF at 100 MHz, spread $&input_spread_pct % from 32 to 316 MHz"
 echo "spread_pct = $&spread_pct"
 
 * figure only where OUTS is plainly capacitive
 let plain = (quality_min gt 10) & (spread_pct lt 2)
 if plain
-  echo "outs_pf = $&c_mid"
+  echo "outs_pf = $&total"
 else
   echo "outs_cap: OUTS is not a plain capacitance here, so no figure is printed"
 end

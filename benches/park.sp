@@ -29,7 +29,7 @@ xdata tielo tielo tielo tielo tielo tielo tielo tielo tielo tielo tielo
 xswitch tm0 tm1 tm2 tm3 tm4 tm5 tm6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tiehi tielo tielo tielo tielo tielo tielo tielo
 + cm0 cm1 cm2 cm3 cm4 cm5 cm6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 outs dmpm_switch dmpb ibd vdda 0 switch_driver
 vmeter dmpm dmpm_switch 0
-xcasc outs dmpm dmpb iout drm drb vg rsw rsw vbn vcn iba ibr vdda vddh 0 cascode_bias
+xcasc outs dmpm dmpb iout drm drb outs dmpm dmpb tiehi iba ibr vdda vddh 0 cascode_bias
 xsense drm drb vdump tielo tiehi tielo decision vdda vddh 0 cal_sense
 cw_drm drm 0 20f
 cw_drb drb 0 20f

@@ -23,12 +23,12 @@ xcg GATE VSS sky130_fd_pr__cap_mim_m3_1 w={cgate} l={cgate} $ crossing at 20 to 
 
 * slew boost
 * A full-scale step needs the gate about 460 mV higher, which the tail alone would slew in 25 ns. A second
-* pair, 16 to 1 unbalanced, carries a sixteenth of its tail on the reference side at balance, and all of it
+* pair, 8 to 1 unbalanced, carries a ninth of its tail on the reference side at balance, and nearly all of it
 * once SENSE falls about 100 mV under REF. That current pulls the gate up at twice its size, so it acts on
 * large steps only and leaves the loop's small-signal margins almost as they are.
 xbt BTAIL NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m={boost} mult={boost} ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbr BDR REF BTAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbs VDDA SENSE BTAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 x xbr
+xbr BDR REF BTAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the whole boost tail at ss_cold
+xbs VDDA SENSE BTAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 x xbr, narrow since its gate loads OUTS
 xbk BLD VDDA BDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbp1 BLD BLD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbp2 GATE BLD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xbp1
@@ -38,7 +38,7 @@ xbp2 GATE BLD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 p
 * Its small device sinks from the gate once SENSE is about 100 mV over REF, so less charge is left on
 * SENSE for the keep-alive to take back.
 xft FTAIL NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m={boost} mult={boost} ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfr VDDA REF FTAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 x xfs
+xfr VDDA REF FTAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 x xfs
 xfs FDR SENSE FTAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfk GATE VDDA FDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends drain_hold
@@ -55,7 +55,7 @@ xcdb DRB GB DMPB VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=
 
 * gate amplifiers
 xholdo FBO GO REF NTB VDDA VDDH VSS drain_hold boost=4 $ 460 mV of gate on a full-scale step
-xholdm FBM GM REF NTB VDDA VDDH VSS drain_hold boost=4
+xholdm FBM GM REF NTB VDDA VDDH VSS drain_hold boost=4 cgate=12 $ its loop is the fastest at code 0
 xholdb FBB GB REF NTB VDDA VDDH VSS drain_hold cgate=14 $ small gate, so more MIM for the same crossing
 
 * bias current mirrors
