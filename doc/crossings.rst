@@ -79,10 +79,10 @@ Blocks and benches
      - operating points of the mirror with the source array, FSTRIM and trim sweeps
    * - cascode_bias
      - cascode_headroom_block, stability
-     - cascode headroom at full scale and code 0, and the replica loop's margins
+     - cascode headroom at full scale and code 0, and the margins of the three drain_hold loops
    * - switch_driver
-     - park
-     - a static calibration state, 4 us of transient
+     - park, switch_transition
+     - a static calibration state, 4 us of transient; every segment switching together in both directions
    * - source_array, unit_array, data_path
      - function
      - 16 codes clocked through the data path exercise every segment of the array, so one run serves three
@@ -95,7 +95,11 @@ Results
 -------
 
 The limit column holds the specification's limit where a row has one, and otherwise the block's own target from
-the architecture. Each row was met at all six crossings.
+the architecture. Each row was met at all six crossings. The cascode_headroom_block, stability, park and
+switch_transition rows were rerun on the circuit with drain_hold and the low-threshold fall paths
+(``signoff sim benches/crossings.toml cascode_headroom_block stability park switch_transition --corner ...``); the
+other rows are from the earlier circuit, whose bias_mirror, cal_sense, source_array and data_path are unchanged. The
+function bench was not rerun at the crossings after the change.
 
 .. list-table::
    :header-rows: 1
@@ -150,52 +154,68 @@ the architecture. Each row was met at all six crossings.
      - -2.00, 1.69
    * - cascode_headroom_block dmpm_idle_v
      - at most 1.55 V
-     - 1.199
-     - 1.157
-     - 1.096
-     - 1.284
-     - 1.147
-     - 1.245
+     - 0.733
+     - 0.738
+     - 0.727
+     - 0.903
+     - 0.812
+     - 0.818
    * - cascode_headroom_block outs_code0_v
      - at most 1.55 V
-     - 1.203
-     - 1.170
-     - 1.097
-     - 1.316
-     - 1.155
-     - 1.260
+     - 0.733
+     - 0.738
+     - 0.727
+     - 0.904
+     - 0.812
+     - 0.818
    * - cascode_headroom_block fs_change_lsb
      - at most 0.5 LSB
-     - 0.026
-     - 0.032
-     - 0.022
-     - 0.024
-     - 0.023
-     - 0.028
+     - 0.0016
+     - 0.0016
+     - 0.0021
+     - 0.0006
+     - 0.0011
+     - 0.0010
    * - stability phase_margin_deg
      - at least 60 deg
-     - 88.1
-     - 88.1
-     - 87.7
-     - 88.2
-     - 87.9
-     - 88.0
+     - 69.4
+     - 73.0
+     - 72.7
+     - 72.1
+     - 73.8
+     - 71.6
    * - stability gain_margin_db
      - at least 10 dB
-     - 40.8
-     - 39.8
-     - 39.9
-     - 40.2
-     - 39.8
-     - 39.5
+     - 29.2
+     - 30.8
+     - 28.3
+     - 30.1
+     - 31.6
+     - 31.9
    * - park leak_na
      - at most 2 nA
-     - 0.013
-     - 0.101
-     - 0.00004
-     - 0.127
-     - 0.0002
-     - 0.038
+     - 0.014
+     - 0.095
+     - 0.00077
+     - 0.121
+     - 0.00097
+     - 0.037
+   * - switch_transition transition_ns
+     - at most 2 ns
+     - 0.90
+     - 0.47
+     - 1.37
+     - 0.29
+     - 0.43
+     - 0.42
+   * - switch_transition crossing_margin_v
+     - at least 0 V
+     - 0.289
+     - 0.306
+     - 0.249
+     - 0.296
+     - 0.244
+     - 0.298
    * - function inl16_lsb
      - at most 1 LSB
      - 0.123
