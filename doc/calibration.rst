@@ -92,8 +92,11 @@ ngspice draws mismatch in netlist order, so the model's code is measured in a se
 devices in the same order, with the d_cosim instance and its bridges replaced by DC sources on the harness inputs.
 That deck runs the search of model/search.py on static inputs. Each trial sets unit 0's trim code and the pass,
 takes an operating point and strobes the comparator once, so the decision sees the settled sense input. Each
-trial records the code read back on the DAC's own TRIM pins, the decision, the currents of the two dump cascodes
-(unit 0 on DMPM, the reference on DMPB) and both sense voltages. The bench then runs ``search.calibrate`` on the
+trial records the code read back on the DAC's own TRIM pins, the decision, both sense voltages below VDUMP with
+their difference, and the VDUMP pin current. The two dump currents (unit 0 on DMPM, the reference on DMPB) come
+from these readings alone, because a drawn cascode_bias renumbers its devices. In pass A the loads carry
+V_A = I_M R_A and V_B = I_B R_B, and in pass B V_A' = I_B R_A and V_B' = I_M R_B, so the ratio of the loads is taken
+from code 8 in both passes and the VDUMP pin current gives the sum of the two currents. The bench then runs ``search.calibrate`` on the
 recorded decisions, and fails if the search asks for a code that was not strobed.
 
 The same trials give the analog figures: unit 0's error against the reference at code 8, the code at which the

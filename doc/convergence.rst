@@ -213,3 +213,38 @@ bench was run at ff_hot with both mismatch samples at three tolerances (``signof
      - 0.37711 LSB
      - 0.29719 LSB
      - about 220 s
+
+Settling, tail and agreement on the circuit with drain_hold
+-----------------------------------------------------------
+
+The settling bench now holds each step 5 us with the clock stopped, lifts its step ceiling to 5 ns during the holds
+and keeps a breakpoint every 0.2 ns for 120 ns after each step. The agreement bench reads 23 codes 100 to 138 ns
+after each arrives, with a 10 ns step ceiling and breakpoints at both ends of every reading window. Both were rerun
+with ``python3 benches/convergence.py --corner ss_cold settling agreement`` on commit 4234b2f, mismatch off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - As written
+     - reltol halved
+     - Shift
+     - Tenth of the limit
+   * - settling, settle_ns
+     - 55.047 ns
+     - 55.057 ns
+     - 0.010 ns
+     - 6 ns
+   * - settling, tail_lsb
+     - 0.04987 LSB
+     - 0.04966 LSB
+     - 0.0002 LSB
+     - 0.01 LSB
+   * - agreement, max_error_lsb
+     - 0.0271 LSB
+     - 0.0228 LSB
+     - 0.0043 LSB
+     - 0.025 LSB
+
+At tt with mismatch off, the agreement bench moved every code by under 0.004 LSB between a 2 ns and a 10 ns step
+ceiling.

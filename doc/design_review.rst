@@ -24,7 +24,7 @@ means the bench runs but the figure or the part behind it is not complete; "not 
      - Park pulls both switch gates to VSS through devices of their own, with the driver's pull-down to the low
        level disconnected.
      - ``park`` bench (row ``park_leak``, at most 2 nA a unit); calibration acceptance run.
-     - covered: park_leak met at every corner (0.13 nA at ff_hot); the co-simulated calibration stores the model's code within one step at every corner and seed
+     - covered: park_leak met at every corner (0.12 nA at ff_hot, every unit parked); the co-simulated calibration stores the model's code within one step at every corner and seed
    * - R2
      - In pass B the loads are exchanged, so the comparator's sense inverts and the same search stores a code
        about one LSB short.
@@ -97,7 +97,8 @@ means the bench runs but the figure or the part behind it is not complete; "not 
      - minor
      - Replica branch of at most 4 uA.
      - ``power`` bench (row ``power``).
-     - covered: 69.1 uW at tt against 350 uW, with the replica branch at 4 uA (``power``, schematic)
+     - covered: the replica branch ran at 4 uA (69.1 uW in all at tt); it has since been replaced by the three drain_hold
+       loops (T1 below), and the power row reads 208 uW at tt against 350 uW in the clean-clone run of 2b41770
    * - S1
      - A stuck comparator decision averages to code 8 over the two passes, and the model's code is 7 to 9 in
        most draws, so the calibration row would pass with a dead comparator.
@@ -180,3 +181,123 @@ Review of the calibration timing, the drawn array and the model plan
      - ``array`` bench with the layout fault; tests/test_array_map.py.
      - covered: the planted centre_cell_slip reads 1.0 LSB at every corner and fails msb_error; the map test
        holds every centroid within half a pitch
+
+Review of the finished specification
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 22 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The switch drains moved with the code, because each cascode's VGS follows its own current, and after a
+       rising full-scale step the moved charge kicked VCN and VBN, so IOUT stayed 0.31 LSB short at ff_hot for
+       about 2 us.
+     - serious
+     - Each cascode has its own drain_hold amplifier that holds its source at REF at every current
+       (doc/failures/cascode_bias-moving-drains.md).
+     - Row ``tail`` from the settling bench; ``agreement``.
+     - covered: tail 0.023, 0.050 and 0.032 LSB at tt, ss_cold and ff_hot; agreement at most 0.064 (clean-clone CI run of 2b41770, every corner and seed) LSB
+   * - T2
+     - The settling bench took its final value 300 to 350 ns after each edge, before the bias had recovered.
+     - moderate
+     - Each step is held 5 us with CLK stopped, the band is taken against the mean of the last 300 ns of the
+       hold, and the same run prints the tail.
+     - ``settling`` bench.
+     - covered: settling 44.4, 55.0 and 40.9 ns at tt, ss_cold and ff_hot
+   * - T3
+     - At ss_cold the falling switch gate nearly stalled, so both switches of an MSB unit shared its current
+       for about 10 ns.
+     - moderate
+     - Each gate falls through low-threshold devices, one of them held by the other gate, so the pair still
+       crosses high.
+     - Rows ``switch_transition`` and ``switch_crossing`` from the switch_transition block bench.
+     - covered: 0.42, 1.31 and 0.29 ns (at most 2 ns) and crossing margins 0.255, 0.249 and 0.295 V at tt, ss_cold and ff_hot
+   * - T4
+     - The model bench takes its comparator noise from a table typed in from an earlier CI run.
+     - moderate
+     - The model bench runs its own .noise at its corner.
+     - The model bench's log.
+     - not yet: the table is still in benches/model.py; it follows with the model's dynamics
+   * - T5
+     - The model's comparator offset sigma from six copies reads about half the comparator_offset row.
+     - minor
+     - At least 30 copies, or the cause shown by a run.
+     - The model bench; a recorded model run.
+     - not yet: follows with the model's dynamics
+   * - T6
+     - The README said that signoff labels rows "on the schematic" although their netlists hold the extracted
+       array.
+     - minor
+     - The README says which blocks each row simulates extracted, and why signoff's label differs.
+     - README.
+     - covered
+   * - T7
+     - The transition charge of the moving drains took the transistor sine to 63.3 dBc at tt (60.7 at ff_hot),
+       and the model has no term for it.
+     - serious
+     - The circuit fix of T1; the model's term follows.
+     - ``make sine`` (doc/sine.rst); the model's dynamic figure.
+     - partly: the transistor sine gives 72.79, 72.87 and 72.92 dBc at tt, ss_cold and ff_hot from the period averages; the
+       model's term is not built yet
+
+Review of the plan after the specification
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 22 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - The bias memory could not explain the agreement miss at ss_cold, sample 1.
+     - serious
+     - Reproduce the split before the circuit change, and judge the fix by readings after fast steps.
+     - Runs recorded in doc/failures/agreement-bias-kick.md.
+     - covered: held codes agree within 0.007 LSB and the fast reading misses by 0.352 LSB; the cause was the
+       stalled falling gate of T3 with VLOW not yet recovered, not the bias. After both fixes agreement reads
+       each code 100 to 138 ns after the previous one and meets the row at every corner and seed
+   * - G2
+     - A tail row on both steps would fail for the keep-alive tail of OUTS after the falling step.
+     - serious
+     - The tail row holds the rising step; the falling tail stays under the settling row.
+     - ``settling`` bench.
+     - covered: the falling step's tail from 100 ns is printed (0.41 to 0.43 LSB) and stays inside the settling band
+   * - G3
+     - The agreement, calibration and park benches read device currents inside blocks that will be drawn.
+     - serious
+     - Readings from the IOUT pin at isolating codes, node voltages and pin currents.
+     - Each bench.
+     - covered: no bench reads a device inside the IP; agreement takes its segment currents from seven isolating
+       codes, calibration its dump currents from the sense nodes and the VDUMP pin, park its leakage at
+       switch_driver's DMPM pin
+   * - G4
+     - CI had 27 of its 180 CPU-minutes left.
+     - serious
+     - Time every addition and list it with the savings.
+     - The README's CPU table from the clean-clone run.
+     - covered: the clean-clone CI run took 124 CPU-minutes, and the README lists each bench and what each change cost or saved
+   * - G5
+     - A falling gate judged against a fixed level measured VLOW's own recovery.
+     - moderate
+     - The falling gate is judged against VLOW at the same instant.
+     - ``switch_transition`` bench.
+     - covered
+   * - G6
+     - switch_driver and cascode_bias keep estimated wire loads inside their subcircuits, which fail LVS once
+       drawn.
+     - minor
+     - Move them to the level above when each block is drawn.
+     - LVS of each drawn block.
+     - not yet: both blocks are still schematic

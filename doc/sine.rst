@@ -101,3 +101,45 @@ cell, with ``make sine CORNER=tt``.
 At tt the average of sample 128 (code 117) sits 2.26 LSB above its code, and the settled values stay within
 0.15 LSB of theirs. The settled record is at its quantisation limit, so the whole loss of 9.6 dB comes from the
 transitions. The run took 37,252 time steps. ss_cold and ff_hot were not run with this bench on this circuit.
+
+Results after the circuit fix
+-----------------------------
+
+The circuit is that of commit 4234b2f, with a drain_hold amplifier on each cascode and the low-threshold fall
+paths in switch_driver. The run was made with ``make sine`` at that commit (the work tree held only document
+changes, so the plot titles read 4234b2f-dirty), the three corners side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SFDR from the averages
+     - SFDR from the settled values
+     - Largest spur
+     - Worst average off its code
+     - Wall time
+   * - tt
+     - 72.79 dBc
+     - 72.79 dBc
+     - harmonic 21
+     - +1.08 LSB (code 495)
+     - about 18 min
+   * - ss_cold
+     - 72.87 dBc
+     - 72.55 dBc
+     - harmonic 21
+     - +1.24 LSB (code 495)
+     - about 19 min
+   * - ff_hot
+     - 72.92 dBc
+     - 73.04 dBc
+     - harmonic 21
+     - +1.04 LSB (code 495)
+     - about 17 min
+
+Every corner meets the 68 dBc target and sits at the 72.77 dBc quantisation limit of the record, so the
+transitions no longer cost anything that this record can resolve. Each run is one ngspice thread, so its CPU time
+is close to its wall time, read from the modification times of run.sp and run.log. doc/sine_spectrum_tt.png is
+the tt spectrum of this run.
+
+.. image:: sine_spectrum_tt.png

@@ -24,50 +24,53 @@ Each block is one SPICE subcircuit under cells/. The calibration controller stee
 
 ## Results
 
-The whole circuit is signed off by `signoff run signoff/steer.toml`, and the drawn source array alone by `signoff run signoff/array.toml`. tt is 1.8/3.3 V at 25 C, ss_cold is 1.62/2.97 V at 0 C with high resistors and capacitors, ff_hot is 1.98/3.63 V at 85 C with low ones. Mismatch is off except in the rows run over seeded samples (unit_sigma, comparator_offset).
+The whole circuit is signed off by `signoff run signoff/steer.toml`, and the drawn source array alone by `signoff run signoff/array.toml`. tt is 1.8/3.3 V at 25 C, ss_cold is 1.62/2.97 V at 0 C with high resistors and capacitors, ff_hot is 1.98/3.63 V at 85 C with low ones. Mismatch is off except in the rows run over seeded samples.
 
-Every whole-circuit run simulates unit_array, the drawn source array, from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and every other block from its schematic with estimated wire loads. signoff's own table labels these rows "on the schematic", although the netlist of each run (cells.spice in its folder) holds the extracted unit_array. The figures below are from the clean-clone CI run of the configurations as committed.
+signoff labels a row "extracted" only when every cell that its run simulates is extracted, the harness's kit cells (buffers, tie cells, the data path's flip-flops) included. Only unit_array is drawn today, so every row of signoff/steer.toml reads "on the schematic" in signoff's own table. The Netlist column below says what each run holds: "array extracted" means the run simulates unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`; cells.spice in the run folder holds it) and every other block (bias_mirror, source_array's trim DACs, switch_driver, cascode_bias, cal_sense, data_path) and the harness's kit cells from their schematics with estimated wire loads. "Block schematic" rows simulate a few blocks at block level, all from their schematics. The figures are from the clean-clone CI run of commit 2b41770 (steer.toml SIGNOFF PASS, 30 of 30 rows and 3 of 3 faults; array.toml SIGNOFF PASS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Full-scale error before calibration, FSTRIM 16 (main_typ) | within +-1 % | 0.23 % | | | function | array extracted |
-| Endpoint INL at 16 codes before calibration (main) | at most 1 LSB | 0.16 LSB | 0.08 LSB | 0.27 LSB | function | array extracted |
-| Full-scale shift, IOUT 1.1 to 2.9 V (fs_shift) | at most 0.5 LSB | 0.019 LSB | 0.013 LSB | 0.026 LSB | compliance | array extracted |
-| Highest switch, source or cascode-source node, five codes and calibration of unit 0 (node_max) | at most 1.75 V | 1.19 V | 1.10 V | 1.32 V | headroom | array extracted |
-| Full-scale step settling to 0.5 LSB, worse direction (settling) | at most 60 ns | 46.7 ns | 52.6 ns | 47.8 ns | settling | array extracted |
-| Code-0 current, IOUT 1.1 to 2.9 V (code0_current) | at most 125 nA | | | 56.2 nA | leakage | array extracted |
-| Supply power, mid-scale codes at 10 MS/s (power) | at most 350 uW | 69.1 uW | | | power | array extracted |
+| Full-scale error before calibration, FSTRIM 16 (main_typ) | within +-1 % | 0.25 % | | | function | array extracted |
+| Endpoint INL at 16 codes before calibration (main) | at most 1 LSB | 0.066 LSB | 0.050 LSB | 0.034 LSB | function | array extracted |
+| Full-scale shift, IOUT 1.1 to 2.9 V (fs_shift) | at most 0.5 LSB | 0.0008 LSB | 0.002 LSB | 0.0004 LSB | compliance | array extracted |
+| Highest switch, source or cascode-source node, five codes and calibration of unit 0 (node_max) | at most 1.75 V | 1.10 V | 1.07 V | 1.11 V | headroom | array extracted |
+| Full-scale step settling to 0.5 LSB of the value 5 us on, worse direction (settling) | at most 60 ns | 44.4 ns | 55.0 ns | 40.9 ns | settling | array extracted |
+| Largest error from 100 ns after a rising full-scale step to 5 us (tail, own row) | at most 0.1 LSB | 0.023 LSB | 0.050 LSB | 0.032 LSB | settling | array extracted |
+| Code-0 current, IOUT 1.1 to 2.9 V (code0_current) | at most 125 nA | | | 56.1 nA | leakage | array extracted |
+| Supply power, mid-scale codes at 10 MS/s (power) | at most 350 uW | 208 uW | | | power | array extracted |
 | Comparator input for one trim step (trim_step) | at least 2 mV | 2.51 mV | 2.87 mV | 2.15 mV | sense | array extracted |
 | Input rating less highest comparator input (input_rating) | at least 0 V | 1.70 V | 2.03 V | 1.37 V | sense | array extracted |
-| Replica loop phase margin (phase_margin) | at least 60 deg | 87.9 deg | 88.3 deg | 87.6 deg | stability | array extracted |
-| Replica loop gain margin (gain_margin) | at least 10 dB | 40.4 dB | 41.8 dB | 38.3 dB | stability | array extracted |
-| Start-up of the switch drain from a supply ramp (startup) | at most 10 us | 3.29 us | 3.88 us | 2.54 us | startup | array extracted |
-| Leakage of a parked MSB unit into DMPM (park_leak, own row) | at most 2 nA | 0.001 nA | 0.00004 nA | 0.13 nA | park | array extracted |
-| OUTS capacitance with every output switch off (outs_cap, own row) | at most 0.15 pF | 0.102 pF | 0.107 pF | 0.094 pF | outs_cap | array extracted |
-| Unit-cell current sigma over mean, 48 cells, seeds 1 and 2 (unit_sigma, own row) | at most 1.5 % | 1.07, 1.12 % | 1.10, 1.15 % | 0.99, 1.04 % | unit_sigma | schematic cells |
-| Sense input 750 ns after an eight-step trim change (sense_settle, own row) | at most 0.1 step | 0.019 step | 0.059 step | 0.004 step | sense | array extracted |
-| Differential sense noise while calibrating, a .noise estimate (sense_noise, own row) | at most 0.5 mV rms | 0.31 mV | 0.30 mV | 0.32 mV | sense_noise | array extracted |
-| Comparator offset sigma, 30 seeded samples (comparator_offset, own row) | at most 2.5 mV | 1.76 mV | 1.57 mV | 2.06 mV | comparator_offset | schematic |
+| Worst phase margin of the three drain_hold loops at three codes (phase_margin) | at least 60 deg | 72.4 deg | 70.9 deg | 63.9 deg | stability | block schematic |
+| Worst gain margin of the same loops (gain_margin) | at least 10 dB | 31.7 dB | 30.3 dB | 28.1 dB | stability | block schematic |
+| Start-up of the switch drain from a supply ramp (startup) | at most 10 us | 1.79 us | 2.14 us | 1.28 us | startup | array extracted |
+| Switch gate transition, all fourteen segments (switch_transition, own row) | at most 2 ns | 0.42 ns | 1.31 ns | 0.29 ns | switch_transition | array extracted |
+| Switch gates' crossing above the off level (switch_crossing, own row) | at least 0 V | 0.255 V | 0.249 V | 0.295 V | switch_transition | array extracted |
+| Leakage of a parked MSB unit into DMPM, every unit parked (park_leak, own row) | at most 2 nA | 0.0019 nA | 0.0008 nA | 0.12 nA | park | array extracted |
+| OUTS capacitance with every output switch off and its loop opened (outs_cap, own row) | at most 0.15 pF | 0.129 pF | 0.142 pF | 0.119 pF | outs_cap | block schematic |
+| Unit-cell current sigma over mean, 48 cells, seeds 1 and 2 (unit_sigma, own row) | at most 1.5 % | 1.07, 1.12 % | 1.10, 1.15 % | 0.99, 1.04 % | unit_sigma | block schematic |
+| Sense input 750 ns after an eight-step trim change (sense_settle, own row) | at most 0.1 step | 0.017 step | 0.058 step | 0.003 step | sense | array extracted |
+| Differential sense noise while calibrating, a .noise estimate (sense_noise, own row) | at most 0.5 mV rms | 0.32 mV | 0.30 mV | 0.35 mV | sense_noise | array extracted |
+| Comparator offset sigma, 30 seeded samples (comparator_offset, own row) | at most 2.5 mV | 1.76 mV | 1.57 mV | 2.06 mV | comparator_offset | block schematic |
 | Calibrated DNL, 99th percentile of 1,000 draws, seeds 1 and 2 (dnl) | at most 0.8 LSB | 0.302, 0.329 LSB | 0.309, 0.354 LSB | 0.289, 0.296 LSB | model | model |
-| Calibrated INL, 99th percentile, seeds 1 and 2 (inl) | at most 1.5 LSB | 0.411, 0.429 LSB | 0.439, 0.417 LSB | 0.416, 0.411 LSB | model | model |
+| Calibrated INL, 99th percentile, seeds 1 and 2 (inl) | at most 1.5 LSB | 0.410, 0.430 LSB | 0.439, 0.417 LSB | 0.417, 0.410 LSB | model | model |
 | DNL before trim, 99th percentile (dnl_untrimmed, reported) | 0.8 LSB | 0.533, 0.566 LSB | 0.545, 0.603 LSB | 0.536, 0.511 LSB | model | model |
-| INL before trim, 99th percentile (inl_untrimmed, reported) | 1.5 LSB | 0.590, 0.595 LSB | 0.569, 0.617 LSB | 0.558, 0.560 LSB | model | model |
-| SFDR of a 50 kHz full-scale sine, 1st percentile (sfdr_56, sfdr_60, stretch) | at least 56 and 60 dBc | 69.9, 69.7 dBc | 69.7, 69.7 dBc | 69.7, 69.9 dBc | model | model |
-| Model against transistors at 16 codes, seeds 1 and 2 (agreement) | at most 0.25 LSB | 0.221, 0.181 LSB | **0.352**, 0.079 LSB | **0.377**, **0.297** LSB | agreement | array extracted |
-| Co-simulated code of unit 0 against the model, seeds 1 and 2 (calibration) | at most 1 step | 0, 0 | 0, 1 | 0, 0 | calibration | array extracted |
+| INL before trim, 99th percentile (inl_untrimmed, reported) | 1.5 LSB | 0.589, 0.595 LSB | 0.569, 0.617 LSB | 0.559, 0.559 LSB | model | model |
+| SFDR of a 50 kHz full-scale sine, 1st percentile (sfdr_56, sfdr_60, stretch) | at least 56 and 60 dBc | 69.9, 69.7 dBc | 69.8, 69.7 dBc | 69.7, 69.9 dBc | model | model |
+| Model against transistors at 16 codes, seeds 1 and 2 (agreement) | at most 0.25 LSB | 0.035, 0.050 LSB | 0.064, 0.036 LSB | 0.038, 0.061 LSB | agreement | array extracted |
+| Co-simulated code of unit 0 against the model, seeds 1 and 2 (calibration) | at most 1 step | 0, 0 | 0, 0 | 0, 0 | calibration | array extracted |
 | Failed checks of the logic testbench, 294 units (logic_bench) | 0 | 0 | | | logic | RTL in Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | logic | RTL in Icarus |
 | Routing, DRC and antenna violations (flow_violations) | 0 | 0 | | | flow | OpenROAD, sky130hd |
 | Worst setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 49.98 ns, 0.122 ns | | | flow | OpenROAD, sky130hd |
 | Largest MSB unit error against 126 binary cells, mismatch off (array: msb_error) | at most 0.25 LSB | 0.0001 LSB | 0.0001 LSB | 0.0002 LSB | array | Magic's flat extraction |
 
-The drawn array passes KLayout's DRC deck and Magic's full rules with no error, and LVS matches (doc/layout.rst). At tt the merged and the flat extraction give the same fs_shift (0.0192 LSB) and settling within 0.01 ns (46.739 and 46.733 ns), while the flat netlist costs two to three times the CPU time. The sense_noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. Each block's shortest bench has also been run outside CI at six crossings of supply, temperature, process and passives (doc/crossings.rst), and every one met its limit.
+The locked phase_margin and gain_margin rows name the replica bias loop of the first circuit. The replica loop set one gate for all three cascodes, so the switch drains moved with the code (doc/failures/cascode_bias-moving-drains.md), and each cascode now has its own drain_hold loop. The stability bench opens each of the three loops in turn at code 0, with units 0 to 3 on (as at code 512) and at full scale, and the rows hold the worst of the nine. The SFDR rows are judged by the model, which has no term yet for the charge that a switching segment moves. One period of the sine through the whole circuit (`make sine`, doc/sine.rst) gives 72.79, 72.87 and 72.92 dBc at tt, ss_cold and ff_hot from each sample's average load current, at the 72.77 dBc quantisation limit of that record, where the circuit before the fix gave 63.3 dBc at tt.
 
-The agreement row misses its limit at ss_cold and ff_hot. After a code step that switches many segments, the bias of the array recovers over about a microsecond, and each code is read 50 ns after it arrives (doc/failures/agreement-bias-kick.md). The row stands in signoff/pending with its figures, and CI prints that list. The calibration bench builds steer_cal with a wait of 16 CAL_CLK cycles (`make cosim`, variable COSIM_WAIT) in place of the product's 32, which rtl/steer_cal.sv keeps as the default of its parameter WAIT_CYCLES, so that the run stays short. 16 cycles cover the recovery of the bias after the units are parked (doc/calibration.rst).
+The drawn array passes KLayout's DRC deck and Magic's full rules with no error, and LVS matches (doc/layout.rst). The sense_noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. Each changed block's shortest bench has also been run outside CI at six crossings of supply, temperature, process and passives (doc/crossings.rst), and every one met its limit. The calibration bench builds steer_cal with a wait of 16 CAL_CLK cycles (`make cosim`, variable COSIM_WAIT) in place of the product's 32, which rtl/steer_cal.sv keeps as the default of its parameter WAIT_CYCLES, so that the run stays short. 16 cycles cover the recovery of the bias after the units are parked (doc/calibration.rst).
 
 ## Use
 
-You need the tools that the project runs, on PATH: `signoff` (the project's sign-off command), ngspice 45, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Verilator with a C++ compiler, Python 3.11 or later with numpy, make, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today signoff/array.toml ends `SIGNOFF PASS`, and signoff/steer.toml ends `SIGNOFF OPEN`, because the agreement row in signoff/pending is still open.
+You need the tools that the project runs, on PATH: `signoff` (the project's sign-off command), ngspice 45, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Verilator with a C++ compiler, Python 3.11 or later with numpy, make, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both signoff/array.toml and signoff/steer.toml end `SIGNOFF PASS` today, and signoff/pending is empty.
 
 Set up the Python test requirements:
 
@@ -81,32 +84,43 @@ Run the unit tests, draw and extract the source array (`make gds`, `make extract
 make test
 ```
 
-While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make flow` takes steer_cal through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run (it needs matplotlib).
+While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays one period of a 50 kHz full-scale sine through the whole circuit at each corner, outside CI, and prints its SFDR (doc/sine.rst). `make flow` takes steer_cal through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run (it needs matplotlib).
 
-CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone on an 8-core machine it took 1,350 s of wall time and 153 minutes of CPU time (150.2 minutes user, 2.4 minutes system), within the 180 minutes that a CI run may use on a 2-core machine. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in that run, from the modification times of the first and last files in its run folder, summed over samples where a row has them. The whole-circuit transients use KLU and runs of the least length that their figures need (doc/convergence.rst); before that change CI took 200 minutes.
+CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 2b41770 on an 8-core machine, with an empty HOME, it took 1,116 s of wall time and 124 minutes of CPU time (121.5 minutes user, 2.3 minutes system), within the 180 minutes that a CI run may use on a 2-core machine. The run before this circuit change took 1,350 s and 153 minutes. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run before the change beside it.
 
-| Bench | tt | ss_cold | ff_hot | Sum |
-|---|---|---|---|---|
-| calibration, 2 samples a corner | 480 | 445 | 443 | 1,368 |
-| agreement, 2 samples a corner | 474 | 458 | 434 | 1,367 |
-| settling | 322 | 360 | 321 | 1,003 |
-| compliance | 219 | 225 | 196 | 640 |
-| function | 202 | 226 | 200 | 629 |
-| model, 2 samples a corner | 194 | 198 | 193 | 585 |
-| comparator_offset, 30 samples a corner | 200 | 196 | 178 | 574 |
-| headroom | 187 | 200 | 181 | 568 |
-| startup | 180 | 190 | 186 | 555 |
-| sense | 95 | 89 | 90 | 275 |
-| power | 255 | | | 255 |
-| flow (no corner) | 252 | | | 252 |
-| leakage | | | 129 | 129 |
-| sense_noise | 36 | 37 | 40 | 113 |
-| park | 23 | 29 | 25 | 76 |
-| outs_cap, stability, unit_sigma, logic | 15 | 19 | 17 | 51 |
-| Planted faults diode_cell_count, trim_bits_exchanged and swap_xor_dropped | | | | 218 wall |
-| signoff/array.toml whole, fault included | | | | about 60 wall |
+| Bench | tt | ss_cold | ff_hot | Sum | Before |
+|---|---|---|---|---|---|
+| agreement, 2 samples a corner | 438 | 411 | 384 | 1,233 | 1,367 |
+| calibration, 2 samples a corner | 375 | 345 | 361 | 1,081 | 1,368 |
+| settling | 278 | 274 | 263 | 815 | 1,003 |
+| compliance | 188 | 197 | 184 | 569 | 640 |
+| headroom | 162 | 164 | 167 | 493 | 568 |
+| function | 149 | 159 | 159 | 467 | 629 |
+| startup | 147 | 150 | 125 | 422 | 555 |
+| model, 2 samples a corner | 140 | 129 | 136 | 405 | 585 |
+| comparator_offset, 30 samples a corner | 130 | 126 | 124 | 380 | 574 |
+| sense | 80 | 82 | 74 | 236 | 275 |
+| power | 216 | | | 216 | 255 |
+| switch_transition (new) | 53 | 54 | 55 | 162 | |
+| flow (no corner) | 135 | | | 135 | 252 |
+| leakage | | | 132 | 132 | 129 |
+| sense_noise | 26 | 17 | 33 | 76 | 113 |
+| park | 12 | 11 | 11 | 34 | 76 |
+| outs_cap, stability, unit_sigma, logic | 18 | 13 | 18 | 49 | 51 |
+| Planted faults diode_cell_count, trim_bits_exchanged and swap_xor_dropped | | | | 142 wall | 218 wall |
+| signoff/array.toml whole, fault included | | | | about 45 wall | about 60 wall |
 
-The spec check of signoff/steer.toml took 1,062 s of wall time and its three faults 218 s. Every whole-circuit bench simulates the merged extraction of the array. Magic's flat extraction would cost two to three times as much (doc/layout.rst).
+What changed in cost, each timed at one corner before it was adopted:
+
+| Change | Effect |
+|---|---|
+| settling: each step held 5 us with the clock stopped, a 5 ns step ceiling in the holds and a breakpoint every 0.2 ns for 120 ns after each step, in place of 1.1 us at a 0.2 ns ceiling | 114 s alone at tt on the replica circuit (46.77 ns), where the old bench took 322 s in the CI run before (46.7 ns); not timed side by side |
+| agreement: 23 codes at 140 ns, read 100 to 138 ns after each, segment currents from the load, a 10 ns step ceiling | about 1.2 times the 16-code run a sample (132 s against 108 s, run as a pair at tt) |
+| park: blocks wired at the top level, every unit parked, reading the DMPM pin | 14 to 16 s a corner |
+| switch_transition: new block bench with data_path left out | about 30 s a corner when run alone |
+| drain_hold in cascode_bias | not timed alone; in the clean-clone run every whole-circuit bench but leakage (132 s against 129 s) took less time than in the run before |
+
+The two clean-clone runs were made on the same 8-core machine with nothing else running, but the per-bench times also depend on which benches share the machine at the same moment, so a bench's change of a few tens of seconds between the runs is within that spread. The spec check of signoff/steer.toml took 903 s of wall time and its three faults 142 s. Every whole-circuit bench simulates the merged extraction of the array. Magic's flat extraction would cost two to three times as much (doc/layout.rst).
 
 ## Documents
 
@@ -120,4 +134,5 @@ The spec check of signoff/steer.toml took 1,062 s of wall time and its three fau
 | doc/layout.rst | The common-centroid layout of unit_array, its map, checks and extracted results |
 | doc/sense_filter.rst | The sense filter capacitors, their settling and noise, and the comparator offset runs |
 | doc/crossings.rst | Each block's shortest bench at six crossings of supply, temperature, process and passives |
+| doc/sine.rst | The transistor sine of `make sine`, before and after the drains were held |
 | doc/failures/ | One note for each design failure met, with its cause and fix |

@@ -2,7 +2,7 @@
 
 lagoon-steer is a 10-bit current-steering sink DAC for SKY130, made for the excitation path of a bioimpedance front end. It sinks 0 to 255.75 uA into IOUT in steps of 250 nA over an electrode compliance of 1.1 to 2.9 V. The three MSBs steer seven thermometer units of 128 LSB and the seven LSBs steer binary sources of 1 to 64 LSB. Each MSB unit carries a 4-bit trim that a calibration controller sets once after reset, so the calibrated DNL stays within 0.8 LSB in 99% of mismatch draws.
 
-Every source is a cascoded nfet_01v8 cell, steered by a differential nfet_01v8 pair. The switch drains meet thick-oxide nfet_g5v0d10v5 cascodes on the output and on the two dump buses, whose common gate comes from a replica loop. No clamp touches the switch or source nodes, so no clamp leakage reaches IOUT, and every switch, source and cascode-source node stays below 1.75 V for any IOUT from 0 to 3.63 V.
+Every source is a cascoded nfet_01v8 cell, steered by a differential nfet_01v8 pair. The switch drains meet thick-oxide nfet_g5v0d10v5 cascodes on the output and on the two dump buses. Each cascode's gate comes from its own amplifier, which holds the cascode's source, the switch drain, at 4/9 of VDDA at every code, so a code step moves no charge through the switches. No clamp touches the switch or source nodes, so no clamp leakage reaches IOUT, and every switch, source and cascode-source node stays below 1.75 V for any IOUT from 0 to 3.63 V.
 
 ## Block diagram
 
@@ -14,7 +14,7 @@ Every source is a cascoded nfet_01v8 cell, steered by a differential nfet_01v8 p
  IREF -> bias_mirror (FSTRIM) -> VBN, VCN -> source_array: 15 cascoded segments -----+         |
                                              7 trim DACs, keep-alive, half-step    OUTS   DMPM, DMPB
                                                                                      |         |
-                                  cascode_bias: replica loop -> VG -> output cascode    dump cascodes
+                                  cascode_bias: drain_hold on each cascode -> output cascode    dump cascodes
                                                                            |               |
                                                                          IOUT     cal_sense -> VDUMP
                                                                                   (cross switch, 2 x 44 kOhm,
@@ -39,7 +39,7 @@ The analog part is steer_dac (cells/steer_dac.spice and the blocks it instantiat
 | RST_N | input | 1.8 V CMOS | low resets the logic and presets every trim to code 8; calibration starts when it rises |
 | CAL_DONE | output | 1.8 V CMOS | high once every MSB unit is trimmed |
 | VDDA, VDDD | supply | 1.8 V | analog bias and drivers; logic |
-| VDDH | supply | 3.3 V | replica amplifier, comparator, level shifters, calibration switches |
+| VDDH | supply | 3.3 V | cascode gate amplifiers, comparator, level shifters, calibration switches |
 | VSS | ground | 0 V | one ground for every block |
 
 The latency from D to IOUT is two CLK cycles. steer_dac alone brings the calibration interface out as ports (TRIM[27:0], CAL_MODE, SEL[6:0], SWAP, BYPASS_N, STROBE, DECISION), and steer_cal drives them through buffer cells.
@@ -62,42 +62,45 @@ The circuit was simulated at three corners: tt (1.8 and 3.3 V, 25 C), ss_cold (s
 
 ## Electrical characteristics
 
-Min, typ and max are taken over the three corners, and over both mismatch seeds where a row is sampled. Typ is the tt figure. The source column says where each figure comes from: the model (the Python model fed with block simulations at the same corner and seed), the schematic, or the schematic with the drawn source array simulated from its extraction (array extracted). Every figure is from `signoff run signoff/steer.toml` or `signoff run signoff/array.toml` in the CI run of the committed configurations on a clean clone (`.ci/run`), and the bench that prints it is named. The agreement row misses its limit of 0.25 LSB at ss_cold and ff_hot (see below).
+Min, typ and max are taken over the three corners, and over both mismatch seeds where a row is sampled. Typ is the tt figure. The source column says where each figure comes from: the model (the Python model fed with block simulations at the same corner and seed), the schematic, or the schematic with the drawn source array simulated from its extraction (array extracted). Every figure is from `signoff run signoff/steer.toml` or `signoff run signoff/array.toml` in the CI run of commit 2b41770 on a clean clone (`.ci/run`), and the bench that prints it is named. Every row meets its limit.
 
 <!-- characteristics: written by doc/datasheet.py from the run's values.csv; do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | DNL after calibration, 99th percentile | 1,000 mismatch draws a seed | 0.289 | 0.302, 0.329 | 0.354 | LSB | model | model |
-| INL after calibration, 99th percentile | 1,000 mismatch draws a seed | 0.411 | 0.411, 0.429 | 0.439 | LSB | model | model |
+| INL after calibration, 99th percentile | 1,000 mismatch draws a seed | 0.41 | 0.41, 0.429 | 0.439 | LSB | model | model |
 | DNL before trim, 99th percentile | every trim at code 8 | 0.511 | 0.533, 0.566 | 0.603 | LSB | model | model |
-| INL before trim, 99th percentile | every trim at code 8 | 0.558 | 0.59, 0.595 | 0.617 | LSB | model | model |
+| INL before trim, 99th percentile | every trim at code 8 | 0.559 | 0.589, 0.595 | 0.617 | LSB | model | model |
 | SFDR, 1st percentile | 50 kHz full-scale sine, 10 MS/s | 69.7 | 69.9, 69.7 | 69.9 | dBc | model | model |
-| Full-scale error before calibration | FSTRIM 16, clocked at 10 MS/s | 0.228 | 0.228 | 0.228 | % | function | array extracted |
-| Endpoint INL at 16 codes before calibration | nominal devices | 0.0765 | 0.165 | 0.274 | LSB | function | array extracted |
-| Model against transistors, settled current at 16 codes | same mismatch draw | 0.0786 | 0.221, 0.181 | 0.377 | LSB | agreement | array extracted |
-| Calibrated code of unit 0 against the model | steer_cal co-simulated, unit 0 skewed by 1 LSB | 0 | 0, 0 | 1.00 | steps | calibration | array extracted |
-| Full-scale shift | IOUT 1.1 to 2.9 V | 0.0128 | 0.0192 | 0.0264 | LSB | compliance | array extracted |
-| Highest switch, source or cascode-source node | IOUT 0 to 3.63 V, five codes and calibration | 1.10 | 1.19 | 1.32 | V | headroom | array extracted |
-| Full-scale step settling to 0.5 LSB | 1 kOhm and 5 pF, worse direction | 46.7 | 46.7 | 52.6 | ns | settling | array extracted |
-| IOUT current at code 0 | IOUT 1.1 to 2.9 V | 56.2 |  | 56.2 | nA | leakage | array extracted |
-| Supply power, output and dump currents excluded | mid-scale codes at 10 MS/s | 69.1 | 69.1 | 69.1 | uW | power | array extracted |
-| Start-up of the switch drain | from supplies at 90% | 2.54 | 3.29 | 3.88 | us | startup | array extracted |
-| Replica loop phase margin |  | 87.6 | 87.9 | 88.3 | deg | stability | schematic |
-| Replica loop gain margin |  | 38.3 | 40.4 | 41.8 | dB | stability | schematic |
+| Full-scale error before calibration | FSTRIM 16, clocked at 10 MS/s | 0.254 | 0.254 | 0.254 | % | function | array extracted |
+| Endpoint INL at 16 codes before calibration | nominal devices | 0.034 | 0.0664 | 0.0664 | LSB | function | array extracted |
+| Model against transistors, settled current at 16 codes | same mismatch draw | 0.0355 | 0.0355, 0.0502 | 0.0643 | LSB | agreement | array extracted |
+| Calibrated code of unit 0 against the model | steer_cal co-simulated, unit 0 skewed by 1 LSB | 0 | 0, 0 | 0 | steps | calibration | array extracted |
+| Full-scale shift | IOUT 1.1 to 2.9 V | 0.0004 | 0.0008 | 0.002 | LSB | compliance | array extracted |
+| Highest switch, source or cascode-source node | IOUT 0 to 3.63 V, five codes and calibration | 1.07 | 1.10 | 1.11 | V | headroom | array extracted |
+| Full-scale step settling to 0.5 LSB | 1 kOhm and 5 pF, worse direction, against the value 5 us on | 40.9 | 44.4 | 55.0 | ns | settling | array extracted |
+| Largest error from 100 ns after a rising full-scale step | to 5 us, against the settled value | 0.0233 | 0.0233 | 0.0499 | LSB | settling | array extracted |
+| IOUT current at code 0 | IOUT 1.1 to 2.9 V | 56.1 |  | 56.1 | nA | leakage | array extracted |
+| Supply power, output and dump currents excluded | mid-scale codes at 10 MS/s | 208 | 208 | 208 | uW | power | array extracted |
+| Start-up of the switch drain | from supplies at 90% | 1.28 | 1.79 | 2.14 | us | startup | array extracted |
+| Cascode loop phase margin | worst of three drain_hold loops at three codes | 63.9 | 72.4 | 72.4 | deg | stability | schematic |
+| Cascode loop gain margin | worst of three drain_hold loops at three codes | 28.1 | 31.7 | 31.7 | dB | stability | schematic |
+| Switch gate transition | all fourteen segments switching together | 0.292 | 0.424 | 1.31 | ns | switch_transition | array extracted |
+| Switch gate crossing above the off level | all fourteen segments switching together | 0.249 | 0.255 | 0.295 | V | switch_transition | array extracted |
 | Comparator input for one trim step | calibration state | 2.15 | 2.51 | 2.87 | mV | sense | array extracted |
-| Comparator input 750 ns after an eight-step trim change | in trim steps | 0.00381 | 0.0185 | 0.059 | steps | sense | array extracted |
+| Comparator input 750 ns after an eight-step trim change | in trim steps | 0.00336 | 0.0174 | 0.0579 | steps | sense | array extracted |
 | Comparator input rating less its highest input | calibration and normal operation | 1.37 | 1.70 | 2.03 | V | sense | array extracted |
-| Differential noise at the comparator input | .noise estimate, 10 Hz to 1 GHz | 0.298 | 0.305 | 0.324 | mV | sense_noise | array extracted |
+| Differential noise at the comparator input | .noise estimate, 10 Hz to 1 GHz | 0.301 | 0.318 | 0.35 | mV | sense_noise | array extracted |
 | Comparator offset, sigma of 30 samples | with its sense loads | 1.57 | 1.76 | 2.06 | mV | comparator_offset | schematic |
 | Unit-cell current sigma over mean | 48 cells a seed | 0.992 | 1.07, 1.12 | 1.15 | % | unit_sigma | schematic |
-| Leakage of a parked MSB unit into DMPM | six units parked, IOUT 2.9 V | 4.33e-05 | 0.00115 | 0.129 | nA | park | array extracted |
-| OUTS capacitance | every output switch off | 0.0945 | 0.102 | 0.107 | pF | outs_cap | schematic |
+| Leakage of a parked MSB unit into DMPM | every unit parked, IOUT 2.9 V | 0.000766 | 0.00186 | 0.121 | nA | park | array extracted |
+| OUTS capacitance | every output switch off, loop opened | 0.119 | 0.129 | 0.142 | pF | outs_cap | schematic |
 | Largest MSB unit error against 126 binary cells | mismatch off | 0.000115 | 0.000115 | 0.000147 | LSB | array | extracted (flat) |
 <!-- end of characteristics -->
 
 ## Calibration
 
-After RST_N rises, steer_cal waits 32 CAL_CLK cycles (16 us) so that the bias and the replica loop have settled, then trims units 0 to 6 in turn. While a unit is trimmed, CAL_MODE steers every binary source, the extra LSB and a half-step cell to DMPB and the unit to DMPM, parks the other six units, holds FSTRIM at code 16 and opens the bypass of the two sense loads. The comparator then sees the unit against the binary sum plus one LSB. CLK is not needed during calibration.
+After RST_N rises, steer_cal waits 32 CAL_CLK cycles (16 us) so that the bias and the cascode loops have settled, then trims units 0 to 6 in turn. While a unit is trimmed, CAL_MODE steers every binary source, the extra LSB and a half-step cell to DMPB and the unit to DMPM, parks the other six units, holds FSTRIM at code 16 and opens the bypass of the two sense loads. The comparator then sees the unit against the binary sum plus one LSB. CLK is not needed during calibration.
 
 Each unit is searched twice, MSB first, with the sense loads exchanged in the second pass, and stores the rounded average of the two codes, which cancels the comparator offset and the load mismatch.
 
@@ -128,15 +131,20 @@ The table and the plots are written by `python3 doc/datasheet.py` (it needs matp
 
 ![Full-scale step into 1 kOhm and 5 pF](datasheet_step.png)
 
+The transistor spectrum below is not written by the script. It is the tt record of `make sine` (one period of the 50 kHz full-scale sine through the whole circuit, nominal devices, 72.79 dBc from the period averages), from the run recorded in doc/sine.rst.
+
+![Transistor sine at tt, period averages and settled values](sine_spectrum_tt.png)
+
 ![Layout of the source array](unit_array.png)
 
 ## What is not verified
 
 The following were not simulated or do not meet the specification, and you should allow for them:
 
-- The model does not agree with the transistors within 0.25 LSB at ss_cold (0.352 LSB, seed 1) and ff_hot (0.377 and 0.297 LSB), while tt gives 0.221 and 0.181 LSB (agreement row, listed in signoff/pending). After a code step that switches many segments, the bias of the array recovers over about a microsecond, and a code read 50 ns after it arrives still carries a few tenths of an LSB of that kick (doc/failures/agreement-bias-kick.md). The same slow error is below the 0.5 LSB of the settling row, and the model's SFDR does not include it.
+- The model's SFDR has no term for the charge that a switching segment moves. One period of the 50 kHz full-scale sine through the whole circuit with nominal devices gives 72.79, 72.87 and 72.92 dBc at tt, ss_cold and ff_hot from each sample's average load current (`make sine`, doc/sine.rst, outside CI), at the quantisation limit of that record, against the model's 69.7 to 69.9 dBc over mismatch draws. The transistor sine was not run with mismatch.
+- After a falling full-scale step the keep-alive takes back the charge that OUTS gained while its cascode turned off, and IOUT stays about 0.4 LSB off its settled value from 100 ns to about 0.5 us. This is inside the settling row's 0.5 LSB band; the tail row holds the rising step only.
 - Calibration was co-simulated for unit 0 only at the three corners, with a wait of 16 CAL_CLK cycles in place of 32. All seven units were calibrated once at tt outside CI (doc/calibration.rst).
-- DNL, INL and SFDR come from the model, which draws the mismatch of the sources, the sense loads and the comparator around block figures measured in ngspice. It leaves out the bleed mismatch, glitch energy and the output noise.
+- DNL, INL and SFDR come from the model, which draws the mismatch of the sources, the sense loads and the comparator around block figures measured in ngspice. It leaves out the bleed mismatch, glitch energy, the transition charge and the output noise.
 - Noise is a `.noise` estimate, because ngspice devices make no noise in a transient run.
 - Only the source array is drawn. Every other block is simulated from its schematic with estimated wire loads, and the levels above the array have no layout.
 - The corners are tt, ss_cold and ff_hot. Six further crossings of supply, temperature, process and passives were run on each block's shortest bench only (doc/crossings.rst).

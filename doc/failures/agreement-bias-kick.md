@@ -42,3 +42,7 @@ With every code held, the transistors agree with the model within 0.007 LSB, so 
 These node voltages come from copies of the two decks that also save VLOW, the gates of unit 1 and bit 6, and the switch drains, run with the same netlist and seed. The copy of the committed deck gave the same 16 errors as signoff to the last printed digit.
 
 A deck taken out of a signoff run folder must be run with signoff's ngspice start-up file (SPICE_USERINIT_DIR pointing at the spice folder of that run, which sets `ngbehavior=hsa`). Without it, the same deck gave -28.7 LSB at code 768 in the fast sequence and -8.4 LSB 50 to 78 ns after a held 767, because an MSB unit's dump gate then takes about 300 ns to fall.
+
+## Fix made
+
+The cause of the remaining miss at ss_cold was the stalled falling gate (doc/failures/switch_driver-stalled-fall.md), and the bias memory at ff_hot came from the moving switch drains (doc/failures/cascode_bias-moving-drains.md). With both fixed, the agreement bench reads each of its 23 codes 100 to 138 ns after the code reaches the switches, in one rising sequence with 140 ns a code, and takes the segment currents from the load at seven codes that isolate each bit and unit. `signoff sim signoff/steer.toml agreement --corner tt,ss_cold,ff_hot --samples 2` on commit 4234b2f gave at most 0.0502 LSB at tt, 0.0643 LSB at ss_cold and 0.0610 LSB at ff_hot over both samples, against 0.25 LSB. With reltol halved and mismatch off the figure at ss_cold moved from 0.0271 to 0.0228 LSB (`python3 benches/convergence.py --corner ss_cold agreement`).

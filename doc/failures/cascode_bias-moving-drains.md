@@ -21,4 +21,6 @@ Each cascode has its own gate amplifier, drain_hold, which holds its source at R
 3. A slew boost, an unbalanced second pair that adds current only when the source is about 100 mV off REF, restored the speed without touching the small-signal margins much. A mirror-image fall boost shortened the falling step.
 4. DMPB carried only 0.31 uA at full scale, and its loop had 16 to 37 degrees of margin there whatever its gate capacitance. A 4 uA keep-alive on DMPB in normal operation, off while CAL_MODE is high so that calibration still compares the matched bleeds, and a cascode twice as wide fixed it.
 
+5. The amplifiers' input devices sit on OUTS. With the boost pair 16 to 1 (its large device w=16 on the sensed node) OUTS measured 0.152 pF at ss_cold, over the outs_cap row's 0.15 pF. Halving every input device brought it to 0.133 pF, but the main pair at w=4 then ran out of headroom under its tail at ss_cold (REF is 0.72 V there), and the rising step took 70 ns. The main pair is back at w=8, and the boost pairs are 8 to 1 with their large devices at w=8: 0.142 pF at ss_cold and 55.2 ns (`signoff sim signoff/steer.toml outs_cap settling --corner ss_cold`).
+
 The figures of the finished circuit are in the README.
