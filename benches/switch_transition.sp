@@ -40,7 +40,7 @@ xbb6 t_in 0 0 vdrv vdrv tb6 sky130_fd_sc_hd__buf_2
 xdrv tm0 tm1 tm2 tm3 tm4 tm5 tm6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 lo hi hi hi hi hi hi hi
 + cm0 cm1 cm2 cm3 cm4 cm5 cm6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 outs dmpm dmpb vlow vdda 0 switch_driver
 
-* cascodes and replica loop
+* cascodes and their gate amplifiers
 xcasc outs dmpm dmpb iout drm drb outs dmpm dmpb lo iba ibr vdda vddh 0 cascode_bias
 
 * output load and dump returns

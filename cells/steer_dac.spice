@@ -11,7 +11,7 @@ xsrc VBN VCN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 
 xdata D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 CLK TM0 TM1 TM2 TM3 TM4 TM5 TM6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VDDD VSS data_path
 xswitch TM0 TM1 TM2 TM3 TM4 TM5 TM6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 CAL_MODE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 CM0 CM1 CM2 CM3 CM4 CM5 CM6 CB0 CB1 CB2 CB3 CB4 CB5 CB6 OUTS DMPM DMPB IBD VDDA VSS switch_driver
 
-* cascodes and replica loop
+* cascodes and their gate amplifiers
 xcasc OUTS DMPM DMPB IOUT DRM DRB OUTS DMPM DMPB CAL_MODE IBA IBR VDDA VDDH VSS cascode_bias
 
 * calibration sense
