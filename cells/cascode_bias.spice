@@ -51,7 +51,7 @@ xfk GATE VDDA FDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 * scale. One gate for all three would leave each source at REF less a VGS that follows its own current.
 xcout IOUT GO OUTS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 255.75 uA at 5.3 uA/um
 xcdm DRM GM DMPM VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 224 uA at 5.3 uA/um
-xcdb DRB GB DMPB VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the density width, so its source pole clears the crossing
+xcdb DRB GB DMPB VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the width for 32 uA at 5.3 uA/um, so its source pole clears the crossing
 
 * gate amplifiers
 xholdo FBO GO REF NTB VDDA VDDH VSS drain_hold boost=4 $ 460 mV of gate on a full-scale step
@@ -61,7 +61,7 @@ xholdb FBB GB REF NTB VDDA VDDH VSS drain_hold cgate=14 $ small gate, so more MI
 * bias current mirrors
 xpba IBA IBA VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbt NTB IBA VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA to the tail diode
-xntb NTB NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low VDSAT for the tails, 42 uA in all
+xntb NTB NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low VDSAT for the tails, 33 copies and 66 uA in all
 xpbr IBR IBR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbl NBL IBR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA to the bleed diode
 xnbl NBL NBL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1 uA, 16 x bleed
