@@ -94,13 +94,4 @@ xrd7 RD6 RD7 VSS sky130_fd_pr__res_high_po w=0.5 l=250
 xrd8 RD7 RD8 VSS sky130_fd_pr__res_high_po w=0.5 l=250
 xrd9 RD8 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=250
 xcref REF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ filters VDDA, 0.4 MHz with the divider
-
-* wire loads
-cw_outs OUTS VSS 10f
-cw_dmpm DMPM VSS 10f
-cw_dmpb DMPB VSS 5f
-cw_go GO VSS 10f
-cw_gm GM VSS 10f
-cw_gb GB VSS 5f
-cw_ref REF VSS 20f
 .ends cascode_bias

@@ -18,7 +18,11 @@ xcasc OUTS DMPM DMPB IOUT DRM DRB OUTS DMPM DMPB CAL_MODE IBA IBR VDDA VDDH VSS 
 xsense DRM DRB VDUMP SWAP BYPASS_N STROBE DECISION VDDA VDDH VSS cal_sense
 
 * wire loads
-* The block files load their own nets. These are the runs between blocks.
+* Runs between blocks, until steer_dac is drawn. Each drawn block's own wiring comes from its extraction.
+cw_outs OUTS VSS 5f $ switch row to the output cascode and its amplifier
+cw_dmpm DMPM VSS 5f
+cw_dmpb DMPB VSS 5f
+cw_ibd IBD VSS 10f
 cw_drm DRM VSS 20f
 cw_drb DRB VSS 20f
 cw_cal_mode CAL_MODE VSS 30f

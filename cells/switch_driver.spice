@@ -31,10 +31,6 @@ xcd MD GO LD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xed LD PN VLOW VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xeo
 xkd GD PK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ park to VSS
 xsd DUMP GD C VSS sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 ad={0.29*wswitch} as={0.29*wswitch} pd={2*wswitch+0.58} ps={2*wswitch+0.58}
-
-* wire loads
-cw_go GO VSS 2f
-cw_gd GD VSS 2f
 .ends segment_switch
 
 * switch_driver
@@ -65,10 +61,4 @@ xbit3 TB3 VDDA CAL_MODE CB3 OUTS DMPB VLOW VDDA VSS segment_switch wswitch=0.5
 xbit4 TB4 VDDA CAL_MODE CB4 OUTS DMPB VLOW VDDA VSS segment_switch wswitch=0.5
 xbit5 TB5 VDDA CAL_MODE CB5 OUTS DMPB VLOW VDDA VSS segment_switch wswitch=1
 xbit6 TB6 VDDA CAL_MODE CB6 OUTS DMPB VLOW VDDA VSS segment_switch wswitch=2
-
-* wire loads
-cw_outs OUTS VSS 25f
-cw_dmpm DMPM VSS 25f
-cw_dmpb DMPB VSS 20f
-cw_vlow VLOW VSS 30f
 .ends switch_driver
