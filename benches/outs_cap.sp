@@ -39,6 +39,11 @@ xsrc vbn vcn lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo lo t8 lo lo l
 xswitch tm0 tm1 tm2 tm3 tm4 tm5 tm6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 lo lo lo lo lo lo lo lo cm0 cm1 cm2 cm3 cm4 cm5 cm6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 outs dmpm dmpb ibd vdda 0 switch_driver
 xcasc outs dmpm dmpb iout drm drb fb_outs dmpm dmpb lo iba ibr vdda vddh 0 cascode_bias
 
+* runs between blocks, as in steer_dac
+cw_outs outs 0 5f
+cw_dmpm dmpm 0 5f
+cw_dmpb dmpb 0 5f
+
 * output load: 1 kOhm parallel 5 pF to 2.0 V
 vsense iout load 0
 rload load ret 1k

@@ -54,6 +54,11 @@ xdb1 dmpb gdc cb1 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 xob0 outs goc cb0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdb0 dmpb gdc cb0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* runs between blocks, as in steer_dac
+cw_outs outs 0 5f
+cw_dmpm dmpm 0 5f
+cw_dmpb dmpb 0 5f
+
 * output load
 * IOUT drives 1 kOhm in parallel with 5 pF to 2.0 V, and each dump return goes to VDUMP through
 * 1 kOhm for the closed bypass switch.
