@@ -5,7 +5,8 @@ CORNER ?= tt
 BENCH ?= function
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-GDS = build/gds/unit_array.gds
+DRAWN = unit_array switch_driver cascode_bias
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit signoff sim convergence crossings gds extracted picture flow cosim calibrate-all sine clean FORCE
 
@@ -15,11 +16,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run whole, even when the first fails
+# every configuration in signoff/ run whole, even when one fails
 signoff: extracted cosim
 	status=0; \
-	signoff run $(SIGNOFF_CONFIG) || status=1; \
-	signoff run signoff/array.toml || status=1; \
+	for config in $(SIGNOFF_CONFIG) $(filter-out $(SIGNOFF_CONFIG),$(CONFIGS)); do \
+		signoff run $$config || status=1; \
+	done; \
 	exit $$status
 
 # one bench at one corner, while designing
@@ -30,16 +32,16 @@ sim:
 convergence:
 	$(PYTHON) benches/convergence.py --corner $(CORNER) settling compliance sense
 
-# source array layout, extraction with each segment merged, and its picture
+# the three drawn blocks, the source array's extraction with each segment merged, and their pictures
 gds:
-	$(PYTHON_EXE) layout/unit_array.py $(GDS)
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
 extracted: gds
 	signoff extract -D merged= signoff/array.toml unit_array
 	$(PYTHON) layout/merge_extraction.py build/extracted/unit_array.spice build/extracted/unit_array_merged.spice
 
 picture: gds
-	$(PYTHON_EXE) layout/render.py $(GDS) doc/unit_array.png
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/gds/$$block.gds doc/$$block.png || exit 1; done
 
 # each block's shortest bench at the crossings beyond the sign-off corners, two at a time
 # The cal_sense benches run last, in a run of their own.
