@@ -1,5 +1,7 @@
 stability: loop gain of each cascode's drain_hold, broken at its sense input
 .include $ROOT/cells/source_array.spice
+.include $ROOT/cells/unit_array.spice
+.include $ROOT/cells/bias_mirror.spice
 
 * supplies
 vdda vdda 0 {vdd}

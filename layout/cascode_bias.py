@@ -99,7 +99,15 @@ class Island:
             d.box("li1", x, ys[0] - 85, x + CUT, ys[-1] + CUT + 85)
             for y in cut_positions(y0 + 60, y0 + w - 60, CUT, MCON_PITCH):
                 d.box("mcon", x, y, x + CUT, y + CUT)
-            d.box("met1", x - 30, y0, x + CUT + 30, y0 + w)
+            if side == "strap":
+                # short met1 pads under a met2 strap keep met1 away from the neighbouring strip
+                for y in range(y0, y0 + w - 400 + 1, 3000):
+                    d.box("met1", x - 30, y, x + CUT + 30, y + 400)
+                    d.box("via", x + 10, y + 125, x + 160, y + 275)
+                d.box("met2", x - 55, y0, x + CUT + 55, y0 + w)
+                side = "down"
+            else:
+                d.box("met1", x - 30, y0, x + CUT + 30, y0 + w)
             pins.append(Pin(net, x + CUT // 2, y0 + w if side == "up" else y0, side))
 
         # gates, contacted once for each run of one net
@@ -456,7 +464,8 @@ def build(d, ys):
                 d.box("nwell", well, ys["B"] - 400, end + 180, ys["B"] + 1400)
 
         # output or dump cascode, its source strips inside and its drains outside
-        cascode = n("nhv", finger, 500, [(drain, "down"), (source, "down"), (drain, "down")], [gate, gate], "up")
+        outer = "strap" if tag == "o" else "down"
+        cascode = n("nhv", finger, 500, [(drain, outer), (source, "down"), (drain, outer)], [gate, gate], "up")
         cx = index * LANE + CASCODE
         cy = ys["C"] + 2000 - finger
         pins = cascode.draw(d, cx, cy)
