@@ -97,16 +97,17 @@ class Island:
                 d.box("licon", x, y, x + CUT, y + CUT)
             ys = cut_positions(y0 + 40, y0 + w - 40, CUT, LICON_PITCH)
             d.box("li1", x, ys[0] - 85, x + CUT, ys[-1] + CUT + 85)
-            for y in cut_positions(y0 + 60, y0 + w - 60, CUT, MCON_PITCH):
-                d.box("mcon", x, y, x + CUT, y + CUT)
             if side == "strap":
                 # short met1 pads under a met2 strap keep met1 away from the neighbouring strip
                 for y in range(y0, y0 + w - 400 + 1, 3000):
-                    d.box("met1", x - 30, y, x + CUT + 30, y + 400)
+                    d.box("met1", x - 60, y, x + CUT + 60, y + 400)
+                    d.box("mcon", x, y + 115, x + CUT, y + 285)
                     d.box("via", x + 10, y + 125, x + 160, y + 275)
                 d.box("met2", x - 55, y0, x + CUT + 55, y0 + w)
                 side = "down"
             else:
+                for y in cut_positions(y0 + 60, y0 + w - 60, CUT, MCON_PITCH):
+                    d.box("mcon", x, y, x + CUT, y + CUT)
                 d.box("met1", x - 30, y0, x + CUT + 30, y0 + w)
             pins.append(Pin(net, x + CUT // 2, y0 + w if side == "up" else y0, side))
 
@@ -184,8 +185,9 @@ def place_row(d, x, y0, parts):
 class Channel:
     """Horizontal met2 tracks between two rows, reached by met1 stubs and via1."""
 
-    def __init__(self, name, y_low):
+    def __init__(self, name, y_low, priority=None):
         self.name, self.y_low = name, y_low
+        self.priority = priority or {}
         self.stubs = []
         self.taps = []
         self.extra = []
@@ -210,13 +212,14 @@ class Channel:
             spans.setdefault(net, []).append(x)
             sides.setdefault(net, set())
         order = {"up": 0, "down": 2}
-        nets = sorted(spans, key=lambda n: (
-            1 if len(sides[n]) != 1 else order[next(iter(sides[n]))], min(spans[n])))
+        rank = {net: self.priority.get(net, 1 if len(sides[net]) != 1 else order[next(iter(sides[net]))])
+                for net in spans}
+        nets = sorted(spans, key=lambda n: (rank[n], min(spans[n])))
         tracks = []
         floor = 0
         group = None
         for net in nets:
-            category = 1 if len(sides[net]) != 1 else order[next(iter(sides[net]))]
+            category = rank[net]
             if category != group:
                 floor = len(tracks)
                 group = category
@@ -321,19 +324,20 @@ def amplifier_rows(tag, sense, gate, boost):
     load, bld = net("LOAD"), net("BLD")
 
     # input pair in common centroid, then the slew and fall boost pairs
+    # The sense gates come first, next to the sense pin beside the cascode.
     row_b = [
-        Tap("p", 2000, "VSS", "down"),
-        n("n", 4000, 500, [up(dref), down(tail), up(dsen), down(tail), up(dref)], ["REF", sense, sense, "REF"]),
-        n("n", 8000, 500, [down(btail), up("VDDA"), down(ftail)], [sense, "REF"]),
-        n("n", 1000, 500, [up(bdr), down(btail)], ["REF"]),
         n("n", 1000, 500, [down(ftail), up(fdr)], [sense]),
+        n("n", 8000, 500, [down(btail), up("VDDA"), down(ftail)], [sense, "REF"]),
+        n("n", 4000, 500, [up(dref), down(tail), up(dsen), down(tail), up(dref)], ["REF", sense, sense, "REF"]),
+        n("n", 1000, 500, [up(bdr), down(btail)], ["REF"]),
     ]
 
     # thick cascodes of the pair and of both boosts
+    # The gaps line each source up under its drain in row B.
     row_c = [
-        Tap("p", 2000, "VSS", "down"),
-        n("nhv", 2000, 500, [down(dref), up(load)], ["VDDA"]),
-        n("nhv", 2000, 500, [down(dsen), up(gate), down(fdr)], ["VDDA", "VDDA"]),
+        Tap("p", 2000, "VSS", "down"), 290,
+        n("nhv", 2000, 500, [down(fdr), up(gate), down(dsen)], ["VDDA", "VDDA"]), 380,
+        n("nhv", 2000, 500, [down(dref), up(load)], ["VDDA"]), 2370,
         n("nhv", 2000, 500, [down(bdr), up(bld)], ["VDDA"]),
     ]
 
@@ -341,6 +345,7 @@ def amplifier_rows(tag, sense, gate, boost):
     row_d = [
         Tap("n", 2000, "VDDH", "up"),
         n("phv", 2000, 500, [down(gate), up("VDDH"), down(gate), up("VDDH"), down(load)], [bld, bld, load, load]),
+        4030,
         n("phv", 2000, 500, [down(bld), up("VDDH")], [bld]),
     ]
     return row_b, row_c, row_d
@@ -410,7 +415,9 @@ def mim(d, x, y, size, strap):
 
 def build(d, ys):
     """Draw everything with rows at ys; returns the channels with their pins registered."""
-    channels = {name: Channel(name, ys.get(name, 0)) for name in
+    # The sense nets take the track nearest their gates, and VSS the one farthest from them.
+    priority = {"chAB": {"VSS": -1, "FBO": 3, "FBM": 3, "FBB": 3}}
+    channels = {name: Channel(name, ys.get(name, 0), priority.get(name)) for name in
                 ("ch0", "chAB", "chBC", "chCD", "chDE", "div0", "div1")}
     extents = {}
     labels = []
