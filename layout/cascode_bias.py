@@ -172,14 +172,15 @@ class Tap:
 
 def place_row(d, x, y0, parts):
     """Islands left to right from x with their diffusion bottoms at y0; a number is a gap."""
-    pins = []
+    pins, edges = [], []
     for part in parts:
         if isinstance(part, int):
             x += part
             continue
         pins += part.draw(d, x, y0)
+        edges.append((x, x + part.width))
         x += part.width + ISLAND_GAP
-    return pins, x - ISLAND_GAP
+    return pins, edges
 
 
 class Channel:
@@ -415,8 +416,8 @@ def mim(d, x, y, size, strap):
 
 def build(d, ys):
     """Draw everything with rows at ys; returns the channels with their pins registered."""
-    # The sense nets take the track nearest their gates, and VSS the one farthest from them.
-    priority = {"chAB": {"VSS": -1, "FBO": 3, "FBM": 3, "FBB": 3}}
+    # The sense nets take the track nearest their gates.
+    priority = {"chAB": {"FBO": 3, "FBM": 3, "FBB": 3}}
     channels = {name: Channel(name, ys.get(name, 0), priority.get(name)) for name in
                 ("ch0", "chAB", "chBC", "chCD", "chDE", "div0", "div1")}
     extents = {}
@@ -456,8 +457,8 @@ def build(d, ys):
                 n("phv", 2000, 2000, [("IBR", "down"), ("VDDH", "up"), ("NBL", "down")], ["IBR", "IBR"]),
             ]
         for row, parts in zip("ABCD", (row_a, row_b, row_c, row_d)):
-            pins, end = place_row(d, x, ys[row], parts)
-            rows[row].append((x, end))
+            pins, edges = place_row(d, x, ys[row], parts)
+            rows[row].append((x, edges[-1][1]))
             below = {"A": "ch0", "B": "chAB", "C": "chBC", "D": "chCD"}[row]
             above = {"A": "chAB", "B": "chBC", "C": "chCD", "D": "chDE"}[row]
             channels[below].connect([p for p in pins if p.side == "down"])
@@ -467,8 +468,7 @@ def build(d, ys):
             extents[row] = (min(low, old[0]), max(high, old[1]))
             if tag == "b" and row == "B":
                 # the keep-alive pfet's own low-voltage well
-                well = end - 1000 - 700 - Island("p", 1000, 150, [0, 0], [0]).width - 180
-                d.box("nwell", well, ys["B"] - 400, end + 180, ys["B"] + 1400)
+                d.box("nwell", edges[-2][0] - 400, ys["B"] - 400, edges[-1][1] + 400, ys["B"] + 1400)
 
         # output or dump cascode, its source strips inside and its drains outside
         outer = "strap" if tag == "o" else "down"
@@ -479,24 +479,19 @@ def build(d, ys):
         channels["ch0"].connect([p for p in pins if p.side == "down" and (p.net != "OUTS")])
         channels["chCD"].connect([p for p in pins if p.side == "up"])
         strip = cx + DIFF_END + cascode.pitch + CUT // 2
-        labels.append(("met1", source, strip, cy, cy + finger))
+        labels.append(("met1", source, strip, (cy, cy + finger)))
         d.box("hvi", cx - 185, cy - 185, cx + cascode.width + 185, ys["C"] + 2000 + 700)
         sense_x = cx + cascode.width + 800
         channels["chAB"].reach(sense, sense_x)
-        labels.append(("met2", sense, sense_x, None, "chAB"))
-        labels.append(("met2", drain, cx + cascode.width // 2, None, "ch0")) if drain != "IOUT" or True else None
+        labels.append(("met2", sense, sense_x, "chAB"))
+        labels.append(("met2", drain, cx + cascode.width // 2, "ch0"))
 
         # gate MIM above the lane, its top plate down to the gate track
         strap_x = x + 8000
         channels["chCD"].tap(gate, strap_x)
-        extents.setdefault("mims", []).append((tag, x + 2000, cgate, strap_x))
+        extents.setdefault("mims", []).append((gate, x + 2000, cgate, strap_x))
 
     # wells, thick-oxide and tip implant regions
-    for row in "CD":
-        lows = [a for a, _ in rows[row]]
-        highs = [b for _, b in rows[row]]
-    c_low, c_high = extents["C"]
-    d_low, d_high = extents["D"]
     for (x1, x2) in rows["C"]:
         d.box("hvntm", x1 + Tap("p", 2000, "", "").width + ISLAND_GAP - 185, ys["C"] - 185, x2 + 185, ys["C"] + 2185)
     hvi_low = ys["C"] - 700
@@ -514,11 +509,9 @@ def build(d, ys):
     extents["divider"] = length
     for net, points in (("NTB", ("ch0", "chCD")), ("NBL", ("ch0", "chCD")), ("DMPB", ("ch0", "chAB")),
                         ("VDDA", ("chBC", "div0")), ("REF", ("chAB", "div0")),
-                        ("VSS", ("ch0", "chAB", "chBC", "div0", "div1"))):
+                        ("VSS", ("ch0", "chBC", "div0", "div1"))):
         for name in points:
             channels[name].tap(net, spine_x[net])
-    for name in ("chAB", "chBC", "ch0"):
-        pass
     return channels, extents, labels, spine_x, divider_x
 
 
@@ -570,7 +563,7 @@ def main():
     # gate MIMs on one VSS plate, and the REF MIM over the divider
     mims = extents["mims"]
     base = ys["mims"]
-    for tag, x, size, strap_x in mims:
+    for _, x, size, strap_x in mims:
         mim(d, x, base, size, (strap_x, base - 1700))
     plate_top = base + max(size for _, _, size, _ in mims) * 1000 + 300
     d.box("met3", mims[0][1] - 300, base - 300, spine_x["VSS"] + SPINE // 2, plate_top)
@@ -589,21 +582,19 @@ def main():
         if net == "VSS":
             points.append(plate_top - 300)
         d.box("met3", x - SPINE // 2, min(points) - 200, x + SPINE // 2, max(points) + 200)
-    for tag, x, size, strap_x in mims:
-        gate = {"o": "GO", "m": "GM", "b": "GB"}[tag]
+    for gate, x, size, strap_x in mims:
         d.box("met3", strap_x - SPINE // 2, channels["chCD"].y(gate) - 200, strap_x + SPINE // 2, base - 1500)
 
     # ports
-    for layer, net, x, y1, y2 in labels:
+    for layer, net, x, where in labels:
         if layer == "met1":
+            y1, y2 = where
             d.box("met1.pin", x - 115, y1 + 500, x + 115, y2 - 500)
             d.text("met1.label", net, x, (y1 + y2) // 2)
         else:
-            y = channels[y2].y(net)
+            y = channels[where].y(net)
             d.box("met2.pin", x - 140, y - 140, x + 140, y + 140)
             d.text("met2.label", net, x, y)
-    for net in ("CAL_MODE", "KDS"):
-        pass
     for net, name in (("CAL_MODE", "chAB"), ("IBA", "chCD"), ("IBR", "chCD"), ("VDDH", "chDE")):
         channel = channels[name]
         x = min(channel.spans[net]) - 100
