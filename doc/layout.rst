@@ -170,3 +170,164 @@ so placement does not move msb_error. The row catches a map with a wrong cell co
 is what the planted fault shows. The quality of the placement is held by the map's tests, which require every
 segment's centroid within half a pitch of the centre in both axes and a complete dummy ring. Gradients, the IR
 drop along the VSS rails and wire resistance are not simulated.
+
+Cascode bias layout
+===================
+
+``cascode_bias`` is drawn flat by layout/cascode_bias.py with klayout.db, which writes
+build/gds/cascode_bias.gds (top cell ``cascode_bias``). The script places every device as a diffusion island
+with vertical gates, and wires the islands through horizontal met2 channels between the rows: each source, drain
+and gate contact drops a met1 stub to its net's track. The script plans the channels on a scratch layout first,
+so the rows are stacked only as far apart as their tracks need, and it stops with a message if two stubs of
+different nets would run side by side.
+
+.. image:: cascode_bias.png
+   :width: 80%
+
+The picture shows diffusion (green), poly (red), met1 (blue), met2 (orange) and met3 (purple). It was written
+by layout/render.py at its fixed size of 700 by 820 pixels, so the wide block leaves white space above and
+below.
+
+Floorplan
+---------
+
+The block has three lanes side by side, one for each cascode and its drain_hold amplifier: the output lane
+(OUTS, GO), the MSB dump lane (DMPM, GM) and the binary dump lane (DMPB, GB). Each lane starts with its
+thick-oxide cascode, two fingers with the source strip between them and the drain strips outside, so the
+source node sees one shared strip of diffusion. The output cascode's drains are strapped on met2 with short
+met1 pads, which keeps met1 away from the OUTS strip. The gates are joined above the diffusion and reach the
+gate track of the lane's amplifier in the channel above row C.
+
+The amplifier's rows follow the signal upwards. Row A holds the tail, slew-boost and fall-boost sinks on NTB,
+one group to an island with a substrate tap between the groups. Row B holds the input pair in common
+centroid (xinr and xins as two fingers each, in the order REF, SENSE, SENSE, REF over a shared tail), the
+slew and fall boost pairs, and in the binary lane the DMPB keep-alive switch, its inverter and the
+keep-alive pfet in its own VDDA well. The sense gates sit at the left of row B, next to the sense pin, so
+FBO, FBM and FBB are short and take the track nearest their gates. Row C holds the thick cascodes of the
+pair and of both boosts, their sources lined up under the matching drains of row B. Row D holds the
+pfet_g5v0d10v5 mirror loads, with the bias mirrors of IBA and IBR at the end of the binary lane, all in one
+nwell on VDDH. hvi covers the cascodes and rows C and D, and hvntm covers every thick nfet.
+
+Below the lanes, row Z holds the bleed diode (xnbl, four fingers of w=8) and the two bleeds (xblm and xblb,
+side by side on either side of one tap), each finger in its own island between substrate taps. The tail diode
+xntb and the keep-alive sink xkdm share one island at the end of the binary lane's row A.
+
+The gate MIMs (11, 12 and 14 um) sit above the lanes on one met3 plate on VSS, and each top plate leaves on met4
+to a via3 pad 1.5 um clear of its capm and drops on met3 to its gate track. Right of the lanes, a column of
+met3 spines joins the channels for NTB, NBL, DMPB, VDDA, REF and VSS.
+
+The REF divider fills the right of the block. Each of the nine segments is four res_high_po pieces of w=0.5 and
+l=62.5 in series, and the 36 pieces stand in one row in the order 1 to 9, 9 to 1, 1 to 9, 9 to 1, so every
+segment's centroid is the centre of the row. A dummy piece with both heads on VSS closes each end. The
+series links run on met2 tracks above and below the pieces. The 22 um REF MIM lies over the middle of the
+pieces, on its own VSS plate.
+
+Size
+----
+
+========================================= ===================================================
+Block                                     155.7 x 81.5 um (12,681 um\ :sup:`2` in sign-off)
+Lane (cascode and amplifier)              35.5 um wide
+Divider                                   38 pieces at 1.0 um pitch, 66.7 um long with heads
+========================================= ===================================================
+
+Every device has the schematic's w and l. Parallel fingers and series pieces are merged by LVS.
+
+=========================== ========================== ====================================
+Device                      Schematic                  Drawn
+=========================== ========================== ====================================
+xcout (nfet_g5v0d10v5)      w=48 l=0.5                 2 fingers of w=24
+xcdm                        w=42 l=0.5                 2 fingers of w=21
+xcdb                        w=12 l=0.5                 2 fingers of w=6
+xinr, xins                  w=8 l=0.5 each             2 fingers of w=4 each, REF SENSE SENSE REF
+xtail, xbt, xft             w=8 l=2, 3 and 4 (3)       one finger each
+xkr, xks, xbk, xfk          w=2 l=0.5                  one finger each
+xpr, xps, xbp1              w=2 l=0.5                  one finger each
+xbp2                        w=4 l=0.5                  2 fingers of w=2
+xcg                         11, 12, 14 um square       one MIM each
+xcref                       22 um square               one MIM
+xrd1 to xrd9                w=0.5 l=250                4 pieces of l=62.5 each
+xnbl                        w=32 l=15                  4 fingers of w=8
+xblm, xblb                  w=2 l=15                   one finger each
+xpba, xpbt, xpbr, xpbl      w=2 l=2                    one finger each
+=========================== ========================== ====================================
+
+The fingers of xcout and xcdm stay in the model's widest bin (20 um and up), as the schematic's single
+devices are. The input pair's w=4 fingers and xcdb's w=6 fingers fall in narrower bins than the schematic's
+devices, which the extracted netlist simulates as drawn.
+
+Ports
+-----
+
+Every port is a label on a pin shape in the top cell.
+
+=================== ======= ===========================================================
+Port                Layer   Where
+=================== ======= ===========================================================
+OUTS                met1    source strip of the output cascode
+DMPM, DMPB          met1    source strips of the dump cascodes
+FBO, FBM, FBB       met2    sense tracks, 0.8 um right of each cascode
+IOUT, DRM, DRB      met2    drain tracks in the bottom channel, under each cascode
+CAL_MODE            met2    left end of its track, binary lane
+IBA, IBR            met2    left end of their tracks, binary lane
+VDDH                met2    left end of the track over row D
+VDDA, VSS           met3    spines right of the lanes
+=================== ======= ===========================================================
+
+OUTS and FBO, DMPM and FBM, and DMPB and FBB are separate ports. The level above joins each pair.
+
+OUTS wiring
+-----------
+
+OUTS is the node that the keep-alive discharges after a falling step, so its drawn wiring and that of FBO have
+a budget of 10 fF together, coupling included and junctions excluded. The figures below are the sums of the
+capacitors on each net in build/extracted/cascode_bias.spice, written by
+``signoff extract signoff/cascode_bias.toml cascode_bias`` from the extracted layout.
+
+=============== =========== ==================================================================
+Net             Wiring      Largest parts
+=============== =========== ==================================================================
+OUTS            5.89 fF     3.8 fF to IOUT across the gates, 1.7 fF to GO, 0.5 fF to VSS
+FBO             3.41 fF     1.0 fF to VSS, 1.3 fF to the tail nodes, 0.4 fF to REF
+OUTS and FBO    9.30 fF     budget 10 fF
+DMPM            13.88 fF
+DMPB            19.30 fF
+GO, GM, GB      21.5, 23.6, 25.9 fF
+REF             89.4 fF     beside the 22 um MIM
+=============== =========== ==================================================================
+
+Most of OUTS is the coupling of its 24 um source strip to the drain strips on either side, which any
+two-finger layout of this device has. Strapping the drains on met2 instead of met1 took 0.6 fF off it.
+
+Building and checking
+---------------------
+
+Draw the block, render its picture and sign it off from the project's root:
+
+::
+
+   $PYTHON_EXE layout/cascode_bias.py build/gds/cascode_bias.gds
+   $PYTHON_EXE layout/render.py build/gds/cascode_bias.gds doc/cascode_bias.png
+   signoff run signoff/cascode_bias.toml
+
+signoff/cascode_bias.toml lists the drawn block alone and runs benches/stability.sp on its extraction. The
+deck includes bias_mirror and unit_array from cells/ itself, since a cell listed without a layout would leave
+the row on the schematic. signoff/steer.toml and benches/crossings.toml list those cells, so signoff drops the
+deck's copies there. The row is the worst phase margin of the three loops at codes 0, 1 and 2, at least 60
+degrees at every corner.
+
+========== ============== ============== ============== ==============
+Corner     Phase margin   Gain margin    Schematic PM   Schematic GM
+========== ============== ============== ============== ==============
+tt         73.15 deg      30.76 dB       71.62 deg      31.80 dB
+ss_cold    72.41 deg      28.83 dB       73.82 deg      29.87 dB
+ff_hot     67.70 deg      27.95 dB       62.76 deg      27.78 dB
+========== ============== ============== ============== ==============
+
+The first two columns are from ``signoff run signoff/cascode_bias.toml`` on the extracted layout, the last two
+from ``signoff sim signoff/steer.toml stability`` on the schematic. The worst loop at ff_hot is the output loop
+at full scale in both. The extracted gate nodes carry 21 to 26 fF of wiring beside their MIMs, which lowers
+each crossing a little, and that is most of the gain in margin at ff_hot.
+
+KDS, the keep-alive sink's drain, keeps its name in the extraction (``kds``), so benches/headroom.sp still probes
+it as v(xh.xdut.xcasc.kds).
