@@ -287,7 +287,7 @@ capacitors on each net in build/extracted/cascode_bias.spice, written by
 =============== =========== ==================================================================
 Net             Wiring      Largest parts
 =============== =========== ==================================================================
-OUTS            5.89 fF     3.8 fF to IOUT across the gates, 1.7 fF to GO, 0.5 fF to VSS
+OUTS            5.89 fF     3.0 fF to IOUT across the gates, 1.7 fF to GO, 1.0 fF to VSS
 FBO             3.41 fF     1.0 fF to VSS, 1.3 fF to the tail nodes, 0.4 fF to REF
 OUTS and FBO    9.30 fF     budget 10 fF
 DMPM            13.88 fF
@@ -297,7 +297,8 @@ REF             89.4 fF     beside the 22 um MIM
 =============== =========== ==================================================================
 
 Most of OUTS is the coupling of its 24 um source strip to the drain strips on either side, which any
-two-finger layout of this device has. Strapping the drains on met2 instead of met1 took 0.6 fF off it.
+two-finger layout of this device has. Strapping the drains on met2 instead of met1 took that coupling from 4.4
+to 3.0 fF, though about 1 fF of it came back as coupling to the substrate.
 
 Building and checking
 ---------------------
