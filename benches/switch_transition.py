@@ -45,10 +45,12 @@ def read_wave(path):
 
 
 def column(wave, node):
-    name = f"v({node})"
-    if name not in wave:
-        raise WaveError(f"no column {name} in the waveform file")
-    return wave[name]
+    """A node's column. signoff writes an extracted block's inner node xdrv.x1.n as xdrv.x1_n."""
+    instance, _, inner = node.partition(".")
+    for name in (f"v({node})", f"v({instance}.{inner.replace('.', '_')})"):
+        if name in wave:
+            return wave[name]
+    raise WaveError(f"no column v({node}) in the waveform file")
 
 
 def crossings(time, signal, level):

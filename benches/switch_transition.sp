@@ -1,5 +1,8 @@
 switch_transition: all fourteen segments switched together, both directions
 .include $ROOT/cells/source_array.spice
+.include $ROOT/cells/unit_array.spice
+.include $ROOT/cells/bias_mirror.spice
+.include $ROOT/cells/cascode_bias.spice
 
 * supplies
 vdda vdda 0 {vdd}

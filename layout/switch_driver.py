@@ -24,9 +24,9 @@ GD_X = SLICE - GO_X
 SLICE_TOP = 19000
 
 # switch pair
-SWITCH_TOP = 3000
-GO_ROW = 3285
-GD_ROW = 3785
+SWITCH_TOP = 4000
+GO_ROW = 4285
+GD_ROW = 4785
 C_BAR = (450, 750)
 END = 300
 C_GAP = 340
@@ -34,8 +34,9 @@ OUT_GAP = 290
 GATE = 150
 
 # buses and rails across the row
-OUTS_BUS = (4200, 4700)
-DUMP_BUS = (5900, 6400)
+DUMP_BUS = (1000, 1500)
+OUTS_BUS = (5200, 5700)
+OUT_CONTACTS = 700
 TAP_STRIP = (6880, 7300)
 VSS_RAIL = (6800, 7300)
 VLOW_BUS = (7700, 8000)
@@ -169,20 +170,25 @@ def draw_switches(drawing, wswitch):
             low, high = ends.get(name, (middle, middle))
             ends[name] = (min(low, middle), max(high, middle))
             continue
-        centres = drawing.licons(middle, bottom, SWITCH_TOP)
+        if name == "OUT":
+            # Contact only the top of the OUT drain, so that its li1 runs short beside the C strips.
+            centres = drawing.licons(middle, max(bottom, SWITCH_TOP - OUT_CONTACTS), SWITCH_TOP)
+        else:
+            centres = drawing.licons(middle, bottom, SWITCH_TOP)
         if name == "C":
             # down to the C bar
             drawing.mcon(middle, centres[0])
             drawing.wire("met1", middle, C_BAR[0], middle, centres[0], 170)
             ends["C"] = (min(ends.get("C", (middle, middle))[0], middle), max(ends.get("C", (middle, middle))[1], middle))
-        else:
-            # up to the OUTS or dump bus
-            bus = OUTS_BUS if name == "OUT" else DUMP_BUS
-            centre = (bus[0] + bus[1]) // 2
-            drawing.mcon(middle, centres[-1])
-            drawing.wire("met1", middle, centres[-1], middle, centre, 170)
-            drawing.via1(middle, centre, tall=True)
-            drawing.via2(middle, centre, tall=True)
+            continue
+
+        # up to the OUTS bus, or down to the dump bus under the strip
+        bus, contact = (OUTS_BUS, centres[-1]) if name == "OUT" else (DUMP_BUS, centres[0])
+        centre = (bus[0] + bus[1]) // 2
+        drawing.mcon(middle, contact)
+        drawing.wire("met1", middle, min(contact, centre), middle, max(contact, centre), 170)
+        drawing.via1(middle, centre, tall=True)
+        drawing.via2(middle, centre, tall=True)
     drawing.around("npc", CENTRE, (GO_ROW + GD_ROW) // 2, (regions[-1][2] - regions[0][1]) // 2, (GD_ROW - GO_ROW) // 2 + 185)
 
     # gate bars out to the GO and GD columns, the two GO pads joined in poly

@@ -47,8 +47,9 @@ def segment_gates(time, rise_ns=(0.4, 0.4), fall_ns=(1.2, 1.2), fall_delay_ns=(0
     return go, gd
 
 
-def write_wave(path, segments=None, low=None, drop=()):
-    """A wrdata file of all fourteen segments; segments maps a name to segment_gates keywords."""
+def write_wave(path, segments=None, low=None, drop=(), flat=False):
+    """A wrdata file of all fourteen segments; segments maps a name to segment_gates keywords. flat names
+    the gates as signoff does in a run on the extraction, xdrv.xunit0_go for xdrv.xunit0.go."""
     time = np.round(np.arange(0.0, END_NS + STEP_NS / 2, STEP_NS), 6)
     vlow = np.full_like(time, VLOW) if low is None else low(time)
     columns = {"time": time * 1e-9, "v(vdda)": np.full_like(time, VDDA), "v(vlow)": vlow}
@@ -57,8 +58,9 @@ def write_wave(path, segments=None, low=None, drop=()):
     for name, t_node, driver, off_node in switch_transition.SEGMENTS:
         go, gd = segment_gates(time, low=vlow, **(segments or {}).get(name, {}))
         columns[f"v({t_node})"] = t_input
-        columns[f"v({driver}.go)"] = go
-        columns[f"v({driver}.gd)"] = gd
+        joint = "_" if flat else "."
+        columns[f"v({driver}{joint}go)"] = go
+        columns[f"v({driver}{joint}gd)"] = gd
         columns[f"v({off_node})"] = np.full_like(time, 1.3)
     for name in drop:
         del columns[name]
@@ -92,6 +94,15 @@ def test_known_ramps_give_settling_and_crossing(tmp_path):
     values = figures(result.stdout)
     assert values["transition_ns"] == pytest.approx(1.40, abs=1e-3)
     assert values["crossing_min_v"] == pytest.approx(1.6875, abs=1e-3)
+    assert values["crossing_margin_v"] == pytest.approx(0.3875, abs=1e-3)
+
+
+def test_gates_of_the_extraction_are_read(tmp_path):
+    # the same ramps under the extraction's flattened names give the same figures
+    result = run(write_wave(tmp_path / "wave.txt", flat=True))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["transition_ns"] == pytest.approx(1.40, abs=1e-3)
     assert values["crossing_margin_v"] == pytest.approx(0.3875, abs=1e-3)
 
 
