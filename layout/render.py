@@ -1,4 +1,4 @@
-# unit_array picture
+# Layout picture
 import sys
 
 import klayout.lay as lay
@@ -12,6 +12,7 @@ SHOWN = [
 
 def main():
     gds, png = sys.argv[1], sys.argv[2]
+    width, height = map(int, sys.argv[3].split("x")) if len(sys.argv) > 3 else (700, 820)
     view = lay.LayoutView()
     view.load_layout(gds)
     view.clear_layers()
@@ -29,8 +30,12 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
 
-    print(f"render: {gds} -> {png}")
-    view.save_image_with_options(png, 700, 820, 0, 0, 0, view.box(), False)
+    # frame the whole cell when a size is given, since the fitted view keeps the default aspect
+    box = view.box()
+    if len(sys.argv) > 3:
+        box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+    print(f"render: {gds} -> {png}, {width} x {height} pixels")
+    view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
