@@ -170,3 +170,157 @@ so placement does not move msb_error. The row catches a map with a wrong cell co
 is what the planted fault shows. The quality of the placement is held by the map's tests, which require every
 segment's centroid within half a pitch of the centre in both axes and a complete dummy ring. Gradients, the IR
 drop along the VSS rails and wire resistance are not simulated.
+
+Switch driver layout
+====================
+
+The drawn switch_driver is fourteen segment slices in a row, with the VLOW diode and its MIM at the right end.
+layout/switch_driver.py draws it with klayout.db and writes build/gds/switch_driver.gds (top cell
+``switch_driver``). There is one slice cell for each switch width (``switch_driver_slice_4``, ``_2``, ``_1`` and
+``_0p5``), placed as instances, and the calibration override uses the kit's own sky130_fd_sc_hd cells, read from the
+kit's GDS and placed as instances.
+
+.. image:: switch_driver.png
+   :width: 100%
+
+The picture shows diffusion (green), poly (red), met1 (blue), met2 (orange) and met3 (purple). The purple square on
+the right is the MIM's met3 plate.
+
+Floorplan
+---------
+
+The slices run M0 to M6, then B0 to B6, from left to right at a pitch of 7.82 um (17 cell sites). This is the
+order of unit_array's cascode-drain spines CM0 to CM6 and CB0 to CB6 at its right edge, so each slice's C pin, on
+met2 in the middle of the slice's bottom edge, faces its own segment's spine. The spines are 1 um apart and the
+slices 7.82 um, so the level above fans the fourteen C wires out in order, and none crosses another.
+
+A slice is built from the bottom up:
+
+* the C pin and a met1 bar that joins the two C contacts of the switch strip,
+* the dump bus in met3, DMPM under M0 to M6 and DMPB under B0 to B6 on the same track,
+* the switch strip, where the dump and output switches share the C diffusion. For wswitch of 1 um and more, each
+  switch is two fingers, ``DUMP|GD|C|GO|OUT|GO|C|GD|DUMP``, so that OUTS sees one drain shared by both output
+  fingers, half the drain area of a single finger. The 0.5 um bits have one finger each, ``DUMP|GD|C|GO|OUT``.
+  GO and GD are contacted above the strip and taken in li1 to two met1 columns at the sides of the slice,
+* the OUTS bus in met3,
+* a p+ tap across the slice under a VSS rail in met2, and the VLOW bus in met2,
+* the park pair xko and xkd (w=0.42), with PK on an li1 bar,
+* the two fall stacks on one low-threshold strip, ``GO|NO|GD|PN|VLOW|PN|GO|ND|GD``, which share the VLOW contact,
+* the pull-ups xpo and xpd (w=1) in the n-well of the cell row, on the NO and ND poly that runs straight on from
+  the fall stack,
+* the four override cells and a tap cell, flipped so that VPWR is the lower rail, next to the pull-ups.
+
+The cell rails run the length of the row as VDDA (lower) and VSS (upper). Over the cells, NO runs on a met2 track
+and PN on a met3 track, and CAL_MODE crosses the whole row in met3. T and SEL come down in met2 from the top edge.
+In the binary slices SEL is tied to the VDDA rail at xlpn's A_N pin, as in the schematic. At the right end, a met1
+strap ties the upper rail, the tap rail, the diode's source and the MIM's met3 plate to VSS. The VLOW diode
+(nfet_01v8, w=2 l=2, gate and drain on VLOW) has a tap of its own next to the strap, and the MIM
+(cap_mim_m3_1, w=30 l=30) lies beyond it, its met4 top plate on VLOW through a via3 field and its met3 plate on
+VSS. Every substrate tap is on VSS.
+
+The seven MSB slices are one cell, so their devices, gate wiring and the stubs from the OUT and DUMP contacts to
+the buses are the same. The OUTS and DMPM buses are straight, so the units differ only in where their stubs meet the
+buses. The 0.5 um bits B0 to B4 share a cell, and B5 and B6 have one each.
+
+Size
+----
+
+============================================ ==============================
+Slice pitch and height                       7.82 x 19.0 um
+Row of fourteen slices                       109.48 x 19.0 um
+OUTS bus, met3 0.5 um wide                   101.66 um
+DMPM and DMPB buses, met3 0.5 um wide        48.79 and 48.33 um
+MIM (capm)                                   30 x 30 um
+Whole block                                  147.53 x 30.64 um (4,520 um\ :sup:`2`)
+============================================ ==============================
+
+Ports
+-----
+
+Every port is a label on a pin shape in the top cell.
+
+========================= ======= ===================================================
+Port                      Layer   Place
+========================= ======= ===================================================
+TM0 to TM6, TB0 to TB6    met2    top edge of each slice
+SEL0 to SEL6              met2    top edge of each MSB slice
+CAL_MODE                  met3    top edge, above M0
+CM0 to CM6, CB0 to CB6    met2    bottom edge of each slice, in its middle
+OUTS                      met3    right end of the OUTS bus
+DMPM                      met3    left end of the DMPM bus
+DMPB                      met3    right end of the DMPB bus
+VLOW                      met2    VLOW bus at the end of the row
+VDDA                      met1    lower cell rail, left end
+VSS                       met1    upper cell rail, at the strap
+========================= ======= ===================================================
+
+OUTS wiring
+-----------
+
+OUTS is the node to keep short. The whole-circuit outs_cap row reads 0.142 pF at ss_cold against its 0.15 pF
+limit with 35 fF of estimated OUTS wiring, and switch_driver's own share of that wiring is held to 20 fF. The
+extraction of the layout in this commit gives 15.99 fF on OUTS, all pieces and coupling included, with the
+devices' junctions left to their models. The extraction of the first placement, with the dump bus above OUTS so
+that every DUMP stub crossed it, read 19.19 fF, of which 7.0 fF was coupling to DMPM and DMPB. The dump bus now
+runs under the switches, and only the top 0.7 um of each OUT drain is contacted, which keeps the OUT li1 short
+beside the C strips.
+
+======= ============= ============ ==================================================
+Net     Wiring        To VSS       Largest couplings
+======= ============= ============ ==================================================
+OUTS    15.99 fF      8.80 fF      DMPM 0.99 fF, DMPB 0.94 fF, VLOW 0.20 fF
+DMPM    10.74 fF      5.32 fF      OUTS 0.99 fF, about 0.54 fF to each CM pin
+DMPB    8.84 fF       4.87 fF      OUTS 0.94 fF, CB5 0.58 fF, CB6 0.57 fF
+VLOW    106.53 fF     97.37 fF     0.2 fF to each slice's GD
+======= ============= ============ ==================================================
+
+These are the capacitors of build/extracted/switch_driver.spice (Magic, ``parasitics = "c"``), summed by
+layout/net_caps.py. Most of OUTS is the fringe of the 102 um bus to the substrate, so a narrower slice is what
+would cut it further. VLOW's wiring sits beside the MIM's 1.8 pF and does not matter.
+
+Transition figure
+-----------------
+
+signoff/switch_driver.toml lists switch_driver alone, with its layout, and judges the switch_transition row on its
+extraction at the three corners of the specification. benches/switch_transition.sp takes bias_mirror,
+unit_array, source_array and cascode_bias from its own includes of cells/. In signoff/steer.toml and
+benches/blocks.toml those cells are listed, and signoff replaces the deck's copies with its own, so the same deck
+serves all three configurations. The deck probes each gate as ``v(xdrv.xunit0.go)``. signoff rewrites that to
+``xdrv.xunit0_go`` when switch_driver is extracted, and benches/switch_transition.py reads the column under either
+name.
+
+========== ================== ================== ==========
+Corner     Extracted layout   Schematic          Limit
+========== ================== ================== ==========
+tt         0.525 ns           0.373 ns           2 ns
+ss_cold    1.665 ns           1.050 ns           2 ns
+ff_hot     0.360 ns           0.261 ns           2 ns
+========== ================== ================== ==========
+
+The extracted column is from ``signoff run signoff/switch_driver.toml -j 1`` and the schematic one from
+``signoff sim signoff/switch_driver.toml switch_transition --schematic --corner tt,ss_cold,ff_hot``, both on the
+layout of this commit. That sign-off run took 263 s of wall time. Its three corners took 179 s of CPU time and
+the fault's three took 154 s, read from the times of run.sp and run.log under build/signoff/switch_driver. The slowest edge is unit 6 with T falling, where GO falls through the stack once GD has
+risen. The extraction puts about 3 fF of wiring on each GO and GD and 1.6 to 3.3 fF on NO, ND and PN, and the
+drawn GO and GD drains are larger than the schematic's, so ss_cold loses most. The 0.34 ns left at ss_cold is
+the margin for the whole-circuit runs on this extraction.
+
+The planted fault tests/faults/msb_gate_detour.patch straps unit 6's GO the whole length of the row in met2. LVS
+still matches, and the strap adds about 10 fF to that GO. In the same sign-off run, switch_transition on the
+faulty extraction read 2.96 ns at ss_cold, so the fault fails the row.
+
+Building and checking
+---------------------
+
+Draw the block, extract it, sum its bus wiring and render the picture from the project's root:
+
+::
+
+   $PYTHON_EXE layout/switch_driver.py build/gds/switch_driver.gds
+   signoff extract signoff/switch_driver.toml switch_driver
+   python3 layout/net_caps.py build/extracted/switch_driver.spice OUTS DMPM DMPB VLOW
+   $PYTHON_EXE layout/render.py build/gds/switch_driver.gds doc/switch_driver.png 1500x330
+   signoff run signoff/switch_driver.toml -j 1
+
+The script prints each slice cell as it draws it, the length of each bus and the size of the block. With
+``-j 1`` KLayout's DRC runs on one thread.
