@@ -160,15 +160,14 @@ def draw_switches(drawing, wswitch):
     bottom = SWITCH_TOP - finger
     drawing.box("diff", regions[0][1], bottom, regions[-1][2], SWITCH_TOP)
     drawing.box("nsdm", regions[0][1] - 125, bottom - 125, regions[-1][2] + 125, SWITCH_TOP + 125)
-    ends = {}
+    places = {}
     for name, x1, x2 in regions:
         middle = (x1 + x2) // 2
+        places.setdefault(name, []).append(middle)
         if name in ("GO", "GD"):
             row = GO_ROW if name == "GO" else GD_ROW
             drawing.box("poly", x1, bottom - 130, x2, row)
             drawing.poly_contact(middle, row, pad=False)
-            low, high = ends.get(name, (middle, middle))
-            ends[name] = (min(low, middle), max(high, middle))
             continue
         if name == "OUT":
             # Contact only the top of the OUT drain, so that its li1 runs short beside the C strips.
@@ -179,7 +178,6 @@ def draw_switches(drawing, wswitch):
             # down to the C bar
             drawing.mcon(middle, centres[0])
             drawing.wire("met1", middle, C_BAR[0], middle, centres[0], 170)
-            ends["C"] = (min(ends.get("C", (middle, middle))[0], middle), max(ends.get("C", (middle, middle))[1], middle))
             continue
 
         # up to the OUTS bus, or down to the dump bus under the strip
@@ -189,18 +187,18 @@ def draw_switches(drawing, wswitch):
         drawing.wire("met1", middle, min(contact, centre), middle, max(contact, centre), 170)
         drawing.via1(middle, centre, tall=True)
         drawing.via2(middle, centre, tall=True)
-    drawing.around("npc", CENTRE, (GO_ROW + GD_ROW) // 2, (regions[-1][2] - regions[0][1]) // 2, (GD_ROW - GO_ROW) // 2 + 185)
+    drawing.box("npc", regions[0][1], GO_ROW - 185, regions[-1][2], GD_ROW + 185)
 
     # gate bars out to the GO and GD columns, the two GO pads joined in poly
-    if ends["GO"][0] != ends["GO"][1]:
-        drawing.box("poly", ends["GO"][0], GO_ROW - 165, ends["GO"][1], GO_ROW + 165)
-    drawing.box("li1", GO_X - 85, GO_ROW - 85, ends["GO"][1] + 165, GO_ROW + 85)
-    drawing.box("li1", ends["GD"][0] - 165, GD_ROW - 85, GD_X + 85, GD_ROW + 85)
+    go, gd = places["GO"], places["GD"]
+    drawing.box("poly", min(go), GO_ROW - 165, max(go), GO_ROW + 165)
+    drawing.box("li1", GO_X - 85, GO_ROW - 85, max(go) + 165, GO_ROW + 85)
+    drawing.box("li1", min(gd) - 165, GD_ROW - 85, GD_X + 85, GD_ROW + 85)
     drawing.mcon(GO_X, GO_ROW)
     drawing.mcon(GD_X, GD_ROW)
 
     # C bar and pin wire
-    drawing.box("met1", min(ends["C"][0], CENTRE) - 85, C_BAR[0], max(ends["C"][1], CENTRE) + 85, C_BAR[1])
+    drawing.box("met1", min(places["C"] + [CENTRE]) - 85, C_BAR[0], max(places["C"] + [CENTRE]) + 85, C_BAR[1])
     drawing.via1(CENTRE, (C_BAR[0] + C_BAR[1]) // 2)
     drawing.wire("met2", CENTRE, 0, CENTRE, C_BAR[1], 200)
     return regions
