@@ -1,4 +1,5 @@
-sine: one period of a 50 kHz full-scale sine at 10 MS/s, nominal devices
+sine: one period of a 50 kHz full-scale sine in 200 samples at 10 MS/s, nominal devices
+* Written by benches/sine_deck.py. Change the script and run it again rather than editing this deck.
 .include $ROOT/cells/source_array.spice
 .include $ROOT/cells/steer_dac.spice
 .include $ROOT/benches/steer_harness.spice
@@ -21,16 +22,15 @@ rload iout ret 1k
 cload iout ret 5p
 vret ret 0 2.0
 
-* clock: three edges load the lead-in code, then it stops until 4050 ns and runs at 10 MHz
+* clock: 3 edges from 50 ns load the lead-in code, then it stops until 4050 ns and runs at 10 MHz
 * The two sources add, so the clock is still while the bias settles and the long hold costs few steps.
 vload rclk run pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n 3)
 vclk run 0 pulse(0 {vdd} 4050n 0.2n 0.2n 49.8n 100n)
 
-* lead-in code 495 until 4000 ns, then the 200 codes of the sine, one a period
-* Bit sources written by benches/code_pwl.py --start-ns 4000 with code 495 (the last of the period) and then
-* round(511.5 + 511.5 sin(2 pi n / 200)) for n = 0 to 199. Code n is taken at 4050 ns + n x 100 ns and
-* reaches the switches at 4150 ns + n x 100 ns, so the record runs from 4150 to 24150 ns and its first step
-* is the step from the end of the period.
+* lead-in code 495 until 4000 ns, then the 200 codes of the record, one a period
+* Code n is round(511.5 + 511.5 sin(2 pi n / 200)) for n = 0 to 199. It is taken at 4050 ns + n x 100 ns
+* and reaches the switches at 4150 ns + n x 100 ns, so the record runs from 4150 to 24150 ns
+* and its first step is the step from the end of the period to its start.
 vd0 rd0 0 pwl(0n {vdd} 3999.8n {vdd} 4000n 0 4599.8n 0 4600n {vdd} 4899.8n {vdd} 4900n 0 5099.8n 0 5100n {vdd}
 + 5199.8n {vdd} 5200n 0 5299.8n 0 5300n {vdd} 5499.8n {vdd} 5500n 0 5899.8n 0 5900n {vdd} 5999.8n {vdd} 6000n
 + 0 6099.8n 0 6100n {vdd} 6199.8n {vdd} 6200n 0 6499.8n 0 6500n {vdd} 6599.8n {vdd} 6600n 0 6699.8n 0 6700n

@@ -14,9 +14,9 @@ FULL_SCALE_CODE = 1023
 OVERSAMPLE = 20
 
 
-def sine_codes(samples=SAMPLES, full_scale=FULL_SCALE_CODE):
-    """One period of a full-scale sine, so the record is coherent and every tone falls on a bin."""
-    phase = 2 * np.pi * np.arange(samples) / samples
+def sine_codes(samples=SAMPLES, full_scale=FULL_SCALE_CODE, cycles=1):
+    """Whole periods of a full-scale sine, so the record is coherent and every tone falls on a bin."""
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
     middle = full_scale / 2
     return np.rint(middle + middle * np.sin(phase)).astype(int)
 
