@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Spectrum of the transistor sine
+# Spectrum and dynamic error of the transistor sine
 import argparse
+import dataclasses
 import os
 import pathlib
 import subprocess
@@ -10,13 +11,15 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
 
+import sine_deck  # noqa: E402
 from model import spectrum  # noqa: E402
 
-RECORD_START_NS = 4150.0
-PERIOD_NS = 100.0
+RECORD_START_NS = sine_deck.RECORD_START
+PERIOD_NS = sine_deck.PERIOD
 SETTLED_NS = 20.0
-LAST_SPUR_BIN = 99
+HARMONICS = range(2, 8)
 
 # Settled codes further than this from the applied codes mean that the windows miss the record.
 ALIGNMENT_LSB = 4.0
@@ -75,23 +78,114 @@ def average_codes(record, codes):
     return (record - offset) / gain, gain
 
 
-def sfdr(record, fundamental_bin=1, last_bin=LAST_SPUR_BIN):
-    """SFDR in dBc of a coherent record of one sine period, and the bin of the largest spur."""
+def spur_bins(samples, fundamental_bin):
+    """Bins 1 to samples/2 - 1 without the fundamental. DC and the bin at half the sample rate are left out."""
+    if not 0 < fundamental_bin < samples // 2:
+        raise ValueError(f"bin {fundamental_bin} is not a tone of a {samples}-sample record")
+    return [index for index in range(1, samples // 2) if index != fundamental_bin]
+
+
+def harmonic_bin(harmonic, fundamental_bin, samples):
+    """Bin that harmonic h of a tone in bin m falls in, folded about half the sample rate: h m mod N, or N less it."""
+    folded = harmonic * fundamental_bin % samples
+    return min(folded, samples - folded)
+
+
+def harmonic_at(index, fundamental_bin, samples, highest=None):
+    """Lowest harmonic from 2 that falls in a bin, or None."""
+    highest = samples if highest is None else highest
+    return next((harmonic for harmonic in range(2, highest + 1)
+                 if harmonic_bin(harmonic, fundamental_bin, samples) == index), None)
+
+
+def sfdr(record, fundamental_bin=1, samples=spectrum.SAMPLES):
+    """SFDR in dBc of a coherent record, and the bin of its largest spur.
+
+        SFDR = 20 log10(|X(m)| / max |X(k)|),   k = 1 .. N/2 - 1, k != m
+    """
     record = np.asarray(record, dtype=float)
-    if record.ndim != 1 or record.size != spectrum.SAMPLES:
-        raise ValueError(f"the record holds {record.size} samples, not {spectrum.SAMPLES}")
+    if record.ndim != 1 or record.size != samples:
+        raise ValueError(f"the record holds {record.size} samples, not {samples}")
+    bins = spur_bins(samples, fundamental_bin)
     magnitude = np.abs(np.fft.rfft(record))
-    spurs = magnitude[fundamental_bin + 1:last_bin + 1]
+    spurs = magnitude[bins]
     worst = int(np.argmax(spurs))
     if not magnitude[fundamental_bin] > 0 or not magnitude[fundamental_bin] > spurs[worst]:
         raise ValueError("the fundamental is not the largest tone of the record")
-    return 20 * np.log10(magnitude[fundamental_bin] / spurs[worst]), worst + fundamental_bin + 1
+    return 20 * np.log10(magnitude[fundamental_bin] / spurs[worst]), bins[worst]
 
 
-def level_dbc(record):
-    """Every bin from 1 to half the sample rate in dB against the fundamental in bin 1."""
+@dataclasses.dataclass(frozen=True)
+class Residue:
+    current_tap: float
+    previous_tap: float
+    offset: float
+    lsb: float
+    error: np.ndarray
+    rms_lsb: float
+    levels_dbc: dict
+    harmonic: int
+    dbc: float
+
+
+def residue(average, codes, fundamental_bin):
+    """Period averages less their best two-tap linear response to the codes, over a periodic record.
+
+        avg(k) = a code(k) + b code(k-1) + c + r(k),   code(-1) = code(N-1), a, b, c by least squares
+        LSB    = a + b
+        rms    = sqrt(mean r(k)^2) / LSB
+        dBc    = max over h = 2 .. 7 of 20 log10(|R(h m)| / |AVG(m)|),   bins folded about N/2
+
+    A delay and a pole shorter than a sample are linear in the codes and leave r at zero, so r holds what
+    depends nonlinearly on the code or on the step.
+    """
+    average, codes = np.asarray(average, dtype=float), np.asarray(codes, dtype=float)
+    if average.ndim != 1 or average.shape != codes.shape:
+        raise ValueError(f"{average.size} values for {codes.size} codes")
+    if not np.all(np.isfinite(average)):
+        raise ValueError("the record holds a value that is not finite")
+    samples = average.size
+    if not 0 < fundamental_bin < samples // 2:
+        raise ValueError(f"bin {fundamental_bin} is not a tone of a {samples}-sample record")
+    bins = {harmonic: harmonic_bin(harmonic, fundamental_bin, samples) for harmonic in HARMONICS}
+    for harmonic, index in bins.items():
+        if index in (0, fundamental_bin, samples // 2):
+            raise ValueError(f"harmonic {harmonic} of bin {fundamental_bin} falls in bin {index} of a {samples}-sample "
+                             "record, so the record cannot show it")
+
+    # fit the two taps and the offset
+    design = np.column_stack([codes, np.roll(codes, 1), np.ones(samples)])
+    taps, _, rank, _ = np.linalg.lstsq(design, average, rcond=None)
+    if rank < 3:
+        raise ValueError("the codes do not fix two taps and an offset")
+    current_tap, previous_tap, offset = (float(tap) for tap in taps)
+    lsb = current_tap + previous_tap
+    if not lsb > 0:
+        raise ValueError(f"the current does not rise with the code (a + b = {lsb:.4g}), so the codes do not "
+                         "belong to this record or run in the other order")
+    # check the alignment
+    # Two taps fit any phase of a sine, so a record a sample early or late still fits, but only with the
+    # previous code weighing about as much as the whole step. A settled response leaves it a small part.
+    if not abs(previous_tap) < lsb / 2:
+        raise ValueError(f"the previous code weighs {previous_tap / lsb:.3g} of the step (a = {current_tap:.4g}, "
+                         f"b = {previous_tap:.4g}), so the record is misaligned with its codes")
+    error = average - design @ taps
+
+    # harmonics of the residue against the averages' fundamental
+    fundamental = np.abs(np.fft.rfft(average))[fundamental_bin]
+    magnitude = np.abs(np.fft.rfft(error))
+    levels = {harmonic: 20 * np.log10(max(magnitude[index], 1e-300) / fundamental) for harmonic, index in bins.items()}
+    worst = max(levels, key=levels.get)
+    return Residue(current_tap, previous_tap, offset, lsb, error, float(np.sqrt(np.mean(error ** 2)) / lsb),
+                   levels, worst, levels[worst])
+
+
+def level_dbc(record, fundamental_bin=1, reference=None):
+    """Every bin from 1 to half the sample rate in dB against the fundamental of the reference record."""
+    reference = record if reference is None else reference
     magnitude = np.abs(np.fft.rfft(np.asarray(record, dtype=float)))[1:]
-    return 20 * np.log10(np.maximum(magnitude, 1e-30) / magnitude[0])
+    fundamental = np.abs(np.fft.rfft(np.asarray(reference, dtype=float)))[fundamental_bin]
+    return 20 * np.log10(np.maximum(magnitude, 1e-30) / fundamental)
 
 
 def commit():
@@ -103,20 +197,24 @@ def commit():
         return "unknown commit"
 
 
-def plot(path, average, settled, label):
+def plot(path, record, average, settled, error, label):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    bins = np.arange(1, spectrum.SAMPLES // 2 + 1)
+    samples = record.samples
+    megahertz = np.arange(1, samples // 2 + 1) * spectrum.SAMPLE_RATE / samples / 1e6
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    axes.plot(bins, level_dbc(average), "o", markersize=3, label="average over each period")
-    axes.plot(bins, level_dbc(settled), "x", markersize=3, label=f"last {SETTLED_NS:g} ns of each period")
-    axes.set_xlabel("harmonic of 50 kHz")
+    axes.plot(megahertz, level_dbc(average, record.cycles), "o", markersize=3, label="average over each period")
+    axes.plot(megahertz, level_dbc(settled, record.cycles), "x", markersize=3,
+              label=f"last {SETTLED_NS:g} ns of each period")
+    axes.plot(megahertz, level_dbc(error, record.cycles, average), "+", markersize=4,
+              label="averages less the two-tap fit")
+    axes.set_xlabel("MHz")
     axes.set_ylabel("dBc")
     axes.set_ylim(-130, 5)
-    axes.set_xlim(0, spectrum.SAMPLES // 2 + 1)
+    axes.set_xlim(0, spectrum.SAMPLE_RATE / 2e6 * 1.02)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     axes.set_title(label, fontsize=8)
@@ -125,65 +223,95 @@ def plot(path, average, settled, label):
     plt.close(figure)
 
 
+def spur_name(index, record):
+    harmonic = harmonic_at(index, record.cycles, record.samples)
+    if record.cycles == 1:
+        return f"harmonic {index}"
+    return f"bin {index}" + (f" (harmonic {harmonic})" if harmonic else "")
+
+
 def main(argv):
-    parser = argparse.ArgumentParser(description="SFDR of the transistor sine from the deck's load current")
-    parser.add_argument("waveform", nargs="?", help="wrdata file (default $SIGNOFF_DIR/sine.txt)")
-    parser.add_argument("--plot", help="PNG to write (default sine_spectrum.png beside the waveform)")
+    parser = argparse.ArgumentParser(description="SFDR and two-tap residue of a transistor sine record")
+    parser.add_argument("waveform", nargs="?", help="wrdata file (default $SIGNOFF_DIR/RECORD.txt)")
+    parser.add_argument("--record", choices=list(sine_deck.RECORDS), default="sine",
+                        help="the bench that wrote the waveform (default sine)")
+    parser.add_argument("--plot", help="PNG to write (default RECORD_spectrum.png beside the waveform)")
     args = parser.parse_args(argv[1:])
+    record = sine_deck.RECORDS[args.record]
+    name = record.name
 
     # find the run's waveform
     if args.waveform:
         path = pathlib.Path(args.waveform)
     elif os.environ.get("SIGNOFF_DIR"):
-        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "sine.txt"
+        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / record.waveform
     else:
-        print("sine: no waveform given and SIGNOFF_DIR is unset", file=sys.stderr)
+        print(f"{name}: no waveform given and SIGNOFF_DIR is unset", file=sys.stderr)
         return 1
-    codes = spectrum.sine_codes()
+    codes = record.codes()
+    print(f"{name}: {record.describe()}")
 
     # period means and settled values
     try:
-        print(f"sine: reading {path}")
+        print(f"{name}: reading {path}")
         times, current = read_waveform(path)
         start, period = RECORD_START_NS * 1e-9, PERIOD_NS * 1e-9
-        average = period_values(times, current, start, period, codes.size)
-        settled = period_values(times, current, start, period, codes.size, SETTLED_NS * 1e-9)
+        average = period_values(times, current, start, period, record.samples)
+        settled = period_values(times, current, start, period, record.samples, SETTLED_NS * 1e-9)
         average_code, step = average_codes(average, codes)
         settled_code, _ = average_codes(settled, codes)
         if np.max(np.abs(settled_code - codes)) > ALIGNMENT_LSB:
             raise ValueError(f"a settled value lies over {ALIGNMENT_LSB:g} LSB from its code, so the record is "
                              "misaligned or is not the sine")
-        sfdr_average, bin_average = sfdr(average)
-        sfdr_settled, bin_settled = sfdr(settled)
+
+        # spectra and the residue of the two-tap fit
+        sfdr_average, bin_average = sfdr(average, record.cycles, record.samples)
+        sfdr_settled, bin_settled = sfdr(settled, record.cycles, record.samples)
+        sfdr_codes, bin_codes = sfdr(codes, record.cycles, record.samples)
+        dynamic = residue(average, codes, record.cycles)
+        static = residue(settled, codes, record.cycles)
     except (OSError, ValueError) as error:
-        print(f"sine: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
 
     # figures
     worst_average = int(np.argmax(np.abs(average_code - codes)))
     worst_settled = int(np.argmax(np.abs(settled_code - codes)))
-    print(f"sine: {times.size} points, step {step * 1e9:.3f} nA a code")
-    print(f"sine: period average off its code by up to {average_code[worst_average] - codes[worst_average]:+.3f} LSB "
+    lag_ns = dynamic.previous_tap / dynamic.lsb * PERIOD_NS
+    levels = ", ".join(f"{harmonic}: {level:.1f}" for harmonic, level in dynamic.levels_dbc.items())
+    print(f"{name}: {times.size} points, step {step * 1e9:.3f} nA a code")
+    print(f"{name}: period average off its code by up to {average_code[worst_average] - codes[worst_average]:+.3f} LSB "
           f"(sample {worst_average}, code {codes[worst_average]})")
-    print(f"sine: settled value off its code by up to {settled_code[worst_settled] - codes[worst_settled]:+.3f} LSB "
+    print(f"{name}: settled value off its code by up to {settled_code[worst_settled] - codes[worst_settled]:+.3f} LSB "
           f"(sample {worst_settled}, code {codes[worst_settled]})")
-    print(f"sine: SFDR {sfdr_average:.2f} dBc from the period averages, largest spur at harmonic {bin_average}")
-    print(f"sine: SFDR {sfdr_settled:.2f} dBc from the last {SETTLED_NS:g} ns of each period, "
-          f"largest spur at harmonic {bin_settled}")
+    print(f"{name}: SFDR {sfdr_average:.2f} dBc from the period averages, largest spur at {spur_name(bin_average, record)}")
+    print(f"{name}: SFDR {sfdr_settled:.2f} dBc from the last {SETTLED_NS:g} ns of each period, "
+          f"largest spur at {spur_name(bin_settled, record)}")
+    print(f"{name}: SFDR {sfdr_codes:.2f} dBc of the ideal codes, the record's quantisation limit, "
+          f"largest spur at {spur_name(bin_codes, record)}")
+    print(f"{name}: two-tap fit of the averages, a {dynamic.current_tap:.5f} and b {dynamic.previous_tap:.5f} of "
+          f"LSB {dynamic.lsb * 1e9:.3f} nA, a lag of {lag_ns:.2f} ns")
+    print(f"{name}: residue {dynamic.rms_lsb:.4f} LSB rms, harmonics in dBc {levels}")
+    print(f"{name}: residue of the settled values {static.rms_lsb:.4f} LSB rms, largest harmonic {static.harmonic} "
+          f"at {static.dbc:.1f} dBc")
     print(f"sfdr_average_dbc = {sfdr_average:.3f}")
     print(f"sfdr_settled_dbc = {sfdr_settled:.3f}")
+    print(f"sfdr_codes_dbc = {sfdr_codes:.3f}")
+    print(f"residue_rms_lsb = {dynamic.rms_lsb:.5f}")
+    print(f"residue_dbc = {dynamic.dbc:.3f}")
 
     # spectrum plot, named after the run
-    picture = pathlib.Path(args.plot) if args.plot else path.with_name("sine_spectrum.png")
+    picture = pathlib.Path(args.plot) if args.plot else path.with_name(f"{name}_spectrum.png")
     corner = os.environ.get("SIGNOFF_CORNER", "corner not given")
-    label = (f"{corner}: SFDR {sfdr_average:.1f} dBc (averages), {sfdr_settled:.1f} dBc (settled)\n"
+    label = (f"{name}, {sine_deck.frequency(record.frequency_hz)}, {corner}: SFDR {sfdr_average:.1f} dBc (averages), "
+             f"{sfdr_settled:.1f} dBc (settled), residue {dynamic.dbc:.1f} dBc at harmonic {dynamic.harmonic}\n"
              f"run {path.parent}, {commit()}")
     try:
-        plot(picture, average, settled, label)
+        plot(picture, record, average, settled, dynamic.error, label)
     except (ImportError, OSError) as error:
-        print(f"sine: no plot: {error}", file=sys.stderr)
+        print(f"{name}: no plot: {error}", file=sys.stderr)
         return 1
-    print(f"sine: spectrum plot written to {picture}")
+    print(f"{name}: spectrum plot written to {picture}")
     return 0
 
 
