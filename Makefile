@@ -80,13 +80,14 @@ $(COSIM)/walk.so: benches/cosim/walk.sv
 calibrate-all: extracted cosim
 	CALIBRATE_UNITS=7 signoff sim $(SIGNOFF_CONFIG) calibration --corner tt --samples 2 --out build/calibrate-all
 
-# one period of the 50 kHz sine through the whole circuit, the corners side by side, outside CI (doc/sine.rst)
+# the sine at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit, three runs at a time, outside CI (doc/sine.rst)
 # CORNER given on the command line picks the corners, for example CORNER=tt or CORNER=ss_cold,ff_hot.
 comma := ,
 SINE_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt$(comma)ss_cold$(comma)ff_hot)
+SINE_RECORDS = sine sine_234k sine_1m
 
 sine: extracted
-	signoff sim benches/sine.toml sine --corner $(SINE_CORNERS) -j $(words $(subst $(comma), ,$(SINE_CORNERS))) \
+	signoff sim benches/sine.toml $(SINE_RECORDS) --corner $(SINE_CORNERS) -j 3 \
 		--out build/sine/$(subst $(comma),_,$(SINE_CORNERS))
 
 clean:

@@ -84,7 +84,7 @@ Run the unit tests, draw and extract the source array (`make gds`, `make extract
 make test
 ```
 
-While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays one period of a 50 kHz full-scale sine through the whole circuit at each corner, outside CI, and prints its SFDR (doc/sine.rst). `make flow` takes steer_cal through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run (it needs matplotlib).
+While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run (it needs matplotlib).
 
 CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 2b41770 on an 8-core machine, with an empty HOME, it took 1,116 s of wall time and 124 minutes of CPU time (121.5 minutes user, 2.3 minutes system), within the 180 minutes that a CI run may use on a 2-core machine. A second clean-clone run, of commit 0990bd0 (comments and documents changed since), gave the same figures in 832 s of wall time and 91.5 minutes of CPU time (89.4 user, 2.1 system); the difference between the two runs is the machine's, not the project's. The run before this circuit change took 1,350 s and 153 minutes. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run before the change beside it.
 
@@ -134,5 +134,5 @@ The two clean-clone runs were made on the same 8-core machine with nothing else 
 | doc/layout.rst | The common-centroid layout of unit_array, its map, checks and extracted results |
 | doc/sense_filter.rst | The sense filter capacitors, their settling and noise, and the comparator offset runs |
 | doc/crossings.rst | Each block's shortest bench at six crossings of supply, temperature, process and passives |
-| doc/sine.rst | The transistor sine of `make sine`, before and after the drains were held |
+| doc/sine.rst | The transistor sines of `make sine`, their SFDR and two-tap residue, and the 50 kHz record before and after the drains were held |
 | doc/failures/ | One note for each design failure met, with its cause and fix |
