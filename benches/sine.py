@@ -91,10 +91,9 @@ def harmonic_bin(harmonic, fundamental_bin, samples):
     return min(folded, samples - folded)
 
 
-def harmonic_at(index, fundamental_bin, samples, highest=None):
+def harmonic_at(index, fundamental_bin, samples):
     """Lowest harmonic from 2 that falls in a bin, or None."""
-    highest = samples if highest is None else highest
-    return next((harmonic for harmonic in range(2, highest + 1)
+    return next((harmonic for harmonic in range(2, samples + 1)
                  if harmonic_bin(harmonic, fundamental_bin, samples) == index), None)
 
 
@@ -136,8 +135,8 @@ def residue(average, codes, fundamental_bin):
         rms    = sqrt(mean r(k)^2) / LSB
         dBc    = max over h = 2 .. 7 of 20 log10(|R(h m)| / |AVG(m)|),   bins folded about N/2
 
-    A delay and a pole shorter than a sample are linear in the codes and leave r at zero, so r holds what
-    depends nonlinearly on the code or on the step.
+    A delay and a pole that settle within a sample are linear in the codes and leave r at zero, so r holds
+    what depends nonlinearly on the code or on the step.
     """
     average, codes = np.asarray(average, dtype=float), np.asarray(codes, dtype=float)
     if average.ndim != 1 or average.shape != codes.shape:
@@ -163,6 +162,7 @@ def residue(average, codes, fundamental_bin):
     if not lsb > 0:
         raise ValueError(f"the current does not rise with the code (a + b = {lsb:.4g}), so the codes do not "
                          "belong to this record or run in the other order")
+
     # check the alignment
     # Two taps fit any phase of a sine, so a record a sample early or late still fits, but only with the
     # previous code weighing about as much as the whole step. A settled response leaves it a small part.
