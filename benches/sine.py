@@ -50,6 +50,13 @@ def read_waveform(path):
 
 def window_average(times, values, start, stop):
     """Mean of a piecewise-linear waveform from start to stop, as ngspice's meas avg takes it."""
+    # clip to the waveform's ends
+    # A window that ends on the run's last time can overshoot it by a rounding error, so ends within a
+    # femtosecond are moved onto the waveform.
+    if abs(start - times[0]) < 1e-15:
+        start = times[0]
+    if abs(stop - times[-1]) < 1e-15:
+        stop = times[-1]
     if not times[0] <= start < stop <= times[-1]:
         raise ValueError(f"the waveform ({times[0]:.4g} to {times[-1]:.4g} s) does not cover {start:.6g} to {stop:.6g} s")
     inside = (times > start) & (times < stop)

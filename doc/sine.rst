@@ -1,19 +1,56 @@
 Transistor sine
 ===============
 
-The sine bench plays one period of a 50 kHz full-scale sine at 10 MS/s through the whole circuit and gives its
-SFDR. It checks the model's SFDR rows against the transistors, because the model has no term for the charge that
-a segment's switch common node moves when the segment changes sides. The run takes about 25 minutes of CPU time
-a corner, so it stays outside CI.
+The sine benches play coherent full-scale sines at 10 MS/s through the whole circuit, at 50 kHz, 234.4 kHz and
+1.016 MHz, and give their SFDR. They check the model's SFDR rows against the transistors, because the model has
+no term for the charge that a segment's switch common node moves when the segment changes sides. Each record
+also gives the circuit's own dynamic error, the part of the sample averages that no delay and no pole can
+explain, which stays visible below the quantisation limit of the record. At 1 MHz a sample holds a step of up to
+321 LSB, so the settling pole, the falling-step tail on OUTS, the switch gates' feed-through and the loops' slew
+act on every sample. A run takes 10 to 25 minutes of CPU time, so the benches stay outside CI.
 
 Bench
 -----
 
-benches/sine.sp drives steer_dac through benches/steer_harness.spice as the agreement and settling benches do:
-FSTRIM 16, every trim at code 8, normal operation, and a load of 1 kOhm parallel 5 pF to 2.0 V. CLK runs at
-10 MHz through the harness's kit buffer. Mismatch is off. benches/sine.toml simulates the cells of
-signoff/steer.toml, with unit_array taken from its merged extraction (build/extracted/unit_array_merged.spice)
-and every other block from its schematic.
+Each record is a bench of benches/sine.toml with a deck of its own. The decks drive steer_dac through
+benches/steer_harness.spice as the agreement and settling benches do: FSTRIM 16, every trim at code 8, normal
+operation, and a load of 1 kOhm parallel 5 pF to 2.0 V. CLK runs at 10 MHz through the harness's kit buffer.
+Mismatch is off. benches/sine.toml simulates the cells of signoff/steer.toml, with unit_array taken from its merged
+extraction (build/extracted/unit_array_merged.spice) and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sine
+     - Samples N
+     - Periods m
+     - Code n, n = 0 to N - 1
+     - Lead-in code
+     - Run ends
+   * - sine
+     - 50 kHz
+     - 200
+     - 1
+     - round(511.5 + 511.5 sin(2 pi n / 200))
+     - 495
+     - 24150 ns
+   * - sine_234k
+     - 234.4 kHz
+     - 128
+     - 3
+     - round(511.5 + 511.5 sin(2 pi 3 n / 128))
+     - 436
+     - 16950 ns
+   * - sine_1m
+     - 1.016 MHz
+     - 128
+     - 13
+     - round(511.5 + 511.5 sin(2 pi 13 n / 128))
+     - 207
+     - 16950 ns
+
+Every deck follows the same timing.
 
 .. list-table::
    :header-rows: 1
@@ -22,29 +59,41 @@ and every other block from its schematic.
      - Code at the switches
      - Clock
    * - 0 to 4150 ns
-     - 495, the last code of the period, loaded by three edges from 50 ns
+     - the lead-in code, the last code of the record, loaded by three edges from 50 ns
      - stopped from 300 to 4050 ns
-   * - 4150 + n x 100 ns, n = 0 to 199
-     - round(511.5 + 511.5 sin(2 pi n / 200))
+   * - 4150 + n x 100 ns
+     - code n
      - 10 MHz from 4050 ns
-   * - 24150 ns
+   * - 4150 + N x 100 ns
      - end of the run
      -
 
 The lead-in holds the code of the last sample for about 4 us with the clock stopped, so the bias has settled
 before the record starts and the hold costs few time steps. The first step of the record is the step from the end
-of the period to its start, so every sample carries the transition of a periodic sequence. The bit sources are
-written by ``benches/code_pwl.py --start-ns 4000`` with the 201 codes, and tests/test_sine.py checks the deck
-against them.
+of the period to its start, so every sample carries the transition of a periodic sequence. A 128-sample record
+covers 12.8 us of circuit.
 
-The run uses KLU with ``reltol`` 1e-4, ``abstol`` 1e-13 and ``vntol`` 1e-7, as the function bench does, and a
+benches/sine_deck.py writes the three decks, with their bit sources from benches/code_pwl.py. Run it after any
+change to the records or their timing:
+
+::
+
+   python3 benches/sine_deck.py
+   python3 benches/sine_deck.py sine_1m
+
+The second line of each deck says that the script wrote it, and tests/test_sine.py checks every deck against the
+script and its bit sources against the codes. The 50 kHz deck holds the same sources and analysis as the deck that
+gave the results below, so its figures compare with them.
+
+The runs use KLU with ``reltol`` 1e-4, ``abstol`` 1e-13 and ``vntol`` 1e-7, as the function bench does, and a
 2 ns step ceiling. The edges add their own breakpoints, so each 100 ns period gets about 180 time steps.
 
 Measurement
 -----------
 
-benches/sine.py reads the load current, (V(RET) - V(IOUT)) / 1 kOhm, that the deck writes to sine.txt. Sample n
-covers 4150 + n x 100 ns to the next clock edge, which starts the next code. Two records of 200 values are
+benches/sine.py, run after each deck with ``--record`` and the bench's name, reads the load current,
+(V(RET) - V(IOUT)) / 1 kOhm, that the deck writes to its run folder as sine.txt, sine_234k.txt or sine_1m.txt.
+Sample n covers 4150 + n x 100 ns to the next clock edge, which starts the next code. Two records of N values are
 taken from it:
 
 - the average, the mean load current over the whole 100 ns of each sample, which holds the transition charge
@@ -52,29 +101,98 @@ taken from it:
 - the settled value, the mean over the last 20 ns of each sample (80 to 100 ns after the edge), after the step
   has settled.
 
-Each record is coherent, with the fundamental in bin 1 of its discrete Fourier transform. The SFDR is the
-fundamental over the largest of bins 2 to 99. The script also turns each value into a code, on the straight line
-fitted through the record against the applied codes, and prints how far the average and the settled value
-stray from their codes. A run fails if a settled value strays by more than 4 LSB, because the windows would then
-miss the record. The record of the ideal codes alone has an SFDR of 72.77 dBc, the quantisation limit of a
-200-sample record.
+Each record is coherent, with the fundamental in bin m of its discrete Fourier transform. The SFDR is the
+fundamental over the largest of bins 1 to N/2 - 1 other than bin m, so DC and the bin at half the sample rate
+are left out, as they were in the first 50 kHz runs (bins 2 to 99). In a 128-sample record the harmonics fold:
+harmonic h falls in bin h m mod N, or in N less that bin when it lies above N/2.
 
-The figures are printed as ``sfdr_average_dbc`` and ``sfdr_settled_dbc``. The spectrum plot,
-sine_spectrum.png, holds both records in dBc and sits in the run folder beside sine.txt. Its title names the
-corner, the run folder and the commit.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Bins of harmonics 2 to 7
+     - SFDR of the ideal codes
+   * - sine
+     - 2, 3, 4, 5, 6, 7
+     - 72.77 dBc
+   * - sine_234k
+     - 6, 9, 12, 15, 18, 21
+     - 70.02 dBc
+   * - sine_1m
+     - 26, 39, 52, 63, 50, 37
+     - 69.98 dBc
+
+The SFDR of the ideal codes is the quantisation limit of the record, and the SFDR of the averages cannot go
+beyond it. The script also turns each value into a code, on the straight line fitted through the record against
+the applied codes, and prints how far the average and the settled value stray from their codes. A run fails if a
+settled value strays by more than 4 LSB, because the windows would then miss the record.
+
+The circuit's own dynamic error is what remains of the averages after the best two-tap linear response to the
+codes. The fit takes a, b and c by least squares over the record, with the codes in circular order because the
+record is periodic:
+
+::
+
+   avg(n) = a code(n) + b code(n - 1) + c + r(n),     code(-1) = code(N - 1)
+   LSB    = a + b
+   residue_rms_lsb = sqrt(mean of r(n)^2) / LSB
+   residue_dbc     = largest of 20 log10(|R(bin of h)| / |AVG(m)|) for h = 2 to 7
+
+R and AVG are the discrete Fourier transforms of the residue and of the averages, and LSB is the fitted gain per
+code at DC. A delay and a pole that settle within a sample give exactly a code(n) + b code(n - 1) + c, so they
+leave no residue, and the fit also takes out the codes' own rounding error, filtered as the circuit filters it. The
+residue holds what depends nonlinearly on the code or on the step: a transition charge that grows with the step,
+slew, settling that changes with the code, and the static error of the settled values. The script prints the
+residue of the settled values beside it, fitted the same way, which holds the static error alone, and
+b / (a + b) x 100 ns, the lag of the averages behind the codes.
+
+Two taps fit any phase of a sine, so a record one sample early or late against its codes would still fit without
+residue. The fit therefore fails a record in which a + b is not positive, as for codes in the reverse order, or in
+which b weighs half the step or more, as for a record shifted by a sample.
+
+Each bench prints five figures, which signoff lists under the bench's name, for example
+``sine_1m.residue_dbc``. The 50 kHz record keeps the names of its first runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``sfdr_average_dbc``
+     - SFDR of the averages
+   * - ``sfdr_settled_dbc``
+     - SFDR of the settled values
+   * - ``sfdr_codes_dbc``
+     - SFDR of the ideal codes, the quantisation limit of the record
+   * - ``residue_rms_lsb``
+     - rms of the residue of the averages, in LSB
+   * - ``residue_dbc``
+     - largest of harmonics 2 to 7 of the residue, against the fundamental of the averages
+
+The spectrum plot, sine_spectrum.png, sine_234k_spectrum.png or sine_1m_spectrum.png, sits in the run folder
+beside the waveform. It holds the averages, the settled values and the residue in dBc against frequency, and its
+title names the record, the corner, the run folder and the commit.
 
 Running
 -------
 
-``make sine`` runs tt, ss_cold and ff_hot side by side on three cores. ``CORNER`` picks fewer corners:
+``make sine`` runs the three records at tt, ss_cold and ff_hot, three simulations at a time. ``CORNER`` picks
+fewer corners:
 
 ::
 
    make sine CORNER=tt
    make sine CORNER=ss_cold,ff_hot
 
-Each set of corners gets its own folder, for example build/sine/tt/spec/sine/tt/ for ``CORNER=tt``. The target
-first remakes the merged extraction of the array (``make extracted``).
+Each set of corners gets its own folder, for example build/sine/tt/spec/sine_1m/tt/ for ``CORNER=tt``. The
+target first remakes the merged extraction of the array (``make extracted``). To run one record at one corner,
+name its bench:
+
+::
+
+   signoff sim benches/sine.toml sine_1m --corner tt --out build/sine_check
+
+RESULTS_PLACEHOLDER
 
 Results before the circuit fix
 ------------------------------

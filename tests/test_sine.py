@@ -319,6 +319,25 @@ def test_whole_run_of_each_record(record, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("record", RECORDS, ids=lambda record: record.name)
+def test_waveform_that_ends_with_the_record_is_read(record, tmp_path, capsys):
+    # ngspice's last time is the tran stop, which the window's end can overshoot by a rounding error
+    times, values = waveform(record.codes())
+    stop = record.stop_ns * 1e-9
+    keep = times < stop - 1e-12
+    times, values = np.append(times[keep], stop), np.append(values[keep], values[keep][-1])
+    path = write_waveform(tmp_path / f"{record.name}.txt", times, values)
+    assert sine.main(["sine.py", "--record", record.name, str(path), "--plot", str(tmp_path / "spectrum.png")]) == 0
+    assert "residue_dbc = " in capsys.readouterr().out
+
+
+def test_window_a_femtosecond_past_the_end_is_clipped():
+    times, values = np.array([0.0, 1e-6]), np.array([1.0, 3.0])
+    assert sine.window_average(times, values, 0.5e-6, 1e-6 + 5e-16) == pytest.approx(2.5)
+    with pytest.raises(ValueError, match="cover"):
+        sine.window_average(times, values, 0.5e-6, 1e-6 + 1e-13)
+
+
+@pytest.mark.parametrize("record", RECORDS, ids=lambda record: record.name)
 def test_whole_run_finds_its_waveform_in_the_run_folder(record, tmp_path, monkeypatch, capsys):
     write_waveform(tmp_path / f"{record.name}.txt", *waveform(record.codes()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
