@@ -296,8 +296,8 @@ def main(argv):
           f"largest spur at {spur_name(bin_settled, record)}")
     print(f"{name}: SFDR {sfdr_codes:.2f} dBc of the ideal codes, the record's quantisation limit, "
           f"largest spur at {spur_name(bin_codes, record)}")
-    print(f"{name}: two-tap fit of the averages, a {dynamic.current_tap:.5f} and b {dynamic.previous_tap:.5f} of "
-          f"LSB {dynamic.lsb * 1e9:.3f} nA, a lag of {lag_ns:.2f} ns")
+    print(f"{name}: two-tap fit of the averages, a {dynamic.current_tap / dynamic.lsb:.5f} and "
+          f"b {dynamic.previous_tap / dynamic.lsb:.5f} of an LSB of {dynamic.lsb * 1e9:.3f} nA, a lag of {lag_ns:.2f} ns")
     print(f"{name}: residue {dynamic.rms_lsb:.4f} LSB rms, harmonics in dBc {levels}")
     print(f"{name}: residue of the settled values {static.rms_lsb:.4f} LSB rms, largest harmonic {static.harmonic} "
           f"at {static.dbc:.1f} dBc")
@@ -311,7 +311,8 @@ def main(argv):
     picture = pathlib.Path(args.plot) if args.plot else path.with_name(f"{name}_spectrum.png")
     corner = os.environ.get("SIGNOFF_CORNER", "corner not given")
     label = (f"{name}, {sine_deck.frequency(record.frequency_hz)}, {corner}: SFDR {sfdr_average:.1f} dBc (averages), "
-             f"{sfdr_settled:.1f} dBc (settled), residue {dynamic.dbc:.1f} dBc at harmonic {dynamic.harmonic}\n"
+             f"{sfdr_settled:.1f} dBc (settled)\n"
+             f"residue {dynamic.rms_lsb:.3f} LSB rms, {dynamic.dbc:.1f} dBc at harmonic {dynamic.harmonic}\n"
              f"run {path.parent}, {commit()}")
     try:
         plot(picture, record, average, settled, dynamic.error, label)
