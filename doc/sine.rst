@@ -7,7 +7,8 @@ no term for the charge that a segment's switch common node moves when the segmen
 also gives the circuit's own dynamic error, the part of the sample averages that no delay and no pole can
 explain, which stays visible below the quantisation limit of the record. At 1 MHz a sample holds a step of up to
 321 LSB, so the settling pole, the falling-step tail on OUTS, the switch gates' feed-through and the loops' slew
-act on every sample. A run takes 10 to 25 minutes of CPU time, so the benches stay outside CI.
+act on every sample. At tt the 1.016 MHz record took 11 minutes of CPU time and the 50 kHz record about 18, so
+the benches stay outside CI.
 
 Bench
 -----
@@ -176,8 +177,9 @@ title names the record, the corner, the run folder and the commit.
 Running
 -------
 
-``make sine`` runs the three records at tt, ss_cold and ff_hot, three simulations at a time. ``CORNER`` picks
-fewer corners:
+``make sine`` runs the three records at tt, ss_cold and ff_hot, three simulations at a time. The nine runs take
+about two hours of CPU time and about 45 minutes of wall time, an estimate from the 1.016 MHz run at tt below and
+the 50 kHz runs above. ``CORNER`` picks fewer corners:
 
 ::
 
@@ -191,8 +193,6 @@ name its bench:
 ::
 
    signoff sim benches/sine.toml sine_1m --corner tt --out build/sine_check
-
-RESULTS_PLACEHOLDER
 
 Results before the circuit fix
 ------------------------------
@@ -261,3 +261,45 @@ is close to its wall time, read from the modification times of run.sp and run.lo
 the tt spectrum of this run.
 
 .. image:: sine_spectrum_tt.png
+
+Residue at 1.016 MHz
+--------------------
+
+The circuit is that of commit 6a89633, with the wire loads of switch_driver and cascode_bias moved to steer_dac.
+The run is bench sine_1m at tt with nominal devices (mismatch off, so no seed), made at commit 71b7f98 with
+``signoff sim benches/sine.toml sine_1m --corner tt --out build/sine_check``. unit_array is simulated from its
+merged extraction, and switch_driver, cascode_bias and every other block from their schematics, so signoff labels
+the run as the schematic's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sine_1m at tt
+   * - ``sfdr_average_dbc``
+     - 71.30 dBc
+   * - ``sfdr_settled_dbc``
+     - 69.14 dBc
+   * - ``sfdr_codes_dbc``
+     - 69.98 dBc
+   * - ``residue_rms_lsb``
+     - 0.160 LSB
+   * - ``residue_dbc``
+     - -72.7 dBc, harmonic 2
+   * - CPU time
+     - 654 s user and 3 s system, in 10 min 55 s of wall time
+
+Harmonics 2 to 7 of the residue lie at -72.7, -73.0, -74.2, -76.2, -79.2 and -81.5 dBc. The settled values leave a
+residue of 0.046 LSB rms with no harmonic above -102 dBc, so nearly all of the 0.160 LSB comes from the
+transitions. The fit puts 0.939 of the LSB on the present code and 0.061 on the previous one, a lag of 6.1 ns, close
+to the load's 5 ns pole. The largest spur of all three spectra is the codes' own rounding spur in bin 51, near
+4 MHz. The averages sit 1.3 dB above the codes' limit because the pole and the averaging weaken that spur more
+than the fundamental, and the settled values sit 0.8 dB below it, with the worst settled value 0.35 LSB above its
+code (sample 27, code 1). The record's SFDR therefore says nothing about the transitions at 1 MHz, while the
+residue puts them at about 3 dB under the 69.98 dBc limit of the record.
+
+The run took 25,671 time steps, 181 for each 100 ns period of the record. The taps and the plot,
+doc/sine_1m_spectrum_tt.png, come from the same waveform read again by benches/sine.py of commit 19d07d1, which
+prints the taps as parts of the LSB and gives the residue its own line in the plot's title.
+
+.. image:: sine_1m_spectrum_tt.png
