@@ -41,7 +41,9 @@ extracted: gds
 	$(PYTHON) layout/merge_extraction.py build/extracted/unit_array.spice build/extracted/unit_array_merged.spice
 
 picture: gds
-	for block in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/gds/$$block.gds doc/$$block.png || exit 1; done
+	$(PYTHON_EXE) layout/render.py build/gds/unit_array.gds doc/unit_array.png
+	$(PYTHON_EXE) layout/render.py build/gds/switch_driver.gds doc/switch_driver.png 1500x330
+	$(PYTHON_EXE) layout/render.py build/gds/cascode_bias.gds doc/cascode_bias.png 1200x640
 
 # each block's shortest bench at the crossings beyond the sign-off corners, two at a time
 # The cal_sense benches run last, in a run of their own.

@@ -31,6 +31,34 @@ def bit_sources(codes, start_ns, period_ns, edge_ns=0.2, bits=10, repeat=False):
     return lines
 
 
+def harness_lines():
+    """Includes, supplies, steer_harness with FSTRIM 16 and every trim at 8, and the 1 kOhm parallel 5 pF load."""
+    return [
+        ".include $ROOT/cells/source_array.spice",
+        ".include $ROOT/cells/steer_dac.spice",
+        ".include $ROOT/benches/steer_harness.spice",
+        "",
+        "* supplies",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vdd}",
+        "vddh vddh 0 {vddh}",
+        "vdump vdump 0 {vddh}",
+        "vdrv vdrv 0 {vdd}",
+        "vhi hi 0 {vdd}",
+        "",
+        "* DUT with FSTRIM 16, trims at 8, normal operation",
+        "xh iout vdump vdda vddd vddh vdrv 0",
+        "+ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rclk 0 0 0 0 hi",
+        "+ 0 0 0 hi 0 0 0 0 0 0 0 0 0 0 0 decision steer_harness",
+        "",
+        "* load: 1 kOhm parallel 5 pF to 2.0 V",
+        "rload iout ret 1k",
+        "cload iout ret 5p",
+        "vret ret 0 2.0",
+        "",
+    ]
+
+
 def wrap(text, width=110):
     lines, current = [], ""
     for word in text.split(" "):

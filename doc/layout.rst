@@ -1,5 +1,43 @@
-Source array layout
-===================
+Layout
+======
+
+Three blocks are drawn, each by a short klayout.db script under layout/: the source array (unit_array), the
+switch row (switch_driver) and the cascodes with their gate amplifiers (cascode_bias). ``make gds`` draws all
+three into build/gds/, and every whole-circuit bench of signoff/steer.toml simulates the three from their
+extractions. The rest of the circuit (bias_mirror, the trim DACs, keep-alive and half-step cell of
+source_array, cal_sense and data_path) and the wiring between blocks are still schematic, and steer_dac
+carries an estimate of each run between blocks as a plain capacitor.
+
+OUTS wiring budget
+------------------
+
+OUTS is the node to keep short, because the keep-alive alone discharges it after a falling full-scale step. Before
+the output path was drawn, outs_cap read 0.142 pF at ss_cold against its 0.15 pF limit and settling 55.0 ns against
+60 ns, both with 35 fF of estimated OUTS wiring (25 fF in switch_driver and 10 fF in cascode_bias). With those
+estimates taken out and only the 5 fF run between the blocks left in, the schematic gives 0.112 pF at ss_cold
+(``signoff sim signoff/steer.toml outs_cap --corner ss_cold`` on the schematics of commit a398304). The drawn OUTS
+was therefore given the same 35 fF in all, split before drawing as below, and each block's share was checked on
+the extraction of its first placement.
+
+=================================== ============ ==================================================
+Part of OUTS                        Budget       Drawn (extracted wiring, junctions excluded)
+=================================== ============ ==================================================
+switch_driver: fourteen switch      20 fF        15.99 fF (19.19 fF at the first placement)
+drains and the OUTS bus
+cascode_bias: output cascode        10 fF        9.30 fF (5.89 fF OUTS, 3.41 fF FBO)
+source and the amplifier's three
+inputs (OUTS and FBO)
+Run between the blocks              5 fF         5 fF, an estimate in steer_dac until it is drawn
+Total                               35 fF        30.3 fF
+=================================== ============ ==================================================
+
+With both blocks extracted, outs_cap reads 0.121 pF at ss_cold (``signoff sim signoff/steer.toml outs_cap
+--corner ss_cold`` on the layouts of commit b304536). The drawn switch drains of the wider switches are shared by
+two fingers, which halves the junction that OUTS sees, so the drawn node is lighter than the schematic one even
+though its wiring is close to the estimate.
+
+Source array
+------------
 
 The drawn leaf of the source array is ``unit_array``: 1,010 unit cells in 15 segments, each cell a w=1 l=15
 nfet_01v8 source under its own w=1 l=1 nfet_01v8 cascode. layout/unit_array.py draws it with klayout.db and
@@ -12,7 +50,7 @@ layout/array_map.py, which has no KLayout import, so that its tests run under pl
 The picture shows diffusion (green), poly (red), met1 (blue), met2 (orange) and met3 (purple).
 
 Floorplan
----------
+~~~~~~~~~
 
 Each cell is one vertical diffusion strip 1 um wide. From its source end it holds the VSS contact, the VBN
 gate (l=15), the source-drain contact, the VCN gate (l=1) and the cascode drain contact. A row of cells shares
@@ -60,7 +98,7 @@ Because the row pitch alternates between a VSS region and a channel, the drawn o
 LSB is 0.7 um along the row and 8.4 um across it, about 0.3 of the mean row pitch.
 
 Size
-----
+~~~~
 
 ============================================ ===============
 Column pitch                                 1.4 um
@@ -75,7 +113,7 @@ Cell with spines and straps                  220.9 x 258.9 um (57,187 um\ :sup:`
 ============================================ ===============
 
 Ports
------
+~~~~~
 
 Every port is a label on a pin shape at the top of its spine, in the top cell.
 
@@ -91,7 +129,7 @@ VSS                       met1    sources, taps and dummies (left strap labelled
 ========================= ======= ===================================================
 
 What stays schematic
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 The level above (cells/source_array.spice) keeps the seven trim DACs, the keep-alive cell and the half-step
 cell as schematic. They hold few devices next to the 2,600 of the drawn array, and most of them sit behind a
@@ -102,7 +140,7 @@ offset at every code, and the half-step cell is an eighth of a cell, so an error
 the comparison point by about 0.01 LSB.
 
 Building and checking
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 Draw the array, render the picture and sign it off from the project's root:
 
@@ -133,7 +171,7 @@ unit 3 slot of the centre cluster as unit 2. LVS still matches (125 and 127 cell
 tolerance), and msb_error reads 1.0001 to 1.0003 LSB at the three corners, so the fault fails the row.
 
 Merged extraction
------------------
+~~~~~~~~~~~~~~~~~
 
 Magic's flat extraction keeps every cell as its own device (2,600 in all), which would roughly double the
 cost of each time step in a whole-circuit run. Even the array bench's single operating point took 11 s a
@@ -163,7 +201,7 @@ These runs were made with ``signoff sim signoff/steer.toml BENCH --corner tt`` a
 for the flat netlist (the flat settling deck was finished by ngspice outside signoff's time limit).
 
 What msb_error cannot see
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With mismatch off and capacitance-only extraction, every drawn cell is the same device at the same voltages,
 so placement does not move msb_error. The row catches a map with a wrong cell count or a miswired cell, which
@@ -171,8 +209,8 @@ is what the planted fault shows. The quality of the placement is held by the map
 segment's centroid within half a pitch of the centre in both axes and a complete dummy ring. Gradients, the IR
 drop along the VSS rails and wire resistance are not simulated.
 
-Switch driver layout
-====================
+Switch driver
+-------------
 
 The drawn switch_driver is fourteen segment slices in a row, with the VLOW diode and its MIM at the right end.
 layout/switch_driver.py draws it with klayout.db and writes build/gds/switch_driver.gds (top cell
@@ -187,7 +225,7 @@ The picture shows diffusion (green), poly (red), met1 (blue), met2 (orange) and 
 the right is the MIM's met3 plate.
 
 Floorplan
----------
+~~~~~~~~~
 
 The slices run M0 to M6, then B0 to B6, from left to right at a pitch of 7.82 um (17 cell sites). This is the
 order of unit_array's cascode-drain spines CM0 to CM6 and CB0 to CB6 at its right edge, so each slice's C pin, on
@@ -223,7 +261,7 @@ the buses are the same. The OUTS and DMPM buses are straight, so the units diffe
 buses. The 0.5 um bits B0 to B4 share a cell, and B5 and B6 have one each.
 
 Size
-----
+~~~~
 
 ============================================ ==============================
 Slice pitch and height                       7.82 x 19.0 um
@@ -235,7 +273,7 @@ Whole block                                  147.53 x 30.64 um (4,520 um\ :sup:`
 ============================================ ==============================
 
 Ports
------
+~~~~~
 
 Every port is a label on a pin shape in the top cell.
 
@@ -255,7 +293,7 @@ VSS                       met1    upper cell rail, at the strap
 ========================= ======= ===================================================
 
 OUTS wiring
------------
+~~~~~~~~~~~
 
 OUTS is the node to keep short. The whole-circuit outs_cap row reads 0.142 pF at ss_cold against its 0.15 pF
 limit with 35 fF of estimated OUTS wiring, and switch_driver's own share of that wiring is held to 20 fF. The
@@ -279,7 +317,7 @@ layout/net_caps.py. Most of OUTS is the fringe of the 102 um bus to the substrat
 would cut it further. VLOW's wiring sits beside the MIM's 1.8 pF and does not matter.
 
 Transition figure
------------------
+~~~~~~~~~~~~~~~~~
 
 signoff/switch_driver.toml lists switch_driver alone, with its layout, and judges the switch_transition row on its
 extraction at the three corners of the specification. benches/switch_transition.sp takes bias_mirror,
@@ -310,7 +348,7 @@ still matches, and the strap adds about 10 fF to that GO. In the same sign-off r
 faulty extraction read 2.96 ns at ss_cold, so the fault fails the row.
 
 Building and checking
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 Draw the block, extract it, sum its bus wiring and render the picture from the project's root:
 
@@ -325,8 +363,8 @@ Draw the block, extract it, sum its bus wiring and render the picture from the p
 The script prints each slice cell as it draws it, the length of each bus and the size of the block. With
 ``-j 1`` KLayout's DRC runs on one thread.
 
-Cascode bias layout
-===================
+Cascode bias
+------------
 
 ``cascode_bias`` is drawn flat by layout/cascode_bias.py with klayout.db, which writes
 build/gds/cascode_bias.gds (top cell ``cascode_bias``). The script places every device as a diffusion island
@@ -338,12 +376,11 @@ different nets would run side by side.
 .. image:: cascode_bias.png
    :width: 80%
 
-The picture shows diffusion (green), poly (red), met1 (blue), met2 (orange) and met3 (purple). It was written
-by layout/render.py at its fixed size of 700 by 820 pixels, so the wide block leaves white space above and
-below.
+The picture shows diffusion (green), poly (red), met1 (blue), met2 (orange) and met3 (purple). The purple
+areas are the MIMs' met3 plates, the gate MIMs on the left and the REF MIM over the divider on the right.
 
 Floorplan
----------
+~~~~~~~~~
 
 The block has three lanes side by side, one for each cascode and its drain_hold amplifier: the output lane
 (OUTS, GO), the MSB dump lane (DMPM, GM) and the binary dump lane (DMPB, GB). Each lane starts with its
@@ -377,7 +414,7 @@ series links run on met2 tracks above and below the pieces. The 22 um REF MIM li
 pieces, on its own VSS plate.
 
 Size
-----
+~~~~
 
 ========================================= ===================================================
 Block                                     155.7 x 81.5 um (12,681 um\ :sup:`2` in sign-off)
@@ -411,7 +448,7 @@ devices are. The input pair's w=4 fingers and xcdb's w=6 fingers fall in narrowe
 devices, which the extracted netlist simulates as drawn.
 
 Ports
------
+~~~~~
 
 Every port is a label on a pin shape in the top cell.
 
@@ -431,7 +468,7 @@ VDDA, VSS           met3    spines right of the lanes
 OUTS and FBO, DMPM and FBM, and DMPB and FBB are separate ports. The level above joins each pair.
 
 OUTS wiring
------------
+~~~~~~~~~~~
 
 OUTS is the node that the keep-alive discharges after a falling step, so its drawn wiring and that of FBO have
 a budget of 10 fF together, coupling included and junctions excluded. The figures below are the sums of the
@@ -455,14 +492,14 @@ two-finger layout of this device has. Strapping the drains on met2 instead of me
 to 3.0 fF, though about 1 fF of it came back as coupling to the substrate.
 
 Building and checking
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 Draw the block, render its picture and sign it off from the project's root:
 
 ::
 
    $PYTHON_EXE layout/cascode_bias.py build/gds/cascode_bias.gds
-   $PYTHON_EXE layout/render.py build/gds/cascode_bias.gds doc/cascode_bias.png
+   $PYTHON_EXE layout/render.py build/gds/cascode_bias.gds doc/cascode_bias.png 1200x640
    signoff run signoff/cascode_bias.toml
 
 signoff/cascode_bias.toml lists the drawn block alone and runs benches/stability.sp on its extraction. The
