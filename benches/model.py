@@ -238,14 +238,18 @@ def output_deck(env, waveform):
               "xcasc outs dmpm dmpb iout drm drb outs dmpm dmpb lo iba ibr vdda vddh 0 cascode_bias",
               "xsense drm drb vdump lo lo lo decision vdda vddh 0 cal_sense",
               "xdload decision 0 0 logic logic decision_load sky130_fd_sc_hd__buf_2",
+              "cw_outs outs 0 5f", "cw_dmpm dmpm 0 5f", "cw_dmpb dmpb 0 5f", "cw_ibd ibd 0 10f",
               "cw_drm drm 0 20f", "cw_drb drb 0 20f", "",
               "* load: 1 kOhm parallel 5 pF to 2.0 V", "vsense iout load 0", "rload load ret 1k", "cload load ret 5p",
               "vret ret 0 2.0", "", ".control", "set num_threads=1", "set numdgt=12",
-              "option klu reltol=1e-7 abstol=1e-15 vntol=1e-9", f"echo \"# model output\" > {waveform}.txt"]
+              "option klu reltol=1e-6 abstol=1e-14 vntol=1e-8", f"echo \"# model output\" > {waveform}.txt"]
 
     # code 0, then full scale with the return at 2.0 and 2.9 V
+    # The operating point at code 0 does not converge at reltol 1e-7 with the output path extracted, and at
+    # 1e-4 to 1e-6 it gives the same keep-alive current to 1e-9. The full-scale shift needs the tighter one.
     lines += ["op", "let zero_a = -i(vsense)", "let zero_v = v(iout)",
               f"print zero_a >> {waveform}.txt", f"print zero_v >> {waveform}.txt",
+              "option reltol=1e-7 abstol=1e-15 vntol=1e-9",
               f"alter vlevel dc = {vdd:g}", "dc vret 2.0 2.9 0.9",
               "let full_a = -i(vsense)[0]", "let full_v = v(iout)[0]",
               "let raise_a = i(vsense)[0] - i(vsense)[1]", "let raise_v = v(iout)[1] - v(iout)[0]",

@@ -19,7 +19,10 @@ xpr LOAD LOAD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 xps GATE LOAD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dominant pole
-xcg GATE VSS sky130_fd_pr__cap_mim_m3_1 w={cgate} l={cgate} $ crossing at 20 to 50 MHz, under the cascode's source pole
+* The resistor puts a zero under the MIM at about 160 MHz. It returns the phase that the segments' common nodes
+* take at the crossing, since each on switch's 3 kOhm drives the 0.56 pF of the array's drain wiring behind it.
+xcg GZ VSS sky130_fd_pr__cap_mim_m3_1 w={cgate} l={cgate} $ crossing at 20 to 60 MHz, under the cascode's source pole
+xrz GATE GZ VSS sky130_fd_pr__res_high_po w=0.5 l=5 $ 4.0 kOhm at tt
 
 * slew boost
 * A full-scale step needs the gate about 460 mV higher, which the tail alone would slew in 25 ns. A second
