@@ -4,14 +4,8 @@ import sys
 
 import klayout.db as db
 
+import drawing
 from array_map import COLUMNS, COUNTS, DUMMY, ROWS, SPARE, active_map, centroids, full_map, nets
-
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
-    "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "met1.pin": (68, 16), "met1.label": (68, 5), "met3.pin": (70, 16), "met3.label": (70, 5),
-}
 
 # Every length is in nm. A cell is drawn with its VSS end at y = 0 and its drains at the top.
 LENGTH = 17090
@@ -49,21 +43,10 @@ def mirror_x(x):
     return MIRROR - x
 
 
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.index[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
+class Drawing(drawing.Drawing):
     def both_sides(self, layer, x1, y1, x2, y2):
         self.box(layer, x1, y1, x2, y2)
         self.box(layer, mirror_x(x1), y1, mirror_x(x2), y2)
-
-    def text(self, layer, name, x, y):
-        self.cell.shapes(self.index[layer]).insert(db.Text(name, db.Trans(x, y)))
 
 
 def draw_cell(drawing, dummy):
