@@ -89,9 +89,10 @@ calibrate-all: extracted cosim
 comma := ,
 SINE_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt$(comma)ss_cold$(comma)ff_hot)
 SINE_RECORDS = sine sine_234k sine_1m
+SINE_JOBS ?= 3
 
 sine: extracted
-	signoff sim benches/sine.toml $(SINE_RECORDS) --corner $(SINE_CORNERS) -j 3 \
+	signoff sim benches/sine.toml $(SINE_RECORDS) --corner $(SINE_CORNERS) -j $(SINE_JOBS) \
 		--out build/sine/$(subst $(comma),_,$(SINE_CORNERS))
 
 clean:
