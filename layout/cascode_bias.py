@@ -283,7 +283,9 @@ class Channel:
 LANE = 35500
 AMP = 4000
 CASCODE = 600
-MIM_GAP = 2500
+MIM_GAP = 11100
+STRAP_DROP = 1700
+ZERO_PIECE = 5000
 DIVIDER_PIECE = 62500
 DIVIDER_PITCH = 1000
 HEAD_LENGTH = 2080
@@ -373,28 +375,56 @@ def divider_nets():
     return [("VSS", "VSS")] + pieces + [("VSS", "VSS")]
 
 
+def poly_piece(d, x, y0, piece, bottom, top):
+    """One res_high_po piece of w=0.5 and body length piece, bottom at y0; returns its head pins."""
+    pins = []
+    d.box("poly", x, y0, x + 500, y0 + 2 * HEAD_LENGTH + piece)
+    d.box("polyres", x, y0 + HEAD_LENGTH, x + 500, y0 + HEAD_LENGTH + piece)
+    for head, net, side in ((y0, bottom, "down"), (y0 + HEAD_LENGTH + piece, top, "up")):
+        low = head if side == "down" else head - 80
+        d.box("licon", x + 155, low + 80, x + 345, low + 80 + 2000)
+        d.box("li1", x, low, x + 500, low + 2160)
+        for y in cut_positions(low + 100, low + 2060, CUT, MCON_PITCH):
+            d.box("mcon", x + 165, y, x + 335, y + CUT)
+        d.box("met1", x + 50, low + 30, x + 450, low + 2130)
+        pins.append(Pin(net, x + 250, low + 30 if side == "down" else low + 2130, side))
+    return pins
+
+
+def resistor_marks(d, x1, x2, y0, length):
+    """Marker and implants over poly pieces between x1 and x2, length long from y0."""
+    d.box("rpm", x1 - 385, y0 - 200, x2 + 385, y0 + length + 200)
+    d.box("psdm", x1 - 110, y0 - 110, x2 + 110, y0 + length + 110)
+    d.box("npc", x1 - 95, y0 - 95, x2 + 95, y0 + length + 95)
+
+
 def draw_divider(d, x0, y0):
     """Poly pieces of the REF divider, bottoms at y0; returns the head pins."""
     pins = []
     columns = divider_nets()
     length = 2 * HEAD_LENGTH + DIVIDER_PIECE
     for column, (bottom, top) in enumerate(columns):
-        x = x0 + column * DIVIDER_PITCH
-        d.box("poly", x, y0, x + 500, y0 + length)
-        d.box("polyres", x, y0 + HEAD_LENGTH, x + 500, y0 + HEAD_LENGTH + DIVIDER_PIECE)
-        for head, net, side in ((y0, bottom, "down"), (y0 + HEAD_LENGTH + DIVIDER_PIECE, top, "up")):
-            low = head if side == "down" else head - 80
-            d.box("licon", x + 155, low + 80, x + 345, low + 80 + 2000)
-            d.box("li1", x, low, x + 500, low + 2160)
-            for y in cut_positions(low + 100, low + 2060, CUT, MCON_PITCH):
-                d.box("mcon", x + 165, y, x + 335, y + CUT)
-            d.box("met1", x + 50, low + 30, x + 450, low + 2130)
-            pins.append(Pin(net, x + 250, low + 30 if side == "down" else low + 2130, side))
+        pins += poly_piece(d, x0 + column * DIVIDER_PITCH, y0, DIVIDER_PIECE, bottom, top)
     right = x0 + (len(columns) - 1) * DIVIDER_PITCH + 500
-    d.box("rpm", x0 - 385, y0 - 200, right + 385, y0 + length + 200)
-    d.box("psdm", x0 - 110, y0 - 110, right + 110, y0 + length + 110)
-    d.box("npc", x0 - 95, y0 - 95, right + 95, y0 + length + 95)
+    resistor_marks(d, x0, right, y0, length)
     return pins, length
+
+
+def draw_zero(d, x, top_via):
+    """The zero resistor of one gate MIM, centred on x, its top head's via at top_via.
+
+    The bottom head takes the gate strap, the top head the MIM's top plate; returns the bottom via's y.
+    """
+    length = 2 * HEAD_LENGTH + ZERO_PIECE
+    y0 = top_via - (HEAD_LENGTH + ZERO_PIECE - 80 + 1080)
+    poly_piece(d, x - 250, y0, ZERO_PIECE, "GATE", "GZ")
+    resistor_marks(d, x - 250, x + 250, y0, length)
+    for y in (y0 + 330, top_via):
+        d.box("via", x - 75, y - 75, x + 75, y + 75)
+        d.box("met2", x - 200, y - 200, x + 200, y + 200)
+        d.box("via2", x - 100, y - 100, x + 100, y + 100)
+    d.box("met3", x - 200, top_via - 200, x + 200, top_via + 200)
+    return y0 + 330
 
 
 def mim(d, x, y, size, strap):
@@ -560,11 +590,13 @@ def main():
         channel.plan()
         print(f"  channel {name}: {channel.count} tracks at {channel.y_low / 1000:.2f} um")
 
-    # gate MIMs on one VSS plate, and the REF MIM over the divider
+    # gate MIMs on one VSS plate with their zero resistors, and the REF MIM over the divider
     mims = extents["mims"]
     base = ys["mims"]
-    for _, x, size, strap_x in mims:
-        mim(d, x, base, size, (strap_x, base - 1700))
+    zero_vias = {}
+    for gate, x, size, strap_x in mims:
+        mim(d, x, base, size, (strap_x, base - STRAP_DROP))
+        zero_vias[gate] = draw_zero(d, strap_x, base - STRAP_DROP)
     plate_top = base + max(size for _, _, size, _ in mims) * 1000 + 300
     d.box("met3", mims[0][1] - 300, base - 300, spine_x["VSS"] + SPINE // 2, plate_top)
     ref_y = ys["divider"] + 20000
@@ -583,7 +615,7 @@ def main():
             points.append(plate_top - 300)
         d.box("met3", x - SPINE // 2, min(points) - 200, x + SPINE // 2, max(points) + 200)
     for gate, x, size, strap_x in mims:
-        d.box("met3", strap_x - SPINE // 2, channels["chCD"].y(gate) - 200, strap_x + SPINE // 2, base - 1500)
+        d.box("met3", strap_x - SPINE // 2, channels["chCD"].y(gate) - 200, strap_x + SPINE // 2, zero_vias[gate] + 200)
 
     # ports
     for layer, net, x, where in labels:
