@@ -423,7 +423,9 @@ def draw_zero(d, x, top_via):
         d.box("via", x - 75, y - 75, x + 75, y + 75)
         d.box("met2", x - 200, y - 200, x + 200, y + 200)
         d.box("via2", x - 100, y - 100, x + 100, y + 100)
-    d.box("met3", x - 200, top_via - 200, x + 200, top_via + 200)
+
+    # met3 pad grown downwards to its minimum area, clear of the MIM's bottom plate
+    d.box("met3", x - 200, top_via - 500, x + 200, top_via + 200)
     return y0 + 330
 
 
