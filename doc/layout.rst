@@ -377,7 +377,8 @@ different nets would run side by side.
    :width: 80%
 
 The picture shows diffusion (green), poly (red), met1 (blue), met2 (orange) and met3 (purple). The purple
-areas are the MIMs' met3 plates, the gate MIMs on the left and the REF MIM over the divider on the right.
+areas are the MIMs' met3 plates, the gate MIMs on the left and the REF MIM over the divider on the right. The
+short poly bar under each gate MIM is its zero resistor.
 
 Floorplan
 ~~~~~~~~~
@@ -403,9 +404,14 @@ Below the lanes, row Z holds the bleed diode (xnbl, four fingers of w=8) and the
 side by side on either side of one tap), each finger in its own island between substrate taps. The tail diode
 xntb and the keep-alive sink xkdm share one island at the end of the binary lane's row A.
 
-The gate MIMs (11, 12 and 14 um) sit above the lanes on one met3 plate on VSS, and each top plate leaves on met4
-to a via3 pad 1.5 um clear of its capm and drops on met3 to its gate track. Right of the lanes, a column of
-met3 spines joins the channels for NTB, NBL, DMPB, VDDA, REF and VSS.
+The gate MIMs (11, 12 and 14 um) sit above the lanes on one met3 plate on VSS. Under each MIM stands its zero
+resistor xrz, one res_high_po piece of w=0.5 and l=5 with the same heads and markers as the divider's pieces. The
+MIM's top plate leaves on met4 to a via3 pad 1.5 um clear of its capm, and drops through met2 to the resistor's
+top head, so GZ is about 2 um of wire. The gate track's met3 strap still rises from its channel over row D, now to
+the resistor's bottom head, 0.85 um further than it rose to the via3 pad before. The resistors take 11.1 um
+between the top channel and the MIMs, and the MIMs, 8.6 um higher than before, still end under the top of the
+divider, so the block keeps its size. Right of the lanes, a column of met3 spines joins the channels for NTB, NBL,
+DMPB, VDDA, REF and VSS.
 
 The REF divider fills the right of the block. Each of the nine segments is four res_high_po pieces of w=0.5 and
 l=62.5 in series, and the 36 pieces stand in one row in the order 1 to 9, 9 to 1, 1 to 9, 9 to 1, so every
@@ -437,6 +443,7 @@ xpr, xps, xbp1              w=2 l=0.5                  one finger each
 xbp2                        w=4 l=0.5                  2 fingers of w=2
 xcg                         11, 12, 14 um square       one MIM each
 xcref                       22 um square               one MIM
+xrz                         w=0.5 l=5                  one piece under each gate MIM
 xrd1 to xrd9                w=0.5 l=250                4 pieces of l=62.5 each
 xnbl                        w=32 l=15                  4 fingers of w=8
 xblm, xblb                  w=2 l=15                   one finger each
@@ -473,19 +480,22 @@ OUTS wiring
 OUTS is the node that the keep-alive discharges after a falling step, so its drawn wiring and that of FBO have
 a budget of 10 fF together, coupling included and junctions excluded. The figures below are the sums of the
 capacitors on each net in build/extracted/cascode_bias.spice, written by
-``signoff extract signoff/cascode_bias.toml cascode_bias`` from the extracted layout.
+``signoff extract signoff/cascode_bias.toml cascode_bias`` from the extracted layout. That netlist names the
+inner nets in lower case, so you pass ``go``, ``gm``, ``gb``, ``ref`` and ``xholdo_gz``, ``xholdm_gz``,
+``xholdb_gz`` to layout/net_caps.py.
 
-=============== =========== ==================================================================
-Net             Wiring      Largest parts
-=============== =========== ==================================================================
-OUTS            5.89 fF     3.0 fF to IOUT across the gates, 1.7 fF to GO, 1.0 fF to VSS
-FBO             3.41 fF     1.0 fF to VSS, 1.3 fF to the tail nodes, 0.4 fF to REF
-OUTS and FBO    9.30 fF     budget 10 fF
+=============== ====================== ==============================================================
+Net             Wiring                 Largest parts
+=============== ====================== ==============================================================
+OUTS            5.89 fF                3.0 fF to IOUT across the gates, 1.7 fF to GO, 1.0 fF to VSS
+FBO             3.41 fF                1.0 fF to VSS, 1.3 fF to the tail nodes, 0.4 fF to REF
+OUTS and FBO    9.30 fF                budget 10 fF
 DMPM            13.88 fF
 DMPB            19.30 fF
-GO, GM, GB      21.5, 23.6, 25.9 fF
-REF             89.4 fF     beside the 22 um MIM
-=============== =========== ==================================================================
+GO, GM, GB      9.36, 9.04, 6.79 fF    2.2 fF to VSS, 1.8 fF to IOUT and 1.7 fF to OUTS on GO
+GZ              13.64, 15.99, 20.57 fF all but 0.02 fF to VSS, beside the MIMs
+REF             89.4 fF                beside the 22 um MIM
+=============== ====================== ==============================================================
 
 Most of OUTS is the coupling of its 24 um source strip to the drain strips on either side, which any
 two-finger layout of this device has. Strapping the drains on met2 instead of met1 took that coupling from 4.4
@@ -511,15 +521,17 @@ degrees at every corner.
 ========== ============== ============== ============== ==============
 Corner     Phase margin   Gain margin    Schematic PM   Schematic GM
 ========== ============== ============== ============== ==============
-tt         73.15 deg      30.76 dB       71.62 deg      31.80 dB
-ss_cold    72.41 deg      28.83 dB       73.82 deg      29.87 dB
-ff_hot     67.70 deg      27.95 dB       62.76 deg      27.78 dB
+tt         79.52 deg      26.60 dB       81.95 deg      22.92 dB
+ss_cold    77.24 deg      21.66 dB       78.66 deg      20.24 dB
+ff_hot     80.11 deg      27.34 dB       83.06 deg      23.72 dB
 ========== ============== ============== ============== ==============
 
-The first two columns are from ``signoff run signoff/cascode_bias.toml`` on the extracted layout, the last two
-from ``signoff sim signoff/steer.toml stability`` on the schematic. The worst loop at ff_hot is the output loop
-at full scale in both. The extracted gate nodes carry 21 to 26 fF of wiring beside their MIMs, which lowers
-each crossing a little, and that is most of the gain in margin at ff_hot.
+The first two columns are from ``signoff run signoff/cascode_bias.toml`` on the extracted layout of commit
+47b6908. The last two are from ``signoff sim CONFIG stability --corner CORNER`` on the schematic, where CONFIG is
+a copy of signoff/cascode_bias.toml without the cell's ``layout`` key, since signoff/steer.toml now simulates
+the extraction too. In both, the worst phase margin at every corner is the MSB dump loop at full scale, and the
+worst gain margin is the binary dump loop's. The extraction's phase margins are 1.4 to 3.0 degrees under the
+schematic's, and its gain margins 1.4 to 3.7 dB over them.
 
 KDS, the keep-alive sink's drain, keeps its name in the extraction (``kds``), so benches/headroom.sp still probes
 it as v(xh.xdut.xcasc.kds).
