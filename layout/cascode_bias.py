@@ -617,7 +617,8 @@ def main():
             points.append(plate_top - 300)
         d.box("met3", x - SPINE // 2, min(points) - 200, x + SPINE // 2, max(points) + 200)
     for gate, x, size, strap_x in mims:
-        d.box("met3", strap_x - SPINE // 2, channels["chCD"].y(gate) - 200, strap_x + SPINE // 2, zero_vias[gate] + 200)
+        bottom = channels["chCD"].y(gate) - 200
+        d.box("met3", strap_x - SPINE // 2, bottom, strap_x + SPINE // 2, zero_vias[gate] + 200)
 
     # ports
     for layer, net, x, where in labels:
