@@ -246,10 +246,11 @@ def output_deck(env, waveform):
 
     # code 0, then full scale with the return at 2.0 and 2.9 V
     # The operating point at code 0 does not converge at reltol 1e-7 with the output path extracted, and at
-    # 1e-4 to 1e-6 it gives the same keep-alive current to 1e-9. The full-scale shift needs the tighter one.
+    # 1e-4 to 1e-6 it gives the same keep-alive current to 1e-9. The full-scale shift needs the tighter one,
+    # where the sweep's first point needs more Newton iterations than the default allows.
     lines += ["op", "let zero_a = -i(vsense)", "let zero_v = v(iout)",
               f"print zero_a >> {waveform}.txt", f"print zero_v >> {waveform}.txt",
-              "option reltol=1e-7 abstol=1e-15 vntol=1e-9",
+              "option reltol=1e-7 abstol=1e-15 vntol=1e-9 itl1=500 itl2=500",
               f"alter vlevel dc = {vdd:g}", "dc vret 2.0 2.9 0.9",
               "let full_a = -i(vsense)[0]", "let full_v = v(iout)[0]",
               "let raise_a = i(vsense)[0] - i(vsense)[1]", "let raise_v = v(iout)[1] - v(iout)[0]",

@@ -23,7 +23,7 @@ Every source is a cascoded nfet_01v8 cell, steered by a differential nfet_01v8 p
                                      <- DECISION
 ```
 
-The analog part is steer_dac (cells/steer_dac.spice and the blocks it instantiates). The calibration controller is steer_cal (rtl/steer_cal.sv), synthesised with the stock OpenROAD flow on sky130hd. The source array (unit_array) is drawn in common centroid with a ring of dummies (doc/layout.rst).
+The analog part is steer_dac (cells/steer_dac.spice and the blocks it instantiates). The calibration controller is steer_cal (rtl/steer_cal.sv), synthesised with the stock OpenROAD flow on sky130hd. Three blocks are drawn: the source array (unit_array) in common centroid with a ring of dummies, the switch row (switch_driver) and the cascodes with their gate amplifiers (cascode_bias) (doc/layout.rst).
 
 ## Pins
 
@@ -62,7 +62,7 @@ The circuit was simulated at three corners: tt (1.8 and 3.3 V, 25 C), ss_cold (s
 
 ## Electrical characteristics
 
-Min, typ and max are taken over the three corners, and over both mismatch seeds where a row is sampled. Typ is the tt figure. The source column says where each figure comes from: the model (the Python model fed with block simulations at the same corner and seed), the schematic, or the schematic with the drawn source array simulated from its extraction (array extracted). Every figure is from `signoff run signoff/steer.toml` or `signoff run signoff/array.toml` in the CI run of commit 2b41770 on a clean clone (`.ci/run`), and the bench that prints it is named. Every row meets its limit.
+Min, typ and max are taken over the three corners, and over both mismatch seeds where a row is sampled. Typ is the tt figure. The source column says where each figure comes from: the model (the Python model fed with block simulations at the same corner and seed), the schematic, or the schematic with the three drawn blocks (unit_array, switch_driver and cascode_bias) simulated from their extractions (output path extracted). Every figure is from `signoff run signoff/steer.toml` or `signoff run signoff/array.toml` in the CI run of commit 2b41770 on a clean clone (`.ci/run`), and the bench that prints it is named. Every row meets its limit.
 
 <!-- characteristics: written by doc/datasheet.py from the run's values.csv; do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench | Source |
@@ -137,6 +137,10 @@ The transistor spectrum below is not written by the script. It is the tt record 
 
 ![Layout of the source array](unit_array.png)
 
+![Layout of the switch row](switch_driver.png)
+
+![Layout of the cascodes and their gate amplifiers](cascode_bias.png)
+
 ## What is not verified
 
 The following were not simulated or do not meet the specification, and you should allow for them:
@@ -146,7 +150,7 @@ The following were not simulated or do not meet the specification, and you shoul
 - Calibration was co-simulated for unit 0 only at the three corners, with a wait of 16 CAL_CLK cycles in place of 32. All seven units were calibrated once at tt outside CI (doc/calibration.rst).
 - DNL, INL and SFDR come from the model, which draws the mismatch of the sources, the sense loads and the comparator around block figures measured in ngspice. It leaves out the bleed mismatch, glitch energy, the transition charge and the output noise.
 - Noise is a `.noise` estimate, because ngspice devices make no noise in a transient run.
-- Only the source array is drawn. Every other block is simulated from its schematic with estimated wire loads, and the levels above the array have no layout.
+- Only the source array, the switch row and the cascodes are drawn. bias_mirror, the trim DACs, keep-alive and half-step cell of source_array, cal_sense and data_path are simulated from their schematics with estimated wire loads, the runs between blocks are estimated capacitors in steer_dac, and steer_dac itself has no layout.
 - The corners are tt, ss_cold and ff_hot. Six further crossings of supply, temperature, process and passives were run on each block's shortest bench only (doc/crossings.rst).
 - Mismatch is off in the whole-circuit rows, except where a row is sampled over two or thirty seeds.
 - The calibration controller was timed by the stock OpenROAD flow on sky130hd with the platform's single RC setting at both corners.
