@@ -7,7 +7,7 @@ within 10%, 0 to 85 C, process tt, ss or ff, passives low or high). Each block's
 at six of these crossings, outside CI. Every block works at every crossing and meets its rows and targets there,
 so no crossing needed a mend or a row of its own in signoff/steer.toml.
 
-Every figure on this page is from the schematic (transistor level with estimated wire loads), with mismatch off.
+Every figure on this page is from the schematic (transistor level with estimated wire loads), with mismatch off, except those of the section Drawn output path, which simulate switch_driver and cascode_bias from their extractions.
 
 Corners
 -------
@@ -276,6 +276,81 @@ largest sense-node swing, which leaves 1.37 V of input rating at ff_hot_rc_high 
 The cal_sense rows were rerun after the sense filter MIMs were added to cells/cal_sense.spice and
 benches/comparator_block.sp was changed. The trim step (a DC figure) did not move, and the decision time moved by
 less than 0.2 ns. A later change to those files needs these rows rerun.
+
+Drawn output path
+-----------------
+
+After switch_driver and cascode_bias were drawn and each drain_hold gate MIM got its zero resistor, the two
+blocks' benches and the cascode headroom bench were rerun at the six crossings with both blocks simulated from
+their extractions (benches/crossings.toml lists their layouts) and the rest from their schematics:
+
+::
+
+   signoff sim benches/crossings.toml stability switch_transition cascode_headroom_block \
+       --corner ss_hot_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high,tt_cold,tt_hot -j 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - tt_cold
+     - tt_hot
+   * - stability, phase margin
+     - at least 60 deg
+     - 74.6
+     - 78.7
+     - 76.7
+     - 82.6
+     - 80.2
+     - 77.5
+   * - stability, gain margin
+     - at least 10 dB
+     - 26.0
+     - 27.2
+     - 23.4
+     - 25.5
+     - 25.6
+     - 27.8
+   * - switch_transition
+     - at most 2 ns
+     - 1.11
+     - 0.57
+     - 1.75
+     - 0.36
+     - 0.53
+     - 0.52
+   * - switch_crossing
+     - at least 0 V
+     - 0.292
+     - 0.306
+     - 0.249
+     - 0.297
+     - 0.251
+     - 0.297
+   * - cascode_headroom_block, fs_change
+     - at most 0.5 LSB
+     - 0.0016
+     - 0.0015
+     - 0.0020
+     - 0.0006
+     - 0.0011
+     - 0.0009
+   * - cascode_headroom_block, outs_code0
+     - at most 1.55 V
+     - 0.737
+     - 0.744
+     - 0.730
+     - 0.909
+     - 0.816
+     - 0.823
+
+Every figure meets its limit. The slowest gate transition is at ss_cold with low passives, 1.75 ns, where the
+sign-off corner ss_cold gives 1.65 ns on the same extraction.
 
 Sense bench at the FSTRIM extremes
 ----------------------------------

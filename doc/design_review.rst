@@ -300,4 +300,52 @@ Review of the plan after the specification
      - minor
      - Move them to the level above when each block is drawn.
      - LVS of each drawn block.
-     - not yet: both blocks are still schematic
+     - covered: both subcircuits hold devices only and match their layouts in LVS (signoff/switch_driver.toml
+       and signoff/cascode_bias.toml). The runs between blocks are capacitors in steer_dac and in the block
+       benches that wire blocks as steer_dac does. Every configuration that simulates either block simulates
+       its extraction, so no run needs the old estimates; a run with ``--schematic`` has no wiring inside
+       these two blocks
+
+Review after the held drains
+----------------------------
+
+Drawing the output path answers H1, H3 and H5 of this review. H2 and H4 are cases for the model's dynamics above
+50 kHz, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 22 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - On a clean machine with the tools and the kit, the README's two commands failed: a test of the sine
+       bench needs matplotlib, which requirements.txt did not list, so 1 of 194 tests failed and ``.ci/run``
+       exited 2. CI had passed only where matplotlib was already installed.
+     - serious
+     - requirements.txt lists every package that the project imports: pytest, numpy, matplotlib, and klayout
+       for the layout scripts.
+     - ``.ci/run`` on a clean clone with nothing installed beyond the tools, the kit and the README's commands.
+     - covered: CLEANRUN
+   * - H3
+     - Drawing spends margins that are already small: settling 55.0 ns at ss_cold against 60 ns, outs_cap
+       0.142 pF against 0.15 pF with 35 fF of estimated OUTS wiring.
+     - moderate
+     - An OUTS wiring budget of 35 fF set before drawing (switch_driver 20 fF, cascode_bias 10 fF, 5 fF for the
+       run between them) and checked on each block's first extraction (doc/layout.rst).
+     - outs_cap and settling with the output path extracted.
+     - covered: the drawn OUTS carries 15.99 fF in switch_driver and 9.30 fF in cascode_bias. outs_cap reads
+       0.110, 0.121 and 0.102 pF and settling 42.0, 56.4 and 39.5 ns at tt, ss_cold and ff_hot. Settling
+       lost 1.9 ns at ss_cold to the zero resistors that the drawn array's wiring made necessary
+       (doc/failures/cascode_bias-array-wiring-phase.md)
+   * - H5
+     - The locked rows phase_margin and gain_margin named the replica loop, which is gone.
+     - minor
+     - Their about text names the cascode gate loops; the limits are unchanged.
+     - ``signoff lock``.
+     - covered: the project's copy equals the locked file, and the lock check passes in every configuration
+

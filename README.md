@@ -24,67 +24,71 @@ Each block is one SPICE subcircuit under cells/. The calibration controller stee
 
 ## Results
 
-The whole circuit is signed off by `signoff run signoff/steer.toml`, and the drawn source array alone by `signoff run signoff/array.toml`. tt is 1.8/3.3 V at 25 C, ss_cold is 1.62/2.97 V at 0 C with high resistors and capacitors, ff_hot is 1.98/3.63 V at 85 C with low ones. Mismatch is off except in the rows run over seeded samples.
+The whole circuit is signed off by `signoff run signoff/steer.toml`, and each drawn block alone by its own configuration: signoff/array.toml (the source array), signoff/switch_driver.toml (the switch row) and signoff/cascode_bias.toml (the cascodes and their gate amplifiers). tt is 1.8/3.3 V at 25 C, ss_cold is 1.62/2.97 V at 0 C with high resistors and capacitors, ff_hot is 1.98/3.63 V at 85 C with low ones. Mismatch is off except in the rows run over seeded samples.
 
-signoff labels a row "extracted" only when every cell that its run simulates is extracted, the harness's kit cells (buffers, tie cells, the data path's flip-flops) included. Only unit_array is drawn today, so every row of signoff/steer.toml reads "on the schematic" in signoff's own table. The Netlist column below says what each run holds: "array extracted" means the run simulates unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`; cells.spice in the run folder holds it) and every other block (bias_mirror, source_array's trim DACs, switch_driver, cascode_bias, cal_sense, data_path) and the harness's kit cells from their schematics with estimated wire loads. "Block schematic" rows simulate a few blocks at block level, all from their schematics. The figures are from the clean-clone CI run of commit 2b41770 (steer.toml SIGNOFF PASS, 30 of 30 rows and 3 of 3 faults; array.toml SIGNOFF PASS).
+Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI run of commit CICOMMIT (every configuration SIGNOFF PASS; steer.toml 30 of 30 rows and 3 of 3 faults).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Extracted |
 |---|---|---|---|---|---|---|
-| Full-scale error before calibration, FSTRIM 16 (main_typ) | within +-1 % | 0.25 % | | | function | array extracted |
-| Endpoint INL at 16 codes before calibration (main) | at most 1 LSB | 0.066 LSB | 0.050 LSB | 0.034 LSB | function | array extracted |
-| Full-scale shift, IOUT 1.1 to 2.9 V (fs_shift) | at most 0.5 LSB | 0.0008 LSB | 0.002 LSB | 0.0004 LSB | compliance | array extracted |
-| Highest switch, source or cascode-source node, five codes and calibration of unit 0 (node_max) | at most 1.75 V | 1.10 V | 1.07 V | 1.11 V | headroom | array extracted |
-| Full-scale step settling to 0.5 LSB of the value 5 us on, worse direction (settling) | at most 60 ns | 44.4 ns | 55.0 ns | 40.9 ns | settling | array extracted |
-| Largest error from 100 ns after a rising full-scale step to 5 us (tail, own row) | at most 0.1 LSB | 0.023 LSB | 0.050 LSB | 0.032 LSB | settling | array extracted |
-| Code-0 current, IOUT 1.1 to 2.9 V (code0_current) | at most 125 nA | | | 56.1 nA | leakage | array extracted |
-| Supply power, mid-scale codes at 10 MS/s (power) | at most 350 uW | 208 uW | | | power | array extracted |
-| Comparator input for one trim step (trim_step) | at least 2 mV | 2.51 mV | 2.87 mV | 2.15 mV | sense | array extracted |
-| Input rating less highest comparator input (input_rating) | at least 0 V | 1.70 V | 2.03 V | 1.37 V | sense | array extracted |
-| Worst phase margin of the three drain_hold loops at three codes (phase_margin) | at least 60 deg | 72.4 deg | 70.9 deg | 63.9 deg | stability | block schematic |
-| Worst gain margin of the same loops (gain_margin) | at least 10 dB | 31.7 dB | 30.3 dB | 28.1 dB | stability | block schematic |
-| Start-up of the switch drain from a supply ramp (startup) | at most 10 us | 1.79 us | 2.14 us | 1.28 us | startup | array extracted |
-| Switch gate transition, all fourteen segments (switch_transition, own row) | at most 2 ns | 0.42 ns | 1.31 ns | 0.29 ns | switch_transition | array extracted |
-| Switch gates' crossing above the off level (switch_crossing, own row) | at least 0 V | 0.255 V | 0.249 V | 0.295 V | switch_transition | array extracted |
-| Leakage of a parked MSB unit into DMPM, every unit parked (park_leak, own row) | at most 2 nA | 0.0019 nA | 0.0008 nA | 0.12 nA | park | array extracted |
-| OUTS capacitance with every output switch off and its loop opened (outs_cap, own row) | at most 0.15 pF | 0.129 pF | 0.142 pF | 0.119 pF | outs_cap | block schematic |
-| Unit-cell current sigma over mean, 48 cells, seeds 1 and 2 (unit_sigma, own row) | at most 1.5 % | 1.07, 1.12 % | 1.10, 1.15 % | 0.99, 1.04 % | unit_sigma | block schematic |
-| Sense input 750 ns after an eight-step trim change (sense_settle, own row) | at most 0.1 step | 0.017 step | 0.058 step | 0.003 step | sense | array extracted |
-| Differential sense noise while calibrating, a .noise estimate (sense_noise, own row) | at most 0.5 mV rms | 0.32 mV | 0.30 mV | 0.35 mV | sense_noise | array extracted |
-| Comparator offset sigma, 30 seeded samples (comparator_offset, own row) | at most 2.5 mV | 1.76 mV | 1.57 mV | 2.06 mV | comparator_offset | block schematic |
-| Calibrated DNL, 99th percentile of 1,000 draws, seeds 1 and 2 (dnl) | at most 0.8 LSB | 0.302, 0.329 LSB | 0.309, 0.354 LSB | 0.289, 0.296 LSB | model | model |
-| Calibrated INL, 99th percentile, seeds 1 and 2 (inl) | at most 1.5 LSB | 0.410, 0.430 LSB | 0.439, 0.417 LSB | 0.417, 0.410 LSB | model | model |
-| DNL before trim, 99th percentile (dnl_untrimmed, reported) | 0.8 LSB | 0.533, 0.566 LSB | 0.545, 0.603 LSB | 0.536, 0.511 LSB | model | model |
-| INL before trim, 99th percentile (inl_untrimmed, reported) | 1.5 LSB | 0.589, 0.595 LSB | 0.569, 0.617 LSB | 0.559, 0.559 LSB | model | model |
-| SFDR of a 50 kHz full-scale sine, 1st percentile (sfdr_56, sfdr_60, stretch) | at least 56 and 60 dBc | 69.9, 69.7 dBc | 69.8, 69.7 dBc | 69.7, 69.9 dBc | model | model |
-| Model against transistors at 16 codes, seeds 1 and 2 (agreement) | at most 0.25 LSB | 0.035, 0.050 LSB | 0.064, 0.036 LSB | 0.038, 0.061 LSB | agreement | array extracted |
-| Co-simulated code of unit 0 against the model, seeds 1 and 2 (calibration) | at most 1 step | 0, 0 | 0, 0 | 0, 0 | calibration | array extracted |
+| Full-scale error before calibration, FSTRIM 16 (main_typ) | within +-1 % | 0.25 % | | | function | output path |
+| Endpoint INL at 16 codes before calibration (main) | at most 1 LSB | 0.042 LSB | 0.022 LSB | 0.038 LSB | function | output path |
+| Full-scale shift, IOUT 1.1 to 2.9 V (fs_shift) | at most 0.5 LSB | 0.0008 LSB | 0.002 LSB | 0.0008 LSB | compliance | output path |
+| Highest switch, source or cascode-source node, five codes and calibration of unit 0 (node_max) | at most 1.75 V | 1.12 V | 1.08 V | 1.12 V | headroom | output path |
+| Full-scale step settling to 0.5 LSB of the value 5 us on, worse direction (settling) | at most 60 ns | 42.0 ns | 56.4 ns | 39.5 ns | settling | output path |
+| Largest error from 100 ns after a rising full-scale step to 5 us (tail, own row) | at most 0.1 LSB | 0.022 LSB | 0.052 LSB | 0.030 LSB | settling | output path |
+| Code-0 current, IOUT 1.1 to 2.9 V (code0_current) | at most 125 nA | | | 56.1 nA | leakage | output path |
+| Supply power, mid-scale codes at 10 MS/s (power) | at most 350 uW | 208 uW | | | power | output path |
+| Comparator input for one trim step (trim_step) | at least 2 mV | 2.51 mV | 2.87 mV | 2.15 mV | sense | output path |
+| Input rating less highest comparator input (input_rating) | at least 0 V | 1.70 V | 2.03 V | 1.37 V | sense | output path |
+| Worst phase margin of the three drain_hold loops at three codes (phase_margin) | at least 60 deg | 79.5 deg | 77.2 deg | 73.2 deg | stability | unit_array, cascode_bias |
+| Worst gain margin of the same loops (gain_margin) | at least 10 dB | 28.4 dB | 22.2 dB | 29.8 dB | stability | unit_array, cascode_bias |
+| Start-up of the switch drain from a supply ramp (startup) | at most 10 us | 1.84 us | 2.23 us | 1.37 us | startup | output path |
+| Switch gate transition, all fourteen segments (switch_transition, own row) | at most 2 ns | 0.52 ns | 1.65 ns | 0.36 ns | switch_transition | output path |
+| Switch gates' crossing above the off level (switch_crossing, own row) | at least 0 V | 0.263 V | 0.249 V | 0.297 V | switch_transition | output path |
+| Leakage of a parked MSB unit into DMPM, every unit parked (park_leak, own row) | at most 2 nA | 0.0023 nA | 0.0015 nA | 0.090 nA | park | output path |
+| OUTS capacitance with every output switch off and its loop opened (outs_cap, own row) | at most 0.15 pF | 0.110 pF | 0.121 pF | 0.102 pF | outs_cap | output path |
+| Unit-cell current sigma over mean, 48 cells, seeds 1 and 2 (unit_sigma, own row) | at most 1.5 % | 1.07, 1.12 % | 1.10, 1.15 % | 0.99, 1.04 % | unit_sigma | none |
+| Sense input 750 ns after an eight-step trim change (sense_settle, own row) | at most 0.1 step | 0.018 step | 0.058 step | 0.003 step | sense | output path |
+| Differential sense noise while calibrating, a .noise estimate (sense_noise, own row) | at most 0.5 mV rms | 0.32 mV | 0.30 mV | 0.35 mV | sense_noise | output path |
+| Comparator offset sigma, 30 seeded samples (comparator_offset, own row) | at most 2.5 mV | 1.76 mV | 1.57 mV | 2.06 mV | comparator_offset | none |
+| Calibrated DNL, 99th percentile of 1,000 draws, seeds 1 and 2 (dnl) | at most 0.8 LSB | 0.302, 0.329 LSB | 0.309, 0.354 LSB | 0.289, 0.296 LSB | model | model, fed from output path runs |
+| Calibrated INL, 99th percentile, seeds 1 and 2 (inl) | at most 1.5 LSB | 0.410, 0.430 LSB | 0.439, 0.417 LSB | 0.417, 0.410 LSB | model | model, fed from output path runs |
+| DNL before trim, 99th percentile (dnl_untrimmed, reported) | 0.8 LSB | 0.533, 0.566 LSB | 0.545, 0.603 LSB | 0.536, 0.511 LSB | model | model, fed from output path runs |
+| INL before trim, 99th percentile (inl_untrimmed, reported) | 1.5 LSB | 0.589, 0.595 LSB | 0.569, 0.617 LSB | 0.559, 0.559 LSB | model | model, fed from output path runs |
+| SFDR of a 50 kHz full-scale sine, 1st percentile (sfdr_56, sfdr_60, stretch) | at least 56 and 60 dBc | 69.9, 69.7 dBc | 69.8, 69.7 dBc | 69.7, 69.9 dBc | model | model, fed from output path runs |
+| Model against transistors at 16 codes, seeds 1 and 2 (agreement) | at most 0.25 LSB | 0.015, 0.026 LSB | 0.017, 0.028 LSB | 0.016, 0.033 LSB | agreement | output path |
+| Co-simulated code of unit 0 against the model, seeds 1 and 2 (calibration) | at most 1 step | 0, 0 | 0, 1 | 0, 0 | calibration | output path |
 | Failed checks of the logic testbench, 294 units (logic_bench) | 0 | 0 | | | logic | RTL in Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | logic | RTL in Icarus |
 | Routing, DRC and antenna violations (flow_violations) | 0 | 0 | | | flow | OpenROAD, sky130hd |
 | Worst setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 49.98 ns, 0.122 ns | | | flow | OpenROAD, sky130hd |
-| Largest MSB unit error against 126 binary cells, mismatch off (array: msb_error) | at most 0.25 LSB | 0.0001 LSB | 0.0001 LSB | 0.0002 LSB | array | Magic's flat extraction |
+| Largest MSB unit error against 126 binary cells, mismatch off (array: msb_error) | at most 0.25 LSB | 0.0001 LSB | 0.0001 LSB | 0.0001 LSB | array | unit_array (Magic's flat extraction) |
+| Switch gate transition on the drawn switch row alone (switch_driver: switch_transition) | at most 2 ns | 0.52 ns | 1.66 ns | 0.36 ns | switch_transition | switch_driver |
+| Worst drain_hold phase margin on the drawn cascodes alone (cascode_bias: phase_margin) | at least 60 deg | 79.5 deg | 77.2 deg | 80.1 deg | stability | cascode_bias |
 
-The locked phase_margin and gain_margin rows name the replica bias loop of the first circuit. The replica loop set one gate for all three cascodes, so the switch drains moved with the code (doc/failures/cascode_bias-moving-drains.md), and each cascode now has its own drain_hold loop. The stability bench opens each of the three loops in turn at code 0, with units 0 to 3 on (as at code 512) and at full scale, and the rows hold the worst of the nine. The SFDR rows are judged by the model, which has no term yet for the charge that a switching segment moves. One period of the sine through the whole circuit (`make sine`, doc/sine.rst) gives 72.79, 72.87 and 72.92 dBc at tt, ss_cold and ff_hot from each sample's average load current, at the 72.77 dBc quantisation limit of that record, where the circuit before the fix gave 63.3 dBc at tt.
+Each drawn block passes KLayout's DRC deck (one thread) and Magic's full rules with no error, and LVS matches (doc/layout.rst). The two block configurations simulate their one row on the block's own extraction, with the other blocks of the bench taken from their schematics by the deck's own includes. The planted layout fault msb_gate_detour, unit 6's gate wire strapped the length of the switch row, passes LVS and fails switch_transition at ss_cold. The OUTS wiring was budgeted at 35 fF before drawing. The drawn switch row carries 15.99 fF, the cascodes 9.30 fF, and 5 fF is estimated for the run between them, so outs_cap fell from 0.142 to 0.121 pF at ss_cold. The drawn array's drain wiring, about 0.56 pF on each MSB unit's common node, cost the drain_hold loops up to 8 degrees of phase, and each gate MIM now sits behind a 4 kOhm zero resistor (doc/failures/cascode_bias-array-wiring-phase.md). That fix took settling at ss_cold from 54.5 to 56.4 ns.
 
-The drawn array passes KLayout's DRC deck and Magic's full rules with no error, and LVS matches (doc/layout.rst). The sense_noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. Each changed block's shortest bench has also been run outside CI at six crossings of supply, temperature, process and passives (doc/crossings.rst), and every one met its limit. The calibration bench builds steer_cal with a wait of 16 CAL_CLK cycles (`make cosim`, variable COSIM_WAIT) in place of the product's 32, which rtl/steer_cal.sv keeps as the default of its parameter WAIT_CYCLES, so that the run stays short. 16 cycles cover the recovery of the bias after the units are parked (doc/calibration.rst).
+The stability bench opens each of the three drain_hold loops in turn at code 0, with units 0 to 3 on (as at code 512) and at full scale, and the rows hold the worst of the nine. The locked rows now name these cascode gate loops. The SFDR rows are judged by the model, which has no term yet for the charge that a switching segment moves. `make sine` (doc/sine.rst) plays full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit with the output path extracted, outside CI.
+
+The sense_noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. Each changed block's shortest bench has also been run outside CI at six crossings of supply, temperature, process and passives (doc/crossings.rst). The calibration bench builds steer_cal with a wait of 16 CAL_CLK cycles (`make cosim`, variable COSIM_WAIT) in place of the product's 32, which rtl/steer_cal.sv keeps as the default of its parameter WAIT_CYCLES, so that the run stays short. 16 cycles cover the recovery of the bias after the units are parked (doc/calibration.rst). In this run the co-simulated code of unit 0 differed from the model's by one step at ss_cold, sample 2, which the row allows; before the output path was drawn it matched at every corner and seed.
 
 ## Use
 
-You need the tools that the project runs, on PATH: `signoff` (the project's sign-off command), ngspice 45, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Verilator with a C++ compiler, Python 3.11 or later with numpy, make, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both signoff/array.toml and signoff/steer.toml end `SIGNOFF PASS` today, and signoff/pending is empty.
+You need the tools that the project runs, on PATH: `signoff` (the project's sign-off command), ngspice 45, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Verilator with a C++ compiler, Python 3.11 or later, make, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every configuration in signoff/ ends `SIGNOFF PASS` today, and signoff/pending is empty.
 
-Set up the Python test requirements:
+Install the Python packages that the project imports (its tests, benches, model, layout scripts and plots):
 
 ```
 python3 -m pip install -r requirements.txt
 ```
 
-Run the unit tests, draw and extract the source array (`make gds`, `make extracted`), and run both sign-off configurations whole (this is the test command that CI runs):
+Run the unit tests, draw the three blocks and extract the source array (`make gds`, `make extracted`), and run every sign-off configuration in signoff/ whole (this is the test command that CI runs):
 
 ```
 make test
 ```
 
-While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run (it needs matplotlib).
+While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. Both simulate the drawn blocks from their extractions (run `make gds` first). With `--schematic` signoff simulates every block from its schematic, and switch_driver and cascode_bias then have no wiring inside them, because their estimated wire loads gave way to their extractions. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run, and `make picture` renders each drawn block into doc/.
 
 CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 2b41770 on an 8-core machine, with an empty HOME, it took 1,116 s of wall time and 124 minutes of CPU time (121.5 minutes user, 2.3 minutes system), within the 180 minutes that a CI run may use on a 2-core machine. A second clean-clone run, of commit 0990bd0 (comments and documents changed since), gave the same figures in 832 s of wall time and 91.5 minutes of CPU time (89.4 user, 2.1 system); the difference between the two runs is the machine's, not the project's. The run before this circuit change took 1,350 s and 153 minutes. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run before the change beside it.
 
