@@ -16,8 +16,10 @@ Bench
 Each record is a bench of benches/sine.toml with a deck of its own. The decks drive steer_dac through
 benches/steer_harness.spice as the agreement and settling benches do: FSTRIM 16, every trim at code 8, normal
 operation, and a load of 1 kOhm parallel 5 pF to 2.0 V. CLK runs at 10 MHz through the harness's kit buffer.
-Mismatch is off. benches/sine.toml simulates the cells of signoff/steer.toml, with unit_array taken from its merged
-extraction (build/extracted/unit_array_merged.spice) and every other block from its schematic.
+Mismatch is off. benches/sine.toml simulates the cells of signoff/steer.toml: unit_array from its merged extraction
+(build/extracted/unit_array_merged.spice), switch_driver and cascode_bias from Magic's extraction of their layouts
+(build/gds/), and every other block from its schematic. The runs recorded before the output path was drawn
+simulated switch_driver and cascode_bias from their schematics.
 
 .. list-table::
    :header-rows: 1

@@ -135,7 +135,7 @@ The two clean-clone runs were made on the same 8-core machine with nothing else 
 | doc/convergence.rst | The halved-reltol runs of the settling, compliance, sense and agreement benches, and the solver and run lengths |
 | doc/logic.rst | The calibration controller, its testbench, reset test and flow |
 | doc/calibration.rst | The co-simulated calibration of steer_cal with the transistors |
-| doc/layout.rst | The common-centroid layout of unit_array, its map, checks and extracted results |
+| doc/layout.rst | The drawn blocks (unit_array in common centroid, switch_driver, cascode_bias), the OUTS wiring budget, their checks and extracted results |
 | doc/sense_filter.rst | The sense filter capacitors, their settling and noise, and the comparator offset runs |
 | doc/crossings.rst | Each block's shortest bench at six crossings of supply, temperature, process and passives |
 | doc/sine.rst | The transistor sines of `make sine`, their SFDR and two-tap residue, and the 50 kHz record before and after the drains were held |
