@@ -305,3 +305,106 @@ doc/sine_1m_spectrum_tt.png, come from the same waveform read again by benches/s
 prints the taps as parts of the LSB and gives the residue its own line in the plot's title.
 
 .. image:: sine_1m_spectrum_tt.png
+
+Results with the output path drawn
+----------------------------------
+
+The circuit is that of commit d0742d4: unit_array, switch_driver and cascode_bias are simulated from their
+extractions, with a 4 kOhm zero resistor under each drain_hold gate MIM, and every other block from its schematic.
+The nine runs were made side by side with ``make sine SINE_JOBS=9`` at that commit, nominal devices (mismatch
+off, so no seed). Each run is one ngspice thread, so its CPU time is close to the wall time in the last column,
+read from the modification times of run.sp and run.log, on a machine that had nine runs on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Corner
+     - SFDR, averages
+     - SFDR, settled
+     - SFDR, codes
+     - Residue rms
+     - Residue, largest harmonic
+     - Time
+   * - sine (50 kHz, 200 samples)
+     - tt
+     - 72.79 dBc
+     - 72.80 dBc
+     - 72.77 dBc
+     - 0.036 LSB
+     - -92.9 dBc
+     - 1206 s
+   * - sine (50 kHz, 200 samples)
+     - ss_cold
+     - 72.90 dBc
+     - 72.57 dBc
+     - 72.77 dBc
+     - 0.087 LSB
+     - -82.1 dBc
+     - 1216 s
+   * - sine (50 kHz, 200 samples)
+     - ff_hot
+     - 72.89 dBc
+     - 73.06 dBc
+     - 72.77 dBc
+     - 0.037 LSB
+     - -92.5 dBc
+     - 1207 s
+   * - sine_234k (234.4 kHz, 3 cycles in 128)
+     - tt
+     - 70.80 dBc
+     - 69.91 dBc
+     - 70.02 dBc
+     - 0.080 LSB
+     - -82.5 dBc
+     - 899 s
+   * - sine_234k (234.4 kHz, 3 cycles in 128)
+     - ss_cold
+     - 70.91 dBc
+     - 69.87 dBc
+     - 70.02 dBc
+     - 0.126 LSB
+     - -75.3 dBc
+     - 943 s
+   * - sine_234k (234.4 kHz, 3 cycles in 128)
+     - ff_hot
+     - 70.74 dBc
+     - 69.98 dBc
+     - 70.02 dBc
+     - 0.089 LSB
+     - -82.4 dBc
+     - 881 s
+   * - sine_1m (1.016 MHz, 13 cycles in 128)
+     - tt
+     - 71.36 dBc
+     - 69.20 dBc
+     - 69.97 dBc
+     - 0.176 LSB
+     - -72.1 dBc
+     - 926 s
+   * - sine_1m (1.016 MHz, 13 cycles in 128)
+     - ss_cold
+     - 69.31 dBc
+     - 69.49 dBc
+     - 69.97 dBc
+     - 0.235 LSB
+     - -69.6 dBc
+     - 950 s
+   * - sine_1m (1.016 MHz, 13 cycles in 128)
+     - ff_hot
+     - 70.70 dBc
+     - 69.30 dBc
+     - 69.97 dBc
+     - 0.195 LSB
+     - -70.7 dBc
+     - 930 s
+
+At 50 kHz every corner still sits at the 72.77 dBc quantisation limit of its record, as it did with the output
+path from its schematics (72.79, 72.87 and 72.92 dBc from the averages, commit 4234b2f above). At 234.4 kHz and
+1.016 MHz the plain SFDR lies between 0.8 dB under and 1.4 dB over the codes' own limit at every corner, because
+the pole and the averaging weaken the codes' rounding spur, so the records' SFDR again says little about the
+transitions. The residue after the
+two-tap fit does. At 1.016 MHz and tt it reads 0.176 LSB rms with its largest harmonic at -72.1 dBc, against
+0.160 LSB and -72.7 dBc on the schematics' output path (the run of commit 71b7f98 above), and ss_cold is the worst
+corner at 0.235 LSB and -69.6 dBc. The residue grows with frequency at every corner, from under 0.09 LSB at
+50 kHz to 0.18 to 0.24 LSB at 1.016 MHz, which is the dynamic error that the model's transition term must carry.
