@@ -330,7 +330,9 @@ Drawing the output path answers H1, H3 and H5 of this review. H2 and H4 are case
      - requirements.txt lists every package that the project imports: pytest, numpy, matplotlib, and klayout
        for the layout scripts.
      - ``.ci/run`` on a clean clone with nothing installed beyond the tools, the kit and the README's commands.
-     - covered: CLEANRUN
+     - covered: with matplotlib, klayout and pytest removed from the machine's python3, ``.ci/run`` on a clean
+       clone of commit 56a112c with an empty HOME installed them from requirements.txt, passed 268 tests and
+       ended every configuration with SIGNOFF PASS
    * - H3
      - Drawing spends margins that are already small: settling 55.0 ns at ss_cold against 60 ns, outs_cap
        0.142 pF against 0.15 pF with 35 fF of estimated OUTS wiring.

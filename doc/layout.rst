@@ -31,8 +31,8 @@ Run between the blocks              5 fF         5 fF, an estimate in steer_dac 
 Total                               35 fF        30.3 fF
 =================================== ============ ==================================================
 
-With both blocks extracted, outs_cap reads 0.121 pF at ss_cold (``signoff sim signoff/steer.toml outs_cap
---corner ss_cold`` on the layouts of commit b304536). The drawn switch drains of the wider switches are shared by
+With both blocks extracted, outs_cap reads 0.110, 0.121 and 0.102 pF at tt, ss_cold and ff_hot, and settling
+42.0, 56.4 and 39.5 ns (signoff/steer.toml in the clean-clone CI run of commit 56a112c). The drawn switch drains of the wider switches are shared by
 two fingers, which halves the junction that OUTS sees, so the drawn node is lighter than the schematic one even
 though its wiring is close to the estimate.
 

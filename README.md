@@ -26,7 +26,7 @@ Each block is one SPICE subcircuit under cells/. The calibration controller stee
 
 The whole circuit is signed off by `signoff run signoff/steer.toml`, and each drawn block alone by its own configuration: signoff/array.toml (the source array), signoff/switch_driver.toml (the switch row) and signoff/cascode_bias.toml (the cascodes and their gate amplifiers). tt is 1.8/3.3 V at 25 C, ss_cold is 1.62/2.97 V at 0 C with high resistors and capacitors, ff_hot is 1.98/3.63 V at 85 C with low ones. Mismatch is off except in the rows run over seeded samples.
 
-Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI run of commit CICOMMIT (every configuration SIGNOFF PASS; steer.toml 30 of 30 rows and 3 of 3 faults).
+Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI run of commit 56a112c (every configuration SIGNOFF PASS; steer.toml 30 of 30 rows and 3 of 3 faults).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Extracted |
 |---|---|---|---|---|---|---|
@@ -90,41 +90,41 @@ make test
 
 While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. Both simulate the drawn blocks from their extractions (run `make gds` first). With `--schematic` signoff simulates every block from its schematic, and switch_driver and cascode_bias then have no wiring inside them, because their estimated wire loads gave way to their extractions. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run, and `make picture` renders each drawn block into doc/.
 
-CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 2b41770 on an 8-core machine, with an empty HOME, it took 1,116 s of wall time and 124 minutes of CPU time (121.5 minutes user, 2.3 minutes system), within the 180 minutes that a CI run may use on a 2-core machine. A second clean-clone run, of commit 0990bd0 (comments and documents changed since), gave the same figures in 832 s of wall time and 91.5 minutes of CPU time (89.4 user, 2.1 system); the difference between the two runs is the machine's, not the project's. The run before this circuit change took 1,350 s and 153 minutes. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run before the change beside it.
+CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 56a112c on an 8-core machine, with an empty HOME and with matplotlib, klayout and pytest first removed from the machine's python3, it installed them from requirements.txt, passed 268 tests and ended every configuration with `SIGNOFF PASS`, in 882 s of wall time and 87.6 minutes of CPU time (85.7 minutes user, 1.9 minutes system). That is within the 180 minutes that a CI run may use on a 2-core machine. The run before the output path was drawn, of commit 2b41770, took 1,116 s and 124 minutes, and a second run of that circuit took 832 s and 91.5 minutes, so the drawn blocks cost no CPU time that the machine's own spread hides. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 2b41770 beside it.
 
 | Bench | tt | ss_cold | ff_hot | Sum | Before |
 |---|---|---|---|---|---|
-| agreement, 2 samples a corner | 438 | 411 | 384 | 1,233 | 1,367 |
-| calibration, 2 samples a corner | 375 | 345 | 361 | 1,081 | 1,368 |
-| settling | 278 | 274 | 263 | 815 | 1,003 |
-| compliance | 188 | 197 | 184 | 569 | 640 |
-| headroom | 162 | 164 | 167 | 493 | 568 |
-| function | 149 | 159 | 159 | 467 | 629 |
-| startup | 147 | 150 | 125 | 422 | 555 |
-| model, 2 samples a corner | 140 | 129 | 136 | 405 | 585 |
-| comparator_offset, 30 samples a corner | 130 | 126 | 124 | 380 | 574 |
-| sense | 80 | 82 | 74 | 236 | 275 |
-| power | 216 | | | 216 | 255 |
-| switch_transition (new) | 53 | 54 | 55 | 162 | |
-| flow (no corner) | 135 | | | 135 | 252 |
-| leakage | | | 132 | 132 | 129 |
-| sense_noise | 26 | 17 | 33 | 76 | 113 |
-| park | 12 | 11 | 11 | 34 | 76 |
-| outs_cap, stability, unit_sigma, logic | 18 | 13 | 18 | 49 | 51 |
-| Planted faults diode_cell_count, trim_bits_exchanged and swap_xor_dropped | | | | 142 wall | 218 wall |
-| signoff/array.toml whole, fault included | | | | about 45 wall | about 60 wall |
+| agreement, 2 samples a corner | 345 | 305 | 325 | 974 | 1,233 |
+| calibration, 2 samples a corner | 235 | 245 | 250 | 730 | 1,081 |
+| settling | 149 | 162 | 147 | 457 | 815 |
+| comparator_offset, 30 samples a corner | 97 | 116 | 112 | 325 | 380 |
+| function | 94 | 110 | 100 | 304 | 467 |
+| compliance | 100 | 99 | 89 | 288 | 569 |
+| startup | 91 | 92 | 84 | 268 | 422 |
+| headroom | 77 | 82 | 81 | 240 | 493 |
+| model, 2 samples a corner | 77 | 74 | 83 | 234 | 405 |
+| switch_transition | 49 | 48 | 55 | 152 | 162 |
+| sense | 51 | 47 | 37 | 135 | 236 |
+| power | 124 | | | 124 | 216 |
+| flow (no corner) | 114 | | | 114 | 135 |
+| leakage | | | 78 | 78 | 132 |
+| sense_noise | 18 | 20 | 27 | 65 | 76 |
+| park | 9 | 9 | 9 | 26 | 34 |
+| outs_cap, stability, unit_sigma, logic | 11 | 15 | 16 | 42 | 49 |
+| Planted faults diode_cell_count, trim_bits_exchanged and swap_xor_dropped | | | | 124 wall | 142 wall |
+| signoff/array.toml whole, fault included | | | | 22 wall | about 45 wall |
+| signoff/switch_driver.toml whole (new), fault msb_gate_detour included | 32 | 41 | 36 | 85 wall | |
+| signoff/cascode_bias.toml whole (new) | 5 | 9 | 8 | 11 wall | |
+
+The corner columns of the two new configurations hold their one bench's run. The spec check of signoff/steer.toml took 608 s of wall time and its three faults 124 s. Every whole-circuit bench simulates the merged extraction of the array and Magic's flat extractions of switch_driver and cascode_bias, which hold the schematics' devices (fingers apart) and add their wiring capacitors. The per-bench times depend on which benches share the machine at the same moment, so a change of a few tens of seconds between two runs is within that spread, and the shorter times of this run against the one before are mostly the machine's. Magic's flat extraction of the array would cost two to three times as much as its merged one (doc/layout.rst). Flat extraction of the two new blocks stayed within the budget, so no merged netlist was needed for them.
 
 What changed in cost, each timed at one corner before it was adopted:
 
 | Change | Effect |
 |---|---|
-| settling: each step held 5 us with the clock stopped, a 5 ns step ceiling in the holds and a breakpoint every 0.2 ns for 120 ns after each step, in place of 1.1 us at a 0.2 ns ceiling | 114 s alone at tt on the replica circuit (46.77 ns), where the old bench took 322 s in the CI run before (46.7 ns); not timed side by side |
-| agreement: 23 codes at 140 ns, read 100 to 138 ns after each, segment currents from the load, a 10 ns step ceiling | about 1.2 times the 16-code run a sample (132 s against 108 s, run as a pair at tt) |
-| park: blocks wired at the top level, every unit parked, reading the DMPM pin | 14 to 16 s a corner |
-| switch_transition: new block bench with data_path left out | about 30 s a corner when run alone |
-| drain_hold in cascode_bias | not timed alone; in the clean-clone run every whole-circuit bench but leakage (132 s against 129 s) took less time than in the run before |
-
-The two clean-clone runs were made on the same 8-core machine with nothing else running, but the per-bench times also depend on which benches share the machine at the same moment, so a bench's change of a few tens of seconds between the runs is within that spread. The spec check of signoff/steer.toml took 903 s of wall time and its three faults 142 s. Every whole-circuit bench simulates the merged extraction of the array. Magic's flat extraction would cost two to three times as much (doc/layout.rst).
+| switch_driver and cascode_bias simulated from their extractions | settling at ss_cold 180 s alone on the extraction (54.46 ns), against 274 s in the clean-clone run before on the schematics, run side by side there; not timed side by side |
+| the zero resistor under each gate MIM | three resistors in the netlist, not timed alone |
+| make sine with three records, outside CI | 9,169 s of CPU time for the nine runs at commit d0742d4 (doc/sine.rst) |
 
 ## Documents
 

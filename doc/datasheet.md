@@ -62,7 +62,7 @@ The circuit was simulated at three corners: tt (1.8 and 3.3 V, 25 C), ss_cold (s
 
 ## Electrical characteristics
 
-Min, typ and max are taken over the three corners, and over both mismatch seeds where a row is sampled. Typ is the tt figure. The source column says where each figure comes from: the model (the Python model fed with block simulations at the same corner and seed), the schematic, or the schematic with the three drawn blocks (unit_array, switch_driver and cascode_bias) simulated from their extractions (output path extracted). Every figure is from `signoff run signoff/steer.toml` or `signoff run signoff/array.toml` in the CI run of commit 2b41770 on a clean clone (`.ci/run`), and the bench that prints it is named. Every row meets its limit.
+Min, typ and max are taken over the three corners, and over both mismatch seeds where a row is sampled. Typ is the tt figure. The source column says where each figure comes from: the model (the Python model fed with block simulations at the same corner and seed), the schematic, or the schematic with the three drawn blocks (unit_array, switch_driver and cascode_bias) simulated from their extractions (output path extracted). Every figure is from `signoff run signoff/steer.toml` or `signoff run signoff/array.toml` in the CI run of commit 56a112c on a clean clone (`.ci/run`), and the bench that prints it is named. Every row meets its limit.
 
 <!-- characteristics: written by doc/datasheet.py from the run's values.csv; do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench | Source |
@@ -72,29 +72,29 @@ Min, typ and max are taken over the three corners, and over both mismatch seeds 
 | DNL before trim, 99th percentile | every trim at code 8 | 0.511 | 0.533, 0.566 | 0.603 | LSB | model | model |
 | INL before trim, 99th percentile | every trim at code 8 | 0.559 | 0.589, 0.595 | 0.617 | LSB | model | model |
 | SFDR, 1st percentile | 50 kHz full-scale sine, 10 MS/s | 69.7 | 69.9, 69.7 | 69.9 | dBc | model | model |
-| Full-scale error before calibration | FSTRIM 16, clocked at 10 MS/s | 0.254 | 0.254 | 0.254 | % | function | array extracted |
-| Endpoint INL at 16 codes before calibration | nominal devices | 0.034 | 0.0664 | 0.0664 | LSB | function | array extracted |
-| Model against transistors, settled current at 16 codes | same mismatch draw | 0.0355 | 0.0355, 0.0502 | 0.0643 | LSB | agreement | array extracted |
-| Calibrated code of unit 0 against the model | steer_cal co-simulated, unit 0 skewed by 1 LSB | 0 | 0, 0 | 0 | steps | calibration | array extracted |
-| Full-scale shift | IOUT 1.1 to 2.9 V | 0.0004 | 0.0008 | 0.002 | LSB | compliance | array extracted |
-| Highest switch, source or cascode-source node | IOUT 0 to 3.63 V, five codes and calibration | 1.07 | 1.10 | 1.11 | V | headroom | array extracted |
-| Full-scale step settling to 0.5 LSB | 1 kOhm and 5 pF, worse direction, against the value 5 us on | 40.9 | 44.4 | 55.0 | ns | settling | array extracted |
-| Largest error from 100 ns after a rising full-scale step | to 5 us, against the settled value | 0.0233 | 0.0233 | 0.0499 | LSB | settling | array extracted |
-| IOUT current at code 0 | IOUT 1.1 to 2.9 V | 56.1 |  | 56.1 | nA | leakage | array extracted |
-| Supply power, output and dump currents excluded | mid-scale codes at 10 MS/s | 208 | 208 | 208 | uW | power | array extracted |
-| Start-up of the switch drain | from supplies at 90% | 1.28 | 1.79 | 2.14 | us | startup | array extracted |
-| Cascode loop phase margin | worst of three drain_hold loops at three codes | 63.9 | 72.4 | 72.4 | deg | stability | schematic |
-| Cascode loop gain margin | worst of three drain_hold loops at three codes | 28.1 | 31.7 | 31.7 | dB | stability | schematic |
-| Switch gate transition | all fourteen segments switching together | 0.292 | 0.424 | 1.31 | ns | switch_transition | array extracted |
-| Switch gate crossing above the off level | all fourteen segments switching together | 0.249 | 0.255 | 0.295 | V | switch_transition | array extracted |
-| Comparator input for one trim step | calibration state | 2.15 | 2.51 | 2.87 | mV | sense | array extracted |
-| Comparator input 750 ns after an eight-step trim change | in trim steps | 0.00336 | 0.0174 | 0.0579 | steps | sense | array extracted |
-| Comparator input rating less its highest input | calibration and normal operation | 1.37 | 1.70 | 2.03 | V | sense | array extracted |
-| Differential noise at the comparator input | .noise estimate, 10 Hz to 1 GHz | 0.301 | 0.318 | 0.35 | mV | sense_noise | array extracted |
+| Full-scale error before calibration | FSTRIM 16, clocked at 10 MS/s | 0.254 | 0.254 | 0.254 | % | function | output path extracted |
+| Endpoint INL at 16 codes before calibration | nominal devices | 0.0222 | 0.0424 | 0.0424 | LSB | function | output path extracted |
+| Model against transistors, settled current at 16 codes | same mismatch draw | 0.0154 | 0.0154, 0.026 | 0.0328 | LSB | agreement | output path extracted |
+| Calibrated code of unit 0 against the model | steer_cal co-simulated, unit 0 skewed by 1 LSB | 0 | 0, 0 | 1.00 | steps | calibration | output path extracted |
+| Full-scale shift | IOUT 1.1 to 2.9 V | 0.0008 | 0.0008 | 0.002 | LSB | compliance | output path extracted |
+| Highest switch, source or cascode-source node | IOUT 0 to 3.63 V, five codes and calibration | 1.08 | 1.12 | 1.12 | V | headroom | output path extracted |
+| Full-scale step settling to 0.5 LSB | 1 kOhm and 5 pF, worse direction, against the value 5 us on | 39.5 | 42.0 | 56.4 | ns | settling | output path extracted |
+| Largest error from 100 ns after a rising full-scale step | to 5 us, against the settled value | 0.0223 | 0.0223 | 0.0519 | LSB | settling | output path extracted |
+| IOUT current at code 0 | IOUT 1.1 to 2.9 V | 56.1 |  | 56.1 | nA | leakage | output path extracted |
+| Supply power, output and dump currents excluded | mid-scale codes at 10 MS/s | 208 | 208 | 208 | uW | power | output path extracted |
+| Start-up of the switch drain | from supplies at 90% | 1.37 | 1.84 | 2.23 | us | startup | output path extracted |
+| Cascode loop phase margin | worst of three drain_hold loops at three codes | 73.2 | 79.5 | 79.5 | deg | stability | output path extracted |
+| Cascode loop gain margin | worst of three drain_hold loops at three codes | 22.2 | 28.4 | 29.8 | dB | stability | output path extracted |
+| Switch gate transition | all fourteen segments switching together | 0.357 | 0.516 | 1.65 | ns | switch_transition | output path extracted |
+| Switch gate crossing above the off level | all fourteen segments switching together | 0.248 | 0.263 | 0.297 | V | switch_transition | output path extracted |
+| Comparator input for one trim step | calibration state | 2.15 | 2.51 | 2.87 | mV | sense | output path extracted |
+| Comparator input 750 ns after an eight-step trim change | in trim steps | 0.00342 | 0.0177 | 0.0585 | steps | sense | output path extracted |
+| Comparator input rating less its highest input | calibration and normal operation | 1.37 | 1.70 | 2.03 | V | sense | output path extracted |
+| Differential noise at the comparator input | .noise estimate, 10 Hz to 1 GHz | 0.3 | 0.317 | 0.348 | mV | sense_noise | output path extracted |
 | Comparator offset, sigma of 30 samples | with its sense loads | 1.57 | 1.76 | 2.06 | mV | comparator_offset | schematic |
 | Unit-cell current sigma over mean | 48 cells a seed | 0.992 | 1.07, 1.12 | 1.15 | % | unit_sigma | schematic |
-| Leakage of a parked MSB unit into DMPM | every unit parked, IOUT 2.9 V | 0.000766 | 0.00186 | 0.121 | nA | park | array extracted |
-| OUTS capacitance | every output switch off, loop opened | 0.119 | 0.129 | 0.142 | pF | outs_cap | schematic |
+| Leakage of a parked MSB unit into DMPM | every unit parked, IOUT 2.9 V | 0.00148 | 0.00228 | 0.0905 | nA | park | output path extracted |
+| OUTS capacitance | every output switch off, loop opened | 0.102 | 0.11 | 0.121 | pF | outs_cap | output path extracted |
 | Largest MSB unit error against 126 binary cells | mismatch off | 0.000115 | 0.000115 | 0.000147 | LSB | array | extracted (flat) |
 <!-- end of characteristics -->
 
@@ -145,7 +145,7 @@ The transistor spectrum below is not written by the script. It is the tt record 
 
 The following were not simulated or do not meet the specification, and you should allow for them:
 
-- The model's SFDR has no term for the charge that a switching segment moves. One period of the 50 kHz full-scale sine through the whole circuit with nominal devices gives 72.79, 72.87 and 72.92 dBc at tt, ss_cold and ff_hot from each sample's average load current (`make sine`, doc/sine.rst, outside CI), at the quantisation limit of that record, against the model's 69.7 to 69.9 dBc over mismatch draws. The transistor sine was not run with mismatch.
+- The model's SFDR has no term for the charge that a switching segment moves. One period of the 50 kHz full-scale sine through the whole circuit with nominal devices and the output path extracted gives 72.79, 72.90 and 72.89 dBc at tt, ss_cold and ff_hot from each sample's average load current (`make sine`, doc/sine.rst, outside CI), at the quantisation limit of that record, against the model's 69.7 to 69.9 dBc over mismatch draws. At 1.016 MHz the averages keep 0.18 to 0.24 LSB rms of dynamic error beyond a two-tap linear response, with its largest harmonic at -72.1 to -69.6 dBc, which the model does not predict yet. The transistor sines were not run with mismatch.
 - After a falling full-scale step the keep-alive takes back the charge that OUTS gained while its cascode turned off, and IOUT stays about 0.4 LSB off its settled value from 100 ns to about 0.5 us. This is inside the settling row's 0.5 LSB band; the tail row holds the rising step only.
 - Calibration was co-simulated for unit 0 only at the three corners, with a wait of 16 CAL_CLK cycles in place of 32. All seven units were calibrated once at tt outside CI (doc/calibration.rst).
 - DNL, INL and SFDR come from the model, which draws the mismatch of the sources, the sense loads and the comparator around block figures measured in ngspice. It leaves out the bleed mismatch, glitch energy, the transition charge and the output noise.
