@@ -535,3 +535,11 @@ schematic's, and its gain margins 1.4 to 3.7 dB over them.
 
 KDS, the keep-alive sink's drain, keeps its name in the extraction (``kds``), so benches/headroom.sp still probes
 it as v(xh.xdut.xcasc.kds).
+
+No layout fault is planted in cascode_bias, because no slip that LVS lets through moves its row past 60 degrees.
+A REF tap moved one divider node either way passes LVS, since series pieces merge and resistor bodies are not
+compared, and it raised the margin at ff_hot (70.5 and 71.3 degrees against 67.7, on the layout before the zero
+resistors). The other slips that LVS allows add wiring to the amplifiers' inner nodes, which costs about 0.2 to
+0.4 degrees a femtofarad, so taking the 77 degrees left at the worst corner under 60 would need 40 fF or more on
+nodes whose wires are a few micrometres long. The layout fault of the output path is therefore the switch row's
+gate detour above.
