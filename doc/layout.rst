@@ -297,7 +297,7 @@ OUTS wiring
 
 OUTS is the node to keep short. The whole-circuit outs_cap row reads 0.142 pF at ss_cold against its 0.15 pF
 limit with 35 fF of estimated OUTS wiring, and switch_driver's own share of that wiring is held to 20 fF. The
-extraction of the layout in this commit gives 15.99 fF on OUTS, all pieces and coupling included, with the
+extraction of the layout of commit 3449ab4 (unchanged since) gives 15.99 fF on OUTS, all pieces and coupling included, with the
 devices' junctions left to their models. The extraction of the first placement, with the dump bus above OUTS so
 that every DUMP stub crossed it, read 19.19 fF, of which 7.0 fF was coupling to DMPM and DMPB. The dump bus now
 runs under the switches, and only the top 0.7 um of each OUT drain is contacted, which keeps the OUT li1 short
@@ -327,18 +327,21 @@ serves all three configurations. The deck probes each gate as ``v(xdrv.xunit0.go
 ``xdrv.xunit0_go`` when switch_driver is extracted, and benches/switch_transition.py reads the column under either
 name.
 
-========== ================== ================== ==========
-Corner     Extracted layout   Schematic          Limit
-========== ================== ================== ==========
-tt         0.525 ns           0.373 ns           2 ns
-ss_cold    1.665 ns           1.050 ns           2 ns
-ff_hot     0.360 ns           0.261 ns           2 ns
-========== ================== ================== ==========
+========== ================== ================== ================== ==========
+Corner     Extracted layout   Extracted, before  Schematic          Limit
+========== ================== ================== ================== ==========
+tt         0.524 ns           0.525 ns           0.373 ns           2 ns
+ss_cold    1.662 ns           1.665 ns           1.050 ns           2 ns
+ff_hot     0.359 ns           0.360 ns           0.261 ns           2 ns
+========== ================== ================== ================== ==========
 
-The extracted column is from ``signoff run signoff/switch_driver.toml -j 1`` and the schematic one from
-``signoff sim signoff/switch_driver.toml switch_transition --schematic --corner tt,ss_cold,ff_hot``, both on the
-layout of this commit. That sign-off run took 263 s of wall time. Its three corners took 179 s of CPU time and
-the fault's three took 154 s, read from the times of run.sp and run.log under build/signoff/switch_driver. The slowest edge is unit 6 with T falling, where GO falls through the stack once GD has
+The first column is from ``signoff run signoff/switch_driver.toml`` in the clean-clone CI run of commit 56a112c,
+where the bench's cascode_bias schematic carries the zero resistors under its gate MIMs. The second and third
+columns are from runs on commit 3449ab4, before those resistors: ``signoff run signoff/switch_driver.toml -j 1``
+for the extraction, and ``signoff sim signoff/switch_driver.toml switch_transition --schematic --corner
+tt,ss_cold,ff_hot`` for the schematic. That earlier sign-off run took 263 s of wall time. Its three corners took
+179 s of CPU time and the fault's three took 154 s, read from the times of run.sp and run.log under
+build/signoff/switch_driver. The slowest edge is unit 6 with T falling, where GO falls through the stack once GD has
 risen. The extraction puts about 3 fF of wiring on each GO and GD and 1.6 to 3.3 fF on NO, ND and PN, and the
 drawn GO and GD drains are larger than the schematic's, so ss_cold loses most. The 0.34 ns left at ss_cold is
 the margin for the whole-circuit runs on this extraction.
