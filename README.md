@@ -90,7 +90,7 @@ make test
 
 While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. Both simulate the drawn blocks from their extractions (run `make gds` first). With `--schematic` signoff simulates every block from its schematic, and switch_driver and cascode_bias then have no wiring inside them, because their estimated wire loads gave way to their extractions. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run, and `make picture` renders each drawn block into doc/.
 
-CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 56a112c on an 8-core machine, with an empty HOME and with matplotlib, klayout and pytest first removed from the machine's python3, it installed them from requirements.txt, passed 268 tests and ended every configuration with `SIGNOFF PASS`, in 882 s of wall time and 87.6 minutes of CPU time (85.7 minutes user, 1.9 minutes system). That is within the 180 minutes that a CI run may use on a 2-core machine. A second clean-clone run, of commit c2d3eb5 (documents changed since), with matplotlib and pytest removed first, gave the same figures in every configuration in 842 s of wall time and 84.1 minutes of CPU time (82.3 user, 1.7 system). The run before the output path was drawn, of commit 2b41770, took 1,116 s and 124 minutes, and a second run of that circuit took 832 s and 91.5 minutes, so the drawn blocks cost no CPU time that the machine's own spread hides. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 2b41770 beside it.
+CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 56a112c on an 8-core machine, with an empty HOME and with matplotlib, klayout and pytest first removed from the machine's python3, it installed them from requirements.txt, passed 268 tests and ended every configuration with `SIGNOFF PASS`, in 882 s of wall time and 87.6 minutes of CPU time (85.7 minutes user, 1.9 minutes system). That is within the 180 minutes that a CI run may use on a 2-core machine. A second clean-clone run, of commit c2d3eb5 (documents changed since), with matplotlib and pytest removed first, gave the same figures in every configuration in 842 s of wall time and 84.1 minutes of CPU time (82.3 user, 1.7 system). A third, of commit 6fe12cd in a clone beside the checkout with the machine's python3 as it was, gave the same figures again in 871 s and 88.8 minutes (87.0 user, 1.8 system). The run before the output path was drawn, of commit 2b41770, took 1,116 s and 124 minutes, and a second run of that circuit took 832 s and 91.5 minutes, so the drawn blocks cost no CPU time that the machine's own spread hides. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 2b41770 beside it.
 
 | Bench | tt | ss_cold | ff_hot | Sum | Before |
 |---|---|---|---|---|---|
