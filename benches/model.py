@@ -15,15 +15,11 @@ from model import calibration, draws, readout, settling, transfer  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SIGMA_CELLS = 48
-COMPARATORS = 6
+COMPARATORS = 30
 SEARCH_STEPS = 6
 SENSE_CURRENT = 32e-6
 TAIL_NS = (2, 5, 10, 15, 20, 30, 40, 60, 80, 120, 160)
 LSB = 250e-9
-
-# Differential noise at the comparator input while calibrating, from the sense_noise bench (.noise estimate,
-# because ngspice has no periodic noise analysis), CI run of signoff/steer.toml as recorded in the README.
-SENSE_NOISE_MV_RMS = {"tt": 0.31, "ss_cold": 0.30, "ff_hot": 0.32}
 
 # Log lines that void a run. A failed analysis leaves the previous plot current, so the values that the
 # deck writes afterwards would be stale rather than missing.
@@ -145,64 +141,104 @@ def cells_deck(env, results):
     return "\n".join(lines)
 
 
-# independent cal_sense copies with their loads, mismatch on
-def comparator_deck(env, results):
+# every analog block but data_path with nominal devices, calibrating unit 0 in pass A at trim 8 with the
+# strobe low, as in the sense_noise bench
+def noise_deck(env, results):
+    lines = [preamble("model noise: differential noise at the comparator input while calibrating", env, False)]
+    lines += ["* supplies", "vdda vdda 0 {vdd}", "vddh vddh 0 {vddh}", "vdump vdump 0 {vddh}", "vlogic logic 0 {vdd}",
+              "iref vdda iref 10u", "rref vdda iref 100meg", ""]
+
+    # controls from kit buffers
+    # CAL_MODE holds FSTRIM at code 16 and overrides the switch inputs, which are low as with CLK stopped.
+    lines += ["* CAL_MODE, unit 0 to DMPM, pass A, sense loads in, strobe low", "vhigh high_src 0 {vdd}",
+              buffer("blo", "0", "lo"), buffer("bhi", "high_src", "hi"), buffer("bcal", "high_src", "cal"),
+              buffer("bsel", "high_src", "sel0"), buffer("bswap", "0", "swap"),
+              buffer("bbypass", "high_src", "bypass_n"), buffer("bstrobe", "0", "strobe")]
+    trims = " ".join("lo lo lo hi" for _ in range(transfer.UNITS))
+    switches = " ".join("lo" for _ in range(transfer.UNITS + transfer.BITS))
+    others = " ".join("lo" for _ in range(transfer.UNITS - 1))
+    cm = " ".join(f"cm{unit}" for unit in range(transfer.UNITS))
+    cb = " ".join(f"cb{bit}" for bit in range(transfer.BITS))
+    lines += ["", "* blocks, connected as in steer_dac",
+              "xbias iref lo lo lo lo lo cal vbn vcn iba ibr ibd vdda 0 bias_mirror",
+              f"xsrc vbn vcn {trims} cal {cm} {cb} outs dmpb vdda 0 source_array",
+              f"xswitch {switches} cal sel0 {others} {cm} {cb} outs dmpm dmpb ibd vdda 0 switch_driver",
+              "xcasc outs dmpm dmpb iout drm drb outs dmpm dmpb cal iba ibr vdda vddh 0 cascode_bias",
+              "xsense drm drb vdump swap bypass_n strobe decision vdda vddh 0 cal_sense",
+              "xdload decision 0 0 logic logic decision_load sky130_fd_sc_hd__buf_2",
+              "cw_outs outs 0 5f", "cw_dmpm dmpm 0 5f", "cw_dmpb dmpb 0 5f", "cw_ibd ibd 0 10f",
+              "cw_drm drm 0 20f", "cw_drb drb 0 20f", "cw_cal cal 0 30f", "",
+              "* output held at 2.0 V through 1 kOhm", "rsource iout force 1k", "vforce force 0 2.0", "",
+              "* noise reference, open at DC", "iprobe 0 xsense.sa dc 0 ac 1", "",
+              ".control", "set num_threads=1", "set numdgt=12",
+              "* KLU breaks .noise, so the sparse solver is named here.", "option sparse",
+              f"echo \"# model noise\" > {results}"]
+
+    # read the sense nodes at the operating point
+    # ngspice takes an unknown node in the noise output for ground without a word, so the same names are read
+    # here first, where a wrong one stops the run.
+    lines += ["op", "let sense_a = v(xsense.sa)", "let sense_b = v(xsense.sb)",
+              f"print sense_a >> {results}", f"print sense_b >> {results}"]
+
+    # integrate from 10 Hz to 1 GHz
+    # No device totals are asked for. The kit gives fully-on nfet_g5v0d10v5 switches negative thermal noise, so
+    # their own totals read nan, while onoise_total stays the sum of the others.
+    lines += ["noise v(xsense.sa, xsense.sb) iprobe dec 10 10 1g",
+              "setplot noise2", "let sense_noise = onoise_total", f"print sense_noise >> {results}",
+              "echo \"model noise: done\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# one cal_sense copy with its loads, mismatch on
+# Every copy is a deck of its own, because copies that share one transient share its time points too, and
+# 30 copies in one deck cost about six times as much as 30 decks.
+def comparator_deck(env, results, copy):
     vdd = float(env["SIGNOFF_VDD"])
-    lines = [preamble("model comparators: load mismatch and offset of independent cal_sense copies", env, True)]
+    head = preamble(f"model comparator {copy}: load mismatch and offset of one cal_sense copy", env, True).split("\n")
+
+    # draw each copy from its own seed
+    # ngspice keeps the first seed option that it reads, so this one goes ahead of the header's.
+    seed = int(env["SIGNOFF_SEED"]) * 1000 + copy + 1
+    lines = [head[0], f".option seed={seed}", *head[1:]]
+
     lines += ["* supplies", "vdda vdda 0 {vdd}", "vddh vddh 0 {vddh}", "vdump vdump 0 {vddh}",
               "vlogic logic 0 {vdd}", "", "* controls, one strobe a run",
               "vswap_src swap_src 0 0", "vbypass_src bypass_src 0 {vdd}",
-              "vstrobe_src strobe_src 0 pwl(0 0 20n 0 21n {vdd})"]
-    for copy in range(COMPARATORS):
-        lines += [
-            "", f"* copy {copy}",
-            buffer(f"swap_buf{copy}", "swap_src", f"swap{copy}"),
-            buffer(f"bypass_buf{copy}", "bypass_src", f"bypass_n{copy}"),
-            buffer(f"strobe_buf{copy}", "strobe_src", f"strobe{copy}"),
-            f"xdut{copy} drm{copy} drb{copy} vdump swap{copy} bypass_n{copy} strobe{copy} decision{copy} vdda vddh 0 cal_sense",
-            f"xload{copy} decision{copy} 0 0 logic logic out{copy} sky130_fd_sc_hd__buf_2",
-            f"idrm{copy} drm{copy} 0 32u", f"rdrm{copy} drm{copy} 0 50meg", f"cdrm{copy} drm{copy} 0 0.3p",
-            f"idrb{copy} drb{copy} 0 32u", f"rdrb{copy} drb{copy} 0 50meg", f"cdrb{copy} drb{copy} 0 0.3p",
-            f"idelta{copy} drm{copy} 0 0"]
-    lines += ["", ".options reltol=1e-5 vntol=1e-7", "", ".control",
-              "set num_threads=1", f"echo \"# model comparators\" > {results}", "op"]
+              "vstrobe_src strobe_src 0 pwl(0 0 20n 0 21n {vdd})",
+              buffer("swap_buf", "swap_src", "swap"), buffer("bypass_buf", "bypass_src", "bypass_n"),
+              buffer("strobe_buf", "strobe_src", "strobe"), "",
+              "* comparator, its decision load and the dump sinks",
+              "xdut drm drb vdump swap bypass_n strobe decision vdda vddh 0 cal_sense",
+              "xload decision 0 0 logic logic out sky130_fd_sc_hd__buf_2",
+              "idrm drm 0 32u", "rdrm drm 0 50meg", "cdrm drm 0 0.3p",
+              "idrb drb 0 32u", "rdrb drb 0 50meg", "cdrb drb 0 0.3p", "idelta drm 0 0",
+              "", ".options reltol=1e-5 vntol=1e-7", "", ".control",
+              "set num_threads=1", f"echo \"# model comparator {copy}\" > {results}", "op"]
 
     # load mismatch and load value at equal currents
-    for copy in range(COMPARATORS):
-        lines += [f"let mismatch = v(xdut{copy}.sa) - v(xdut{copy}.sb)",
-                  f"let load = (v(vdump) - v(xdut{copy}.sa))/{SENSE_CURRENT}",
-                  f"echo \"mismatch{copy} $&mismatch\" >> {results}", f"echo \"load{copy} $&load\" >> {results}"]
+    lines += ["let mismatch = v(xdut.sa) - v(xdut.sb)", f"let load = (v(vdump) - v(xdut.sa))/{SENSE_CURRENT}",
+              f"echo \"mismatch{copy} $&mismatch\" >> {results}", f"echo \"load{copy} $&load\" >> {results}"]
 
-    # bisect every copy's sink difference at once, over +-300 nA (about +-13 mV)
-    # Each trial starts from its own operating point with the comparators precharged, so no decision carries
-    # over. The brackets live in variables because every run opens a new plot. The sinks are altered in place,
-    # because a reset would load the whole netlist again.
-    for copy in range(COMPARATORS):
-        lines += [f"set low{copy} = -300e-9", f"set high{copy} = 300e-9",
-                  f"set vin_low{copy} = 0", f"set vin_high{copy} = 0",
-                  f"set tried_low{copy} = 0", f"set tried_high{copy} = 0"]
-    lines += [f"repeat {SEARCH_STEPS}"]
-    for copy in range(COMPARATORS):
-        lines += [f"  let middle = ($low{copy} + $high{copy})/2", f"  set middle{copy} = $&middle",
-                  f"  alter idelta{copy} dc = $middle{copy}"]
-    lines += ["  tran 2n 100n"]
-    for copy in range(COMPARATORS):
-        lines += [f"  let vin = v(xdut{copy}.sb) - v(xdut{copy}.sa)", "  meas tran vin_read find vin at=15n",
-                  f"  meas tran held find v(decision{copy}) at=95n",
-                  f"  if held > {0.5 * vdd:g}",
-                  f"    set high{copy} = $middle{copy}", f"    set vin_high{copy} = $&vin_read",
-                  f"    set tried_high{copy} = 1",
-                  "  else",
-                  f"    set low{copy} = $middle{copy}", f"    set vin_low{copy} = $&vin_read",
-                  f"    set tried_low{copy} = 1",
-                  "  end"]
-    lines += ["end"]
-    for copy in range(COMPARATORS):
-        lines += [f"echo \"tried_low{copy} $tried_low{copy}\" >> {results}",
-                  f"echo \"tried_high{copy} $tried_high{copy}\" >> {results}",
-                  f"echo \"vin_low{copy} $vin_low{copy}\" >> {results}",
-                  f"echo \"vin_high{copy} $vin_high{copy}\" >> {results}"]
-    lines += ["echo \"model comparators: done\"", ".endc", ".end", ""]
+    # bisect the sink difference over +-300 nA (about +-13 mV)
+    # Each trial starts from its own operating point with the comparator precharged, so no decision carries
+    # over. The bracket lives in variables because every run opens a new plot. The sink is altered in place,
+    # which finds the same offsets as alterparam and reset in the comparator_offset bench.
+    lines += ["set low = -300e-9", "set high = 300e-9", "set vin_low = 0", "set vin_high = 0",
+              "set tried_low = 0", "set tried_high = 0",
+              f"repeat {SEARCH_STEPS}",
+              "  let middle = ($low + $high)/2", "  set middle = $&middle", "  alter idelta dc = $middle",
+              "  tran 2n 100n",
+              "  let vin = v(xdut.sb) - v(xdut.sa)", "  meas tran vin_read find vin at=15n",
+              "  meas tran held find v(decision) at=95n",
+              f"  if held > {0.5 * vdd:g}",
+              "    set high = $middle", "    set vin_high = $&vin_read", "    set tried_high = 1",
+              "  else",
+              "    set low = $middle", "    set vin_low = $&vin_read", "    set tried_low = 1",
+              "  end",
+              "end"]
+    lines += [f"echo \"tried_low{copy} $tried_low\" >> {results}", f"echo \"tried_high{copy} $tried_high\" >> {results}",
+              f"echo \"vin_low{copy} $vin_low\" >> {results}", f"echo \"vin_high{copy} $vin_high\" >> {results}",
+              f"echo \"model comparator {copy}: done\"", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -305,11 +341,30 @@ def comparator_figures(values):
     for copy in range(COMPARATORS):
         if values[f"tried_low{copy}"] != 1 or values[f"tried_high{copy}"] != 1:
             raise ValueError(f"comparator {copy} decided one way over the whole search range")
+
+    # refuse copies that came out of one draw, as they would if the seed option were not honoured
+    if len(set(mismatch)) < COMPARATORS:
+        raise ValueError("two comparator copies have the same load mismatch, so they share one draw")
     if np.any(loads <= 0):
         raise ValueError("a sense load is not positive")
     offsets = (low + high) / 2
     relative = -mismatch / (loads * SENSE_CURRENT)
     return loads.mean(), relative, offsets, np.max(high - low)
+
+
+def noise_figure(values):
+    missing = [name for name in ("sense_a", "sense_b", "sense_noise") if name not in values]
+    if missing:
+        raise ValueError(f"missing {', '.join(missing)}")
+
+    # both inputs must sit at one operating point, or the deck reads some other node
+    if not abs(values["sense_a"] - values["sense_b"]) < 0.1:
+        raise ValueError(f"sense nodes at {values['sense_a']} and {values['sense_b']} V are not one comparator input")
+
+    noise = values["sense_noise"]
+    if not noise > 0:
+        raise ValueError(f"sense noise is {noise} V rms")
+    return noise
 
 
 def output_figures(values, time, volts):
@@ -323,13 +378,15 @@ def output_figures(values, time, volts):
 def main():
     env = environment()
     corner, seed = env["SIGNOFF_CORNER"], env["SIGNOFF_SEED"]
-    if corner not in SENSE_NOISE_MV_RMS:
-        raise RuntimeError(f"no sense noise figure for corner {corner}")
 
     # block runs
     static = readout.read(simulate(env, "static", static_deck(env, "static.txt")))
     cells = readout.read(simulate(env, "cells", cells_deck(env, "cells.txt")))
-    comparators = readout.read(simulate(env, "comparators", comparator_deck(env, "comparators.txt")))
+    comparators = {}
+    for copy in range(COMPARATORS):
+        name = f"comparator{copy}"
+        comparators.update(readout.read(simulate(env, name, comparator_deck(env, f"{name}.txt", copy))))
+    noise = readout.read(simulate(env, "noise", noise_deck(env, "noise.txt")), ("sense_a", "sense_b", "sense_noise"))
     output_path = simulate(env, "output", output_deck(env, "output"))
     output = readout.read(output_path, ("zero_a", "zero_v", "full_a", "full_v", "raise_a", "raise_v"))
     time, (volts, _) = settling.read_waveform(output_path.with_name("output_wave.txt"))
@@ -338,7 +395,7 @@ def main():
     sigma, cell_mean = cell_sigma(cells)
     load_ohm, load_mismatch, offsets, resolution = comparator_figures(comparators)
     r_out, tau, tail = output_figures(output, time, volts)
-    noise_v = SENSE_NOISE_MV_RMS[corner] * 1e-3
+    noise_v = noise_figure(noise)
 
     params = draws.Parameters(
         unit_codes=units, binaries=binaries, extra_lsb=extra, half_step=half, keepalive=keepalive,
@@ -363,6 +420,7 @@ def main():
     print(f"half_step_lsb = {half / LSB:.5f}")
     print(f"keepalive_lsb = {keepalive / LSB:.5f}")
     print(f"offset_sigma_mv = {offsets.std(ddof=1) * 1e3:.4f}")
+    print(f"sense_noise_mv = {noise_v * 1e3:.4f}")
     print(f"load_mismatch_sigma_pct = {load_mismatch.std(ddof=1) * 100:.5f}")
     print(f"r_out_mohm = {r_out / 1e6:.3f}")
     print(f"tau_ns = {tau * 1e9:.4f}")

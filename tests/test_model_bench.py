@@ -65,6 +65,79 @@ def test_comparator_that_never_changed_its_mind_fails():
         bench.comparator_figures(values)
 
 
+def test_comparator_copies_from_one_draw_fail():
+    values = comparator_values(np.linspace(-2.0, 3.0, bench.COMPARATORS), np.linspace(1.0, -1.5, bench.COMPARATORS))
+    values["mismatch7"] = values["mismatch3"]
+    with pytest.raises(ValueError, match="one draw"):
+        bench.comparator_figures(values)
+
+
+def deck_environment(tmp_path, seed="2"):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": seed, "SIGNOFF_VDD": "1.8"}
+
+
+def test_each_comparator_copy_has_its_own_seed_ahead_of_the_header(tmp_path):
+    env = deck_environment(tmp_path)
+    decks = [bench.comparator_deck(env, f"comparator{copy}.txt", copy).splitlines() for copy in range(3)]
+    assert [deck[1] for deck in decks] == [".option seed=2001", ".option seed=2002", ".option seed=2003"]
+    assert decks[0][2] == f".include {env['SIGNOFF_HEADER']}"
+    other = bench.comparator_deck(deck_environment(tmp_path, "3"), "comparator0.txt", 0).splitlines()
+    assert other[1] == ".option seed=3001"
+
+
+# sense noise
+
+def test_noise_deck_reads_the_comparator_input_while_calibrating(tmp_path):
+    lines = bench.noise_deck(deck_environment(tmp_path), "noise.txt").splitlines()
+    assert ".param MC_MM_SWITCH=0" in lines
+    assert lines.index("option sparse") < lines.index("noise v(xsense.sa, xsense.sb) iprobe dec 10 10 1g")
+    assert "xsense drm drb vdump swap bypass_n strobe decision vdda vddh 0 cal_sense" in lines
+    switch = next(line for line in lines if line.startswith("xswitch ")).split()
+    assert switch[15:23] == ["cal", "sel0", "lo", "lo", "lo", "lo", "lo", "lo"]
+    source = next(line for line in lines if line.startswith("xsrc ")).split()
+    assert source[3:7] == ["lo", "lo", "lo", "hi"]
+
+
+NOISE_RESULTS = "# model noise\nsense_a = 1.886045\nsense_b = 1.884762\nsense_noise = 3.167032e-04\n"
+
+
+def test_noise_figure_of_a_results_file():
+    values = bench.readout.parse(NOISE_RESULTS, ("sense_a", "sense_b", "sense_noise"))
+    assert bench.noise_figure(values) == pytest.approx(0.3167032e-3, rel=1e-9)
+
+
+def test_noise_of_a_node_off_the_comparator_input_fails():
+    values = bench.readout.parse(NOISE_RESULTS.replace("sense_a = 1.886045", "sense_a = 0"))
+    with pytest.raises(ValueError, match="not one comparator input"):
+        bench.noise_figure(values)
+
+
+@pytest.mark.parametrize("text", ["# model noise\n", "sense_noise = nan\n", "sense_noise = -nan\n",
+                                  "sense_noise = \n", "sense_noise = 3.2e-04 V\n"])
+def test_garbled_noise_results_fail(text):
+    with pytest.raises(ValueError):
+        bench.readout.parse(text, ("sense_noise",))
+
+
+@pytest.mark.parametrize("noise", [0.0, -3.2e-4, float("nan")])
+def test_noise_that_is_not_positive_fails(noise):
+    with pytest.raises(ValueError, match="sense noise"):
+        bench.noise_figure({"sense_a": 1.886, "sense_b": 1.885, "sense_noise": noise})
+
+
+def test_missing_noise_fails():
+    with pytest.raises(ValueError, match="missing sense_noise"):
+        bench.noise_figure({"sense_a": 1.886, "sense_b": 1.885})
+
+
+def test_failed_noise_analysis_voids_the_run():
+    for line in ("Error: no such vector onoise_total", "noise simulation(s) aborted", "doAnalyses: TRAN:  Timestep too small"):
+        assert bench.FAILURE.search(line)
+
+
 def test_static_figures_take_the_half_step_from_the_difference():
     values = {f"unit{unit}_code{code}": (126 + 0.25 * code) * LSB for unit in range(7) for code in range(16)}
     values.update({f"binary{bit}": LSB * 2 ** bit for bit in range(7)})
