@@ -6,9 +6,13 @@
 #   unit_k   = I(128 (k + 1)) - I(128 k)                 data_path turns unit k on at code 128 (k + 1)
 #   S(code)  = I_keep + units on + binaries on
 #   error(c) = (I(c) - S(c)) / step,                     step = (I(1023) - I(0)) / 1023 of the transistors
-# Every current is the load current of one run, read at the IOUT pin, so the segments need no device
-# inside the IP. The prediction leaves out the output resistance. The model bench measures about
+#   dynamic(k) = (avg(k) - load(k)) / step,              avg(k) the transistors' load current over period k
+# load(k) is the model's average load current over period k (model/dynamics.py), from S(c) and the step
+# charge of the model's own block runs at this corner (benches/model.py), which it runs here with nominal
+# devices. Every current is the load current of one run, read at the IOUT pin, so the segments need no
+# device inside the IP. The prediction leaves out the output resistance. The model bench measures about
 # 360 MOhm at full scale, which moves these codes by under 0.001 LSB.
+import importlib.util
 import os
 import pathlib
 import sys
@@ -20,7 +24,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
 import agreement_deck  # noqa: E402
-from model import readout, transfer  # noqa: E402
+import sine  # noqa: E402
+from model import dynamics, readout, settling, transfer  # noqa: E402
+
+HEADER_END = ".include cells.spice"
 
 
 def expected_names(count=len(agreement_deck.CODES)):
@@ -74,6 +81,59 @@ def compare(values, row=agreement_deck.ROW_CODES):
     return codes, (measured - model) / step, step, (keepalive, binaries, units)
 
 
+def period_averages(times, load, periods_ns=None):
+    """Mean load current over each code's period on the switches."""
+    periods_ns = agreement_deck.periods() if periods_ns is None else periods_ns
+    return np.array([sine.window_average(times, load, start * 1e-9, stop * 1e-9) for start, stop in periods_ns])
+
+
+def dynamic_errors(averages, segment_figures, step, step_charge, sequence=None):
+    """Transistors less model over every period, in LSB, with the step charge and without it."""
+    sequence = agreement_deck.SEQUENCE if sequence is None else sequence
+    averages = np.asarray(averages, dtype=float)
+    if averages.shape != (len(sequence),):
+        raise ValueError(f"{averages.size} period averages for {len(sequence)} codes")
+    currents = transfer.static_sum(segment_figures[2], segment_figures[1], segment_figures[0])
+    period = agreement_deck.PERIOD * 1e-9
+    still = dynamics.StepCharge(np.zeros(len(step_charge.knots)), np.zeros(len(step_charge.knots)), step_charge.knots)
+    errors = []
+    for charge in (step_charge, still):
+        _, load = dynamics.averages(currents, sequence, charge, transfer.LOAD_TAU_S, period, periodic=False)
+        errors.append((averages - load) / step)
+    return errors
+
+
+def run_header(run_deck):
+    """signoff's header of this run: every line of run.sp before it includes the netlist."""
+    lines = pathlib.Path(run_deck).read_text().splitlines()
+    if HEADER_END not in lines:
+        raise ValueError(f"{run_deck} does not include its netlist as {HEADER_END!r}")
+    return "\n".join(lines[:lines.index(HEADER_END)]) + "\n"
+
+
+def model_step_charge(folder, vdd):
+    """The model bench's edge and step runs, in this run's folder, on this run's corner and netlist."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    header = folder / "model_header.spice"
+    header.write_text(run_header(folder / "run.sp"))
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+           "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd)}
+    edges = bench.edge_figures(readout.read(bench.simulate(env, "edges", bench.edge_deck(env, "edges.txt"))))
+    path = bench.simulate(env, "steps", bench.step_deck(env, "steps_wave.txt", edges))
+    time, (pin,) = settling.read_waveform(path.with_name("steps_wave.txt"), columns=1)
+    step_charge, residue, _ = bench.step_figures(time, pin, bench.probe_codes())
+    print(f"agreement: model step run leaves {np.sqrt(np.mean(residue ** 2)):.4f} LSB rms of its fit")
+    return step_charge
+
+
+def read_load(path):
+    """Time and load current from the deck's wrdata file."""
+    time, (load,) = settling.read_waveform(path, columns=1)
+    return time, load
+
+
 def main(argv):
     if len(argv) > 1:
         path = pathlib.Path(argv[1])
@@ -89,6 +149,7 @@ def main(argv):
     except (OSError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
+    folder = path.parent
 
     # segments from the isolating codes
     print(f"agreement: keep-alive {keepalive * 1e9:.3f} nA, binaries "
@@ -104,6 +165,27 @@ def main(argv):
     print(f"worst_code = {codes[worst]}")
     print(f"worst_error_lsb = {errors[worst]:.5f}")
     print(f"max_error_lsb = {abs(errors[worst]):.5f}")
+
+    # every period against the model with its step charge
+    try:
+        times, load = read_load(folder / "agreement_wave.txt")
+        averages = period_averages(times, load)
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise ValueError("SIGNOFF_VDD is unset, so the model's step runs have no supply")
+        step_charge = model_step_charge(folder, vdd)
+        dynamic, still = dynamic_errors(averages, (keepalive, binaries, units), step, step_charge)
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+    for index, code in enumerate(agreement_deck.SEQUENCE):
+        print(f"agreement: period {index:2d}, code {code:4d}, transistors less model {dynamic[index]:+.4f} LSB, "
+              f"{still[index]:+.4f} LSB without the step charge")
+    worst = int(np.argmax(np.abs(dynamic)))
+    print(f"agreement: period averages differ by up to {dynamic[worst]:+.4f} LSB (period {worst}, code "
+          f"{agreement_deck.SEQUENCE[worst]}), {np.max(np.abs(still)):.4f} LSB without the step charge")
+    print(f"dynamic_error_lsb = {abs(dynamic[worst]):.5f}")
+    print(f"static_model_error_lsb = {np.max(np.abs(still)):.5f}")
     return 0
 
 

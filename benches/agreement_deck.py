@@ -20,6 +20,10 @@ BIT_CODES = [1 << bit for bit in range(BITS)]
 UNIT_CODES = [UNIT_CODE * (unit + 1) for unit in range(UNITS)]
 CODES = sorted(set(ROW_CODES + BIT_CODES + UNIT_CODES))
 
+# codes after the rising part, for the step charge: large steps both ways at both ends of the range
+DYNAMIC_CODES = [922, 339, 1, 86, 660, 1023, 387, 0, 116, 512]
+SEQUENCE = CODES + DYNAMIC_CODES
+
 # timing in ns
 # Each code is read from 100 ns after the retiming edge that puts it on the switches to 2 ns before the
 # next one, because the row that judges the bias recovery holds IOUT to 0.1 LSB from 100 ns on.
@@ -60,10 +64,15 @@ def check():
         raise ValueError("the data edges must fall inside the clock's high phase")
 
 
+def periods():
+    """Start and end of every code's period on the switches, in ns, from its retiming edge to the next."""
+    return [(arrival(index), arrival(index + 1)) for index in range(len(SEQUENCE))]
+
+
 def bit_sources():
     # Code 0 holds until 1 ns before the falling clock edge after edge 1, and each later code for a period.
     start = clock_edge(0) + PERIOD / 2 - DATA_LEAD
-    return code_pwl.bit_sources(CODES, start_ns=start, period_ns=PERIOD, edge_ns=EDGE)
+    return code_pwl.bit_sources(SEQUENCE, start_ns=start, period_ns=PERIOD, edge_ns=EDGE)
 
 
 def number(value):
@@ -82,24 +91,24 @@ def measures():
 
 def deck(step_ceiling=STEP_CEILING):
     check()
-    count = len(CODES)
-    last_start, last_stop = windows()[-1]
-    stop = last_stop + 2
+    count = len(SEQUENCE)
+    last_start, last_stop = windows()[len(CODES) - 1]
+    stop = periods()[-1][1] + 2
     high = PERIOD / 2 - EDGE
     lines = [
         "agreement: load current at the codes of the row and at codes that isolate each segment",
         "* Written by benches/agreement_deck.py; change the script and run it again rather than editing this deck.",
         *code_pwl.harness_lines(),
-        f"* clock, rising edges at {number(FIRST_EDGE)} ns + k x {number(PERIOD)} ns, stopped after the edge that applies full scale",
+        f"* clock, rising edges at {number(FIRST_EDGE)} ns + k x {number(PERIOD)} ns, stopped after the edge that applies the last code",
         f"* The data edges come {number(DATA_LEAD)} ns before the clock's falling edges, so the simulator steps through one",
         "* burst for both, but the two sets of breakpoints never coincide.",
         f"vclk rclk 0 pulse(0 {{vdd}} {number(FIRST_EDGE)}n {number(EDGE)}n {number(EDGE)}n {number(high)}n "
         f"{number(PERIOD)}n {count + 2})",
         "",
-        f"* {count} codes in rising order, one a period",
+        f"* {len(CODES)} codes in rising order, then {len(DYNAMIC_CODES)} that step both ways, one a period",
         f"* Code k is taken at {number(clock_edge(1))} ns + k x {number(PERIOD)} ns and reaches the switches at "
         f"{number(arrival(0))} ns + k x {number(PERIOD)} ns.",
-        "* Every step rises, so no reading carries the falling-step tail of OUTS.",
+        "* Every step of the rising part rises, so no reading carries the falling-step tail of OUTS.",
         *bit_sources(),
         "",
         "* window marks",
@@ -128,7 +137,10 @@ def deck(step_ceiling=STEP_CEILING):
         "* output voltage at full scale",
         f"meas tran full_v avg v(iout) from={number(last_start)}n to={number(last_stop)}n",
         "print full_v >> agreement.txt",
-        f'echo "agreement: {count} codes written to agreement.txt"',
+        "",
+        "* load current over the whole run, for the average of every period",
+        "wrdata agreement_wave.txt load_current",
+        f'echo "agreement: {len(CODES)} codes written to agreement.txt"',
         ".endc",
         ".end",
     ]

@@ -10,8 +10,11 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
 
-from model import calibration, draws, readout, settling, transfer  # noqa: E402
+import code_pwl  # noqa: E402
+import sine  # noqa: E402
+from model import calibration, draws, dynamics, readout, settling, spectrum, transfer  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SIGMA_CELLS = 48
@@ -49,14 +52,14 @@ def kit_cells(names, netlist_text):
     return "\n".join(found)
 
 
-def preamble(title, env, mismatch):
+def preamble(title, env, mismatch, cells=()):
     netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
     lines = [title, f".include {env['SIGNOFF_HEADER']}"]
     if not mismatch:
         # Centre the draws on nominal devices, because the model adds mismatch itself from the cell sigma.
         lines.append(".param MC_MM_SWITCH=0")
     lines += [f".include {netlist}", f".include {ROOT / 'cells' / 'source_array.spice'}",
-              kit_cells(["sky130_fd_sc_hd__buf_2"], netlist.read_text()), ""]
+              kit_cells([f"sky130_fd_sc_hd__{cell}" for cell in ("buf_2",) + tuple(cells)], netlist.read_text()), ""]
     return "\n".join(lines)
 
 
@@ -242,6 +245,27 @@ def comparator_deck(env, results, copy):
     return "\n".join(lines)
 
 
+def blocks():
+    """The analog blocks connected as in steer_dac, with its runs between blocks, into the 1 kOhm parallel 5 pF load."""
+    trims = " ".join("lo lo lo hi" for _ in range(transfer.UNITS))
+    sel = " ".join("lo" for _ in range(transfer.UNITS))
+    cm = " ".join(f"cm{unit}" for unit in range(transfer.UNITS))
+    cb = " ".join(f"cb{bit}" for bit in range(transfer.BITS))
+    tm = " ".join(f"tm{unit}" for unit in range(transfer.UNITS))
+    tb = " ".join(f"tb{bit}" for bit in range(transfer.BITS))
+    return ["", "* blocks, connected as in steer_dac",
+            "xbias iref fs4 lo lo lo lo lo vbn vcn iba ibr ibd vdda 0 bias_mirror",
+            f"xsrc vbn vcn {trims} lo {cm} {cb} outs dmpb vdda 0 source_array",
+            f"xswitch {tm} {tb} lo {sel} {cm} {cb} outs dmpm dmpb ibd vdda 0 switch_driver",
+            "xcasc outs dmpm dmpb iout drm drb outs dmpm dmpb lo iba ibr vdda vddh 0 cascode_bias",
+            "xsense drm drb vdump lo lo lo decision vdda vddh 0 cal_sense",
+            "xdload decision 0 0 logic logic decision_load sky130_fd_sc_hd__buf_2",
+            "cw_outs outs 0 5f", "cw_dmpm dmpm 0 5f", "cw_dmpb dmpb 0 5f", "cw_ibd ibd 0 10f",
+            "cw_drm drm 0 20f", "cw_drb drb 0 20f", "",
+            "* load: 1 kOhm parallel 5 pF to 2.0 V", "vsense iout load 0", "rload load ret 1k", "cload load ret 5p",
+            "vret ret 0 2.0"]
+
+
 # every analog block but data_path with nominal devices: full scale at two output voltages and full-scale
 # steps into 1 kOhm parallel 5 pF to 2.0 V
 def output_deck(env, waveform):
@@ -261,23 +285,7 @@ def output_deck(env, waveform):
         lines.append(buffer(f"btb{bit}", "code_src", f"tb{bit}"))
     lines += ["", "* FSTRIM 16, trims at 8, normal operation",
               buffer("bfs4", "high_src", "fs4"), buffer("blo", "0", "lo"), buffer("bhi", "high_src", "hi")]
-    trims = " ".join("lo lo lo hi" for _ in range(transfer.UNITS))
-    sel = " ".join("lo" for _ in range(transfer.UNITS))
-    cm = " ".join(f"cm{unit}" for unit in range(transfer.UNITS))
-    cb = " ".join(f"cb{bit}" for bit in range(transfer.BITS))
-    tm = " ".join(f"tm{unit}" for unit in range(transfer.UNITS))
-    tb = " ".join(f"tb{bit}" for bit in range(transfer.BITS))
-    lines += ["", "* blocks, connected as in steer_dac",
-              "xbias iref fs4 lo lo lo lo lo vbn vcn iba ibr ibd vdda 0 bias_mirror",
-              f"xsrc vbn vcn {trims} lo {cm} {cb} outs dmpb vdda 0 source_array",
-              f"xswitch {tm} {tb} lo {sel} {cm} {cb} outs dmpm dmpb ibd vdda 0 switch_driver",
-              "xcasc outs dmpm dmpb iout drm drb outs dmpm dmpb lo iba ibr vdda vddh 0 cascode_bias",
-              "xsense drm drb vdump lo lo lo decision vdda vddh 0 cal_sense",
-              "xdload decision 0 0 logic logic decision_load sky130_fd_sc_hd__buf_2",
-              "cw_outs outs 0 5f", "cw_dmpm dmpm 0 5f", "cw_dmpb dmpb 0 5f", "cw_ibd ibd 0 10f",
-              "cw_drm drm 0 20f", "cw_drb drb 0 20f", "",
-              "* load: 1 kOhm parallel 5 pF to 2.0 V", "vsense iout load 0", "rload load ret 1k", "cload load ret 5p",
-              "vret ret 0 2.0", "", ".control", "set num_threads=1", "set numdgt=12",
+    lines += blocks() + ["", ".control", "set num_threads=1", "set numdgt=12",
               "option klu reltol=1e-6 abstol=1e-14 vntol=1e-8", f"echo \"# model output\" > {waveform}.txt"]
 
     # code 0, then full scale with the return at 2.0 and 2.9 V
@@ -298,6 +306,151 @@ def output_deck(env, waveform):
               "save v(iout) i(vsense)", "tran 0.1n 420n 0 0.5n",
               "let pin = -i(vsense)", f"wrdata {waveform}_wave.txt v(iout) pin",
               "echo \"model output: done\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# code sequence of the step-charge run, one code a 100 ns sample
+# A rising staircase held two samples a level gives the settled current of every segment, a falling one
+# gives the falling steps at the same levels, and a 1.09 MHz sine at a phase that no record of make sine
+# shares gives large steps in both directions at every level.
+PROBE_LEVELS = tuple(dynamics.KNOTS)
+PROBE_SINE = np.rint(511.5 + 511.5 * np.sin(2 * np.pi * 7 * np.arange(64) / 64 + 0.3)).astype(int)
+PROBE_LEAD = 3
+PROBE_HOLD = 2
+PERIOD_NS = 100.0
+PROBE_START_NS = 300.0
+DATA_LEAD_NS = 1.0
+DATA_PATH_CELLS = ("dfxtp_1", "dfxtp_2", "clkbuf_2", "clkbuf_4", "or3_1", "or2_1", "a21o_1",
+                   "buf_1", "o21a_1", "and2_1", "and3_1")
+SETTLED_NS = 20.0
+CHARGE_UNIT = LSB * PERIOD_NS * 1e-9
+RECORD_SUFFIX = {"sine": "_50k", "sine_234k": "_234k", "sine_1m": "_1m"}
+
+
+def probe_codes():
+    codes = [0] * PROBE_LEAD
+    for level in PROBE_LEVELS:
+        codes += [level] * PROBE_HOLD
+    codes += list(PROBE_LEVELS[-2::-1])
+    codes += [int(code) for code in PROBE_SINE]
+    return np.array(codes)
+
+
+SWITCH_INPUTS = [f"tm{unit}" for unit in range(transfer.UNITS)] + [f"tb{bit}" for bit in range(transfer.BITS)]
+EDGE_CODES = (0, 0, 0, 1023, 0, 1023)
+SWITCH_INPUT_F = 2e-15
+
+
+# data_path alone, its outputs stepped both ways, for the edges that reach the switches
+def edge_deck(env, results):
+    vdd = float(env["SIGNOFF_VDD"])
+    codes = np.array(EDGE_CODES)
+    stop = PROBE_START_NS + codes.size * PERIOD_NS
+    lines = [preamble("model edges: data_path outputs at the switch inputs, nominal devices", env, False,
+                      DATA_PATH_CELLS)]
+    lines += ["* supplies", "vlogic logic 0 {vdd}", ""]
+    lines += data_sources(codes, vdd) + clock() + ["", "* switch_driver's input gates"]
+    lines += [f"c{node} {node} 0 {SWITCH_INPUT_F:g}" for node in SWITCH_INPUTS]
+    lines += ["", ".control", "set num_threads=1", "option klu reltol=1e-4 abstol=1e-13 vntol=1e-7",
+              f"tran 0.01n {stop:g}n 0 0.2n", f"echo \"# model edges\" > {results}"]
+
+    # times of 20, 50 and 80 % of the supply on the first rising and falling edge of each output
+    # The flops power up in any state, so the search starts a period before the first rising code.
+    after = edge_times()[0] - PERIOD_NS * 1e-9
+    for node in SWITCH_INPUTS:
+        for direction in ("rise", "fall"):
+            for percent in (20, 50, 80):
+                name = f"{node}_{direction}{percent}"
+                lines += [f"meas tran {name} when v({node})={vdd * percent / 100:g} {direction}=1 td={after:g}",
+                          f"print {name} >> {results}"]
+    lines += ["echo \"model edges: done\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def data_sources(codes, vdd):
+    """PWL sources of D[9:0], each code set 1 ns before the falling clock edge two edges ahead of its sample."""
+    lines = []
+    for bit in range(10):
+        level = (codes >> bit) & 1
+        points = [(0.0, level[0])]
+        for index in np.flatnonzero(level[1:] != level[:-1]) + 1:
+            time = PROBE_START_NS + (index - 2) * PERIOD_NS + PERIOD_NS / 2 - DATA_LEAD_NS
+            points += [(time - 0.2, level[index - 1]), (time, level[index])]
+        words = " ".join(f"{time:g}n {vdd * value:g}" for time, value in points)
+        lines += code_pwl.wrap(f"vd{bit} d{bit}_src 0 pwl({words})")
+        lines.append(buffer(f"bd{bit}", f"d{bit}_src", f"d{bit}"))
+    return lines
+
+
+def clock():
+    """CLK through a kit clock buffer into data_path, rising at the start of every sample."""
+    return [f"vclk clk_src 0 pulse(0 {{vdd}} {PROBE_START_NS - 2 * PERIOD_NS:g}n 0.2n 0.2n "
+            f"{PERIOD_NS / 2 - 0.2:g}n {PERIOD_NS:g}n)",
+            "xbclk clk_src 0 0 logic logic clk sky130_fd_sc_hd__clkbuf_4",
+            "xdata d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk tm0 tm1 tm2 tm3 tm4 tm5 tm6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 logic 0 "
+            "data_path"]
+
+
+def edge_times(codes=EDGE_CODES):
+    """Clock edges that put the first rising and the first falling code on the switches."""
+    codes = np.array(codes)
+    first = [np.flatnonzero(np.diff(codes) > 0)[0] + 1, np.flatnonzero(np.diff(codes) < 0)[0] + 1]
+    return [(PROBE_START_NS + index * PERIOD_NS) * 1e-9 for index in first]
+
+
+def edge_figures(values, codes=EDGE_CODES):
+    """Mean delay from the clock edge to 50 % and mean 20-80 % time of the rising and of the falling edges.
+
+        delay = t(50 %) - t(clock edge that applies the code),   ramp = (t(80 %) - t(20 %)) / 0.6
+    """
+    rising, falling = edge_times(codes)
+    edges = {}
+    for direction, start in (("rise", rising), ("fall", falling)):
+        delays = np.array([values[f"{node}_{direction}50"] for node in SWITCH_INPUTS]) - start
+        ramps = np.array([values[f"{node}_{direction}80"] - values[f"{node}_{direction}20"] for node in SWITCH_INPUTS])
+        if direction == "fall":
+            ramps = -ramps
+        if np.any(delays <= 0) or np.any(delays >= PERIOD_NS * 1e-9 / 2) or np.any(ramps <= 0):
+            raise ValueError(f"a switch input's {direction} edge is not where its clock edge puts it")
+        edges[direction] = (delays.mean(), ramps.mean() / 0.6, np.ptp(delays))
+    return edges
+
+
+def switch_sources(codes, vdd, edges):
+    """PWL sources at the switch inputs with the edges of data_path's retiming flops."""
+    lines = []
+    for node, level in zip(SWITCH_INPUTS, [(codes >> transfer.BITS) > unit for unit in range(transfer.UNITS)]
+                           + [(codes >> bit) & 1 == 1 for bit in range(transfer.BITS)]):
+        points = [(0.0, level[0])]
+        for index in np.flatnonzero(level[1:] != level[:-1]) + 1:
+            delay, ramp, _ = edges["rise" if level[index] else "fall"]
+            middle = PROBE_START_NS * 1e-9 + index * PERIOD_NS * 1e-9 + delay
+            points += [(middle - ramp / 2, level[index - 1]), (middle + ramp / 2, level[index])]
+        words = " ".join(f"{time * 1e9:.4f}n {vdd * value:g}" for time, value in points)
+        lines += code_pwl.wrap(f"v{node} {node} 0 pwl({words})")
+    return lines
+
+
+# every analog block but data_path with nominal devices, the switch inputs stepped through the probe codes
+# The switch inputs get the edges of data_path's flops, because they set the charge of a step. data_path
+# itself would cost six times the simulation time.
+def step_deck(env, waveform, edges):
+    vdd = float(env["SIGNOFF_VDD"])
+    codes = probe_codes()
+    stop = PROBE_START_NS + codes.size * PERIOD_NS
+    lines = [preamble("model steps: step charge of the analog path into its load, nominal devices", env, False)]
+    lines += ["* supplies", "vdda vdda 0 {vdd}", "vddh vddh 0 {vddh}", "vdump vdump 0 {vddh}", "vlogic logic 0 {vdd}",
+              "iref vdda iref 10u", "rref vdda iref 100meg", "vhigh high_src 0 {vdd}", ""]
+    lines += [f"* {codes.size} codes, code k on the switches from the clock edge at {PROBE_START_NS:g} ns + k x "
+              f"{PERIOD_NS:g} ns"]
+    lines += switch_sources(codes, vdd, edges)
+    lines += ["", "* FSTRIM 16, trims at 8, normal operation",
+              buffer("bfs4", "high_src", "fs4"), buffer("blo", "0", "lo"), buffer("bhi", "high_src", "hi")]
+    lines += blocks() + ["", ".control", "set num_threads=1",
+                         "option klu reltol=1e-4 abstol=1e-13 vntol=1e-7",
+                         "save i(vsense)", f"tran 0.1n {stop:g}n 0 2n",
+                         "set numdgt=12", "let pin = -i(vsense)", f"wrdata {waveform} pin",
+                         "echo \"model steps: done\"", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -375,34 +528,106 @@ def output_figures(values, time, volts):
     return r_out, tau, tail
 
 
-def main():
-    env = environment()
-    corner, seed = env["SIGNOFF_CORNER"], env["SIGNOFF_SEED"]
+def step_figures(time, pin, codes):
+    """Settled segment currents from the rising staircase, and the step charge fitted to every sample.
 
-    # block runs
-    static = readout.read(simulate(env, "static", static_deck(env, "static.txt")))
-    cells = readout.read(simulate(env, "cells", cells_deck(env, "cells.txt")))
-    comparators = {}
+        I(c)      = I_keep + units on + binaries on,   from the settled ends of the staircase's holds
+        charge(k) = (pin(k) - I(c_k)) T
+    """
+    start, period = PROBE_START_NS * 1e-9, PERIOD_NS * 1e-9
+    averages = sine.period_values(time, pin, start, period, codes.size)
+    settled = sine.period_values(time, pin, start, period, codes.size, SETTLED_NS * 1e-9)
+
+    # settled current at the end of each level's hold
+    held = {}
+    for index in range(1, codes.size):
+        if codes[index] == codes[index - 1] and index >= PROBE_LEAD:
+            held[int(codes[index])] = settled[index]
+    missing = [level for level in PROBE_LEVELS if level not in held]
+    if missing:
+        raise ValueError(f"the probe holds no level {', '.join(map(str, missing))}")
+    keepalive = held[0]
+    binaries = [held[1 << bit] - keepalive for bit in range(transfer.BITS)]
+    edges = [transfer.UNIT_CODE * unit for unit in range(transfer.UNITS + 1)]
+    units = [held[high] - held[low] for low, high in zip(edges, edges[1:])]
+    if min(units + binaries + [keepalive]) <= 0:
+        raise ValueError("a segment carries no current in the step run")
+    currents = transfer.static_sum(units, binaries, keepalive)
+    superposition = (held[transfer.CODES - 1] - currents[-1]) / LSB
+
+    # charge of every step
+    charges = (averages - currents[codes]) * period
+    step_charge, residue = dynamics.fit(codes, charges)
+    return step_charge, residue / (LSB * period), superposition
+
+
+def predictions(curve, step_charge):
+    """SFDR of the averages and the two-tap residue of every record of make sine, for one static curve."""
+    figures = {}
+    for record in spectrum.RECORDS:
+        load = draws.record_averages(curve, step_charge, record)
+        residue = spectrum.residue(load, record.codes(), record.cycles)
+        figures[record.name] = (spectrum.sfdr(load, record.cycles, record.samples)[0], residue)
+    return figures
+
+
+def run_blocks(env):
+    """Every block run of the bench, in its run folder."""
+    simulate(env, "static", static_deck(env, "static.txt"))
+    simulate(env, "cells", cells_deck(env, "cells.txt"))
     for copy in range(COMPARATORS):
         name = f"comparator{copy}"
-        comparators.update(readout.read(simulate(env, name, comparator_deck(env, f"{name}.txt", copy))))
-    noise = readout.read(simulate(env, "noise", noise_deck(env, "noise.txt")), ("sense_a", "sense_b", "sense_noise"))
-    output_path = simulate(env, "output", output_deck(env, "output"))
-    output = readout.read(output_path, ("zero_a", "zero_v", "full_a", "full_v", "raise_a", "raise_v"))
-    time, (volts, _) = settling.read_waveform(output_path.with_name("output_wave.txt"))
+        simulate(env, name, comparator_deck(env, f"{name}.txt", copy))
+    simulate(env, "noise", noise_deck(env, "noise.txt"))
+    simulate(env, "output", output_deck(env, "output"))
+    edges = edge_figures(readout.read(simulate(env, "edges", edge_deck(env, "edges.txt"))))
+    simulate(env, "steps", step_deck(env, "steps_wave.txt", edges))
+
+
+def read_runs(folder):
+    """The model's parameters and block figures from the files of the block runs in a folder."""
+    folder = pathlib.Path(folder)
+    static = readout.read(folder / "static.txt")
+    cells = readout.read(folder / "cells.txt")
+    comparators = {}
+    for copy in range(COMPARATORS):
+        comparators.update(readout.read(folder / f"comparator{copy}.txt"))
+    noise = readout.read(folder / "noise.txt", ("sense_a", "sense_b", "sense_noise"))
+    output = readout.read(folder / "output.txt", ("zero_a", "zero_v", "full_a", "full_v", "raise_a", "raise_v"))
+    time, (volts, _) = settling.read_waveform(folder / "output_wave.txt")
+    edge_values = readout.read(folder / "edges.txt")
+    step_time, (step_pin,) = settling.read_waveform(folder / "steps_wave.txt", columns=1)
 
     units, binaries, extra, half, keepalive = static_figures(static)
     sigma, cell_mean = cell_sigma(cells)
     load_ohm, load_mismatch, offsets, resolution = comparator_figures(comparators)
     r_out, tau, tail = output_figures(output, time, volts)
     noise_v = noise_figure(noise)
+    edges = edge_figures(edge_values)
+    step_charge, step_residue, superposition = step_figures(step_time, step_pin, probe_codes())
 
     params = draws.Parameters(
         unit_codes=units, binaries=binaries, extra_lsb=extra, half_step=half, keepalive=keepalive,
-        r_out=r_out, v_ref=output["full_v"], tau_s=tau, tail_times_s=np.array(TAIL_NS) * 1e-9, tail_a=tail,
-        tail_full_scale_a=output["full_a"] - output["zero_a"], cell_sigma=sigma, load_ohm=load_ohm,
+        r_out=r_out, v_ref=output["full_v"], step_charge=step_charge, cell_sigma=sigma, load_ohm=load_ohm,
         load_mismatch_sigma=load_mismatch.std(ddof=1), offset_sigma_v=offsets.std(ddof=1), noise_v=noise_v,
-        load_mismatch_mean=load_mismatch.mean(), offset_mean_v=offsets.mean())
+        load_mismatch_mean=load_mismatch.mean(), offset_mean_v=offsets.mean()).check()
+    blocks = dict(cell_mean=cell_mean, load_mismatch=load_mismatch, offsets=offsets, resolution=resolution,
+                  tau=tau, tail=tail, edges=edges, step_residue=step_residue, superposition=superposition,
+                  output=output, time=time, volts=volts)
+    return params, blocks
+
+
+def main():
+    env = environment()
+    corner, seed = env["SIGNOFF_CORNER"], env["SIGNOFF_SEED"]
+    run_blocks(env)
+    params, blocks = read_runs(env["SIGNOFF_DIR"])
+    units, binaries, keepalive, sigma = params.unit_codes, params.binaries, params.keepalive, params.cell_sigma
+    load_ohm, load_mismatch, offsets = params.load_ohm, blocks["load_mismatch"], blocks["offsets"]
+    resolution, cell_mean, noise_v, r_out = blocks["resolution"], blocks["cell_mean"], params.noise_v, params.r_out
+    tau, tail, half = blocks["tau"], blocks["tail"], params.half_step
+    edges, step_charge = blocks["edges"], params.step_charge
+    step_residue, superposition = blocks["step_residue"], blocks["superposition"]
 
     # block figures
     trim_step = (units[:, 15] - units[:, 0]) / 15
@@ -426,6 +651,30 @@ def main():
     print(f"tau_ns = {tau * 1e9:.4f}")
     print(f"tail_40ns_lsb = {tail[TAIL_NS.index(40)] / LSB:.5f}")
 
+    # step charge
+    for direction, (delay, ramp, spread) in edges.items():
+        print(f"model: switch inputs {direction} at {delay * 1e12:.0f} ps after the clock edge "
+              f"({spread * 1e12:.0f} ps spread over the {len(SWITCH_INPUTS)} inputs), ramp {ramp * 1e12:.0f} ps")
+    knots = ", ".join(f"{knot}: {rise / CHARGE_UNIT:+.3f} {fall / CHARGE_UNIT:+.3f}"
+                      for knot, rise, fall in zip(step_charge.knots, step_charge.rise, step_charge.fall))
+    print(f"model: step charge H_rise H_fall at each knot in LSB x 100 ns, {knots}")
+    print(f"model: step run, superposition at full scale {superposition:+.4f} LSB, fit leaves "
+          f"{np.sqrt(np.mean(step_residue ** 2)):.4f} LSB rms and {np.max(np.abs(step_residue)):.4f} LSB at worst "
+          f"of a sample average over {step_residue.size} steps")
+    print(f"step_fit_rms_lsb = {np.sqrt(np.mean(step_residue ** 2)):.5f}")
+
+    # nominal records of make sine
+    nominal = draws.curve(params, units, calibration.preset_trims(transfer.UNITS), binaries, keepalive)
+    for record in spectrum.RECORDS:
+        sfdr, residue = predictions(nominal, step_charge)[record.name]
+        levels = ", ".join(f"{harmonic}: {level:.1f}" for harmonic, level in residue.levels_dbc.items())
+        print(f"model: nominal {record.name}, SFDR {sfdr:.2f} dBc of the averages, residue {residue.rms_lsb:.4f} LSB "
+              f"rms, harmonics in dBc {levels}")
+        suffix = RECORD_SUFFIX[record.name]
+        print(f"sfdr_nominal{suffix}_dbc = {sfdr:.3f}")
+        print(f"residue{suffix}_rms_lsb = {residue.rms_lsb:.5f}")
+        print(f"residue{suffix}_dbc = {residue.dbc:.3f}")
+
     # mismatch draws
     print(f"model: {draws.DRAWS} draws at {corner}, seed {seed}", flush=True)
     result = draws.run(params, draws.generator(corner, seed))
@@ -436,8 +685,12 @@ def main():
     for name, worst in figures.items():
         print(f"model: {name} median {np.median(worst):.4f} LSB, worst draw {worst.max():.4f} LSB")
         print(f"{name}_p99_lsb = {np.percentile(worst, 99):.4f}")
-    print(f"model: sfdr median {np.median(result.sfdr_db):.2f} dBc, worst draw {result.sfdr_db.min():.2f} dBc")
-    print(f"sfdr_p1_dbc = {np.percentile(result.sfdr_db, 1):.3f}")
+    for record in spectrum.RECORDS:
+        sfdr = result.sfdr_db[record.name]
+        print(f"model: {record.name} SFDR median {np.median(sfdr):.2f} dBc, worst draw {sfdr.min():.2f} dBc")
+    print(f"sfdr_p1_dbc = {np.percentile(result.sfdr_db['sine'], 1):.3f}")
+    print(f"sfdr_234k_dbc = {np.percentile(result.sfdr_db['sine_234k'], 1):.3f}")
+    print(f"sfdr_1m_dbc = {np.percentile(result.sfdr_db['sine_1m'], 1):.3f}")
     print(f"trim_mean_code = {result.trims.mean():.4f}")
     return 0
 

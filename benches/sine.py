@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Spectrum and dynamic error of the transistor sine
 import argparse
-import dataclasses
 import os
 import pathlib
 import subprocess
@@ -15,11 +14,11 @@ sys.path.append(str(ROOT / "benches"))
 
 import sine_deck  # noqa: E402
 from model import spectrum  # noqa: E402
+from model.spectrum import HARMONICS, Residue, harmonic_at, harmonic_bin, residue, sfdr, spur_bins  # noqa: E402,F401
 
 RECORD_START_NS = sine_deck.RECORD_START
 PERIOD_NS = sine_deck.PERIOD
 SETTLED_NS = 20.0
-HARMONICS = range(2, 8)
 
 # Settled codes further than this from the applied codes mean that the windows miss the record.
 ALIGNMENT_LSB = 4.0
@@ -83,108 +82,6 @@ def average_codes(record, codes):
     if not gain > 0:
         raise ValueError("the current does not rise with the code")
     return (record - offset) / gain, gain
-
-
-def spur_bins(samples, fundamental_bin):
-    """Bins 1 to samples/2 - 1 without the fundamental. DC and the bin at half the sample rate are left out."""
-    if not 0 < fundamental_bin < samples // 2:
-        raise ValueError(f"bin {fundamental_bin} is not a tone of a {samples}-sample record")
-    return [index for index in range(1, samples // 2) if index != fundamental_bin]
-
-
-def harmonic_bin(harmonic, fundamental_bin, samples):
-    """Bin that harmonic h of a tone in bin m falls in, folded about half the sample rate: h m mod N, or N less it."""
-    folded = harmonic * fundamental_bin % samples
-    return min(folded, samples - folded)
-
-
-def harmonic_at(index, fundamental_bin, samples):
-    """Lowest harmonic from 2 that falls in a bin, or None."""
-    return next((harmonic for harmonic in range(2, samples + 1)
-                 if harmonic_bin(harmonic, fundamental_bin, samples) == index), None)
-
-
-def sfdr(record, fundamental_bin=1, samples=spectrum.SAMPLES):
-    """SFDR in dBc of a coherent record, and the bin of its largest spur.
-
-        SFDR = 20 log10(|X(m)| / max |X(k)|),   k = 1 .. N/2 - 1, k != m
-    """
-    record = np.asarray(record, dtype=float)
-    if record.ndim != 1 or record.size != samples:
-        raise ValueError(f"the record holds {record.size} samples, not {samples}")
-    bins = spur_bins(samples, fundamental_bin)
-    magnitude = np.abs(np.fft.rfft(record))
-    spurs = magnitude[bins]
-    worst = int(np.argmax(spurs))
-    if not magnitude[fundamental_bin] > 0 or not magnitude[fundamental_bin] > spurs[worst]:
-        raise ValueError("the fundamental is not the largest tone of the record")
-    return 20 * np.log10(magnitude[fundamental_bin] / spurs[worst]), bins[worst]
-
-
-@dataclasses.dataclass(frozen=True)
-class Residue:
-    current_tap: float
-    previous_tap: float
-    offset: float
-    lsb: float
-    error: np.ndarray
-    rms_lsb: float
-    levels_dbc: dict
-    harmonic: int
-    dbc: float
-
-
-def residue(average, codes, fundamental_bin):
-    """Period averages less their best two-tap linear response to the codes, over a periodic record.
-
-        avg(k) = a code(k) + b code(k-1) + c + r(k),   code(-1) = code(N-1), a, b, c by least squares
-        LSB    = a + b
-        rms    = sqrt(mean r(k)^2) / LSB
-        dBc    = max over h = 2 .. 7 of 20 log10(|R(h m)| / |AVG(m)|),   bins folded about N/2
-
-    A delay and a pole that settle within a sample are linear in the codes and leave r at zero, so r holds
-    what depends nonlinearly on the code or on the step.
-    """
-    average, codes = np.asarray(average, dtype=float), np.asarray(codes, dtype=float)
-    if average.ndim != 1 or average.shape != codes.shape:
-        raise ValueError(f"{average.size} values for {codes.size} codes")
-    if not np.all(np.isfinite(average)):
-        raise ValueError("the record holds a value that is not finite")
-    samples = average.size
-    if not 0 < fundamental_bin < samples // 2:
-        raise ValueError(f"bin {fundamental_bin} is not a tone of a {samples}-sample record")
-    bins = {harmonic: harmonic_bin(harmonic, fundamental_bin, samples) for harmonic in HARMONICS}
-    for harmonic, index in bins.items():
-        if index in (0, fundamental_bin, samples // 2):
-            raise ValueError(f"harmonic {harmonic} of bin {fundamental_bin} falls in bin {index} of a {samples}-sample "
-                             "record, so the record cannot show it")
-
-    # fit the two taps and the offset
-    design = np.column_stack([codes, np.roll(codes, 1), np.ones(samples)])
-    taps, _, rank, _ = np.linalg.lstsq(design, average, rcond=None)
-    if rank < 3:
-        raise ValueError("the codes do not fix two taps and an offset")
-    current_tap, previous_tap, offset = (float(tap) for tap in taps)
-    lsb = current_tap + previous_tap
-    if not lsb > 0:
-        raise ValueError(f"the current does not rise with the code (a + b = {lsb:.4g}), so the codes do not "
-                         "belong to this record or run in the other order")
-
-    # check the alignment
-    # Two taps fit any phase of a sine, so a record a sample early or late still fits, but only with the
-    # previous code weighing about as much as the whole step. A settled response leaves it a small part.
-    if not abs(previous_tap) < lsb / 2:
-        raise ValueError(f"the previous code weighs {previous_tap / lsb:.3g} of the step (a = {current_tap:.4g}, "
-                         f"b = {previous_tap:.4g}), so the record is misaligned with its codes")
-    error = average - design @ taps
-
-    # harmonics of the residue against the averages' fundamental
-    fundamental = np.abs(np.fft.rfft(average))[fundamental_bin]
-    magnitude = np.abs(np.fft.rfft(error))
-    levels = {harmonic: 20 * np.log10(max(magnitude[index], 1e-300) / fundamental) for harmonic, index in bins.items()}
-    worst = max(levels, key=levels.get)
-    return Residue(current_tap, previous_tap, offset, lsb, error, float(np.sqrt(np.mean(error ** 2)) / lsb),
-                   levels, worst, levels[worst])
 
 
 def level_dbc(record, fundamental_bin=1, reference=None):

@@ -27,16 +27,8 @@ STEP_CEILING = 2.0
 
 
 @dataclasses.dataclass(frozen=True)
-class Record:
+class Record(spectrum.Record):
     """A coherent sine of `cycles` periods in `samples` codes, run by the bench of the same name."""
-
-    name: str
-    samples: int
-    cycles: int
-
-    @property
-    def frequency_hz(self):
-        return self.cycles * spectrum.SAMPLE_RATE / self.samples
 
     @property
     def deck(self):
@@ -50,9 +42,6 @@ class Record:
     def stop_ns(self):
         return RECORD_START + self.samples * PERIOD
 
-    def codes(self):
-        return spectrum.sine_codes(self.samples, cycles=self.cycles)
-
     def equation(self):
         turns = "" if self.cycles == 1 else f"{self.cycles} "
         return f"round(511.5 + 511.5 sin(2 pi {turns}n / {self.samples}))"
@@ -62,9 +51,7 @@ class Record:
         return f"{periods} of a {frequency(self.frequency_hz)} full-scale sine in {self.samples} samples"
 
 
-RECORDS = {record.name: record for record in (Record("sine", 200, 1),
-                                              Record("sine_234k", 128, 3),
-                                              Record("sine_1m", 128, 13))}
+RECORDS = {record.name: Record(record.name, record.samples, record.cycles) for record in spectrum.RECORDS}
 
 
 def frequency(hertz):

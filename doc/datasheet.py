@@ -19,11 +19,15 @@ ROWS = [
     ("dnl_untrimmed", "DNL before trim, 99th percentile", "every trim at code 8", "model", "model"),
     ("inl_untrimmed", "INL before trim, 99th percentile", "every trim at code 8", "model", "model"),
     ("sfdr_56", "SFDR, 1st percentile", "50 kHz full-scale sine, 10 MS/s", "model", "model"),
+    ("sfdr_234k", "SFDR, 1st percentile", "234.4 kHz full-scale sine, 10 MS/s", "model", "model"),
+    ("sfdr_1m", "SFDR, 1st percentile", "1.016 MHz full-scale sine, 10 MS/s", "model", "model"),
     ("main_typ", "Full-scale error before calibration", "FSTRIM 16, clocked at 10 MS/s", "function",
      "output path extracted"),
     ("main", "Endpoint INL at 16 codes before calibration", "nominal devices", "function", "output path extracted"),
     ("agreement", "Model against transistors, settled current at 16 codes", "same mismatch draw", "agreement",
      "output path extracted"),
+    ("dynamic_agreement", "Model against transistors, average load current over a code period",
+     "same mismatch draw, 33 codes, steps both ways", "agreement", "output path extracted"),
     ("calibration", "Calibrated code of unit 0 against the model", "steer_cal co-simulated, unit 0 skewed by 1 LSB",
      "calibration", "output path extracted"),
     ("fs_shift", "Full-scale shift", "IOUT 1.1 to 2.9 V", "compliance", "output path extracted"),
@@ -128,39 +132,32 @@ def write_table(datasheet, text):
     pathlib.Path(datasheet).write_text(f"{head}{START}\n{text}\n{END}{tail}")
 
 
-def model_parameters(folder, corner="tt"):
-    """The model's parameters, rebuilt from the files of one finished run of the model bench."""
+def model_bench():
     import importlib.util
-
-    import numpy as np
-
-    from model import draws, readout, settling
 
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    folder = pathlib.Path(folder)
-    static = readout.read(folder / "static.txt")
-    cells = readout.read(folder / "cells.txt")
-    comparators = readout.read(folder / "comparators.txt")
-    output = readout.read(folder / "output.txt", ("zero_a", "zero_v", "full_a", "full_v", "raise_a", "raise_v"))
-    time, (volts, _) = settling.read_waveform(folder / "output_wave.txt")
-
-    units, binaries, extra, half, keepalive = bench.static_figures(static)
-    sigma, _ = bench.cell_sigma(cells)
-    load_ohm, load_mismatch, offsets, _ = bench.comparator_figures(comparators)
-    r_out, tau, tail = bench.output_figures(output, time, volts)
-    params = draws.Parameters(
-        unit_codes=units, binaries=binaries, extra_lsb=extra, half_step=half, keepalive=keepalive,
-        r_out=r_out, v_ref=output["full_v"], tau_s=tau, tail_times_s=np.array(bench.TAIL_NS) * 1e-9,
-        tail_a=tail, tail_full_scale_a=output["full_a"] - output["zero_a"], cell_sigma=sigma,
-        load_ohm=load_ohm, load_mismatch_sigma=load_mismatch.std(ddof=1),
-        offset_sigma_v=offsets.std(ddof=1), noise_v=bench.SENSE_NOISE_MV_RMS[corner] * 1e-3,
-        load_mismatch_mean=load_mismatch.mean(), offset_mean_v=offsets.mean())
-    return params.check(), (time, volts, output)
+    return bench
 
 
-def plot_all(values_path, model_run, folder):
+def model_parameters(folder):
+    """The model's parameters and block figures, rebuilt from the files of one finished run of the model bench."""
+    return model_bench().read_runs(folder)
+
+
+def sine_figures(sine_runs, record, corner):
+    """SFDR of the averages that benches/sine.py printed for one record of make sine, or None if not run."""
+    log = pathlib.Path(sine_runs) / record / corner / "post.log"
+    if not log.exists():
+        return None
+    for line in log.read_text().splitlines():
+        if line.startswith("sfdr_average_dbc = "):
+            return float(line.split("=")[1])
+    raise ValueError(f"{log} holds no sfdr_average_dbc")
+
+
+def plot_all(values_path, model_run, folder, sine_runs):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -169,7 +166,8 @@ def plot_all(values_path, model_run, folder):
 
     from model import calibration, draws, transfer
 
-    params, (time, volts, output) = model_parameters(model_run)
+    params, blocks = model_parameters(model_run)
+    time, volts, output = blocks["time"], blocks["volts"], blocks["output"]
     size = (5.0, 3.0)
 
     # draw one calibrated part
@@ -230,19 +228,52 @@ def plot_all(values_path, model_run, folder):
     plt.close(figure)
 
     print("datasheet: full-scale step", flush=True)
-    band = 0.5 * transfer.LOAD_OHM * 250e-9
+    lsb = (output["full_a"] - output["zero_a"]) / 1023
     figure, axis = plt.subplots(figsize=size)
-    window = (time > 0) & (time < 400e-9)
-    axis.plot(time[window] * 1e9, volts[window], lw=1)
-    axis.axhline(output["full_v"] + band, lw=0.5, color="r")
-    axis.axhline(output["full_v"] - band, lw=0.5, color="r")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("IOUT (V)")
-    axis.set_title(f"Full-scale steps into 1 kOhm and 5 pF, tau {params.tau_s * 1e9:.2f} ns, model bench at tt",
-                   fontsize=8)
+    for start, stop, settled, label in ((10.2e-9, 210e-9, output["full_v"], "rising"),
+                                        (210.2e-9, 420e-9, output["zero_v"], "falling")):
+        window = (time >= start) & (time <= stop)
+        error = -(volts[window] - settled) / transfer.LOAD_OHM / lsb
+        axis.plot((time[window] - start) * 1e9, error, lw=1, label=label)
+    for level in (0.5, -0.5):
+        axis.axhline(level, lw=0.6, color="r")
+    axis.set_ylim(-3, 3)
+    axis.set_xlim(0, 200)
+    axis.set_xlabel("time after the step (ns)")
+    axis.set_ylabel("error against settled value (LSB)")
+    axis.legend(fontsize=7)
+    axis.set_title("Full-scale steps into 1 kOhm and 5 pF, model bench at tt; red 0.5 LSB", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(folder / "datasheet_step.png", dpi=100)
+    plt.close(figure)
+
+    print("datasheet: SFDR against frequency", flush=True)
+    from model import spectrum
+
+    runs = pathlib.Path(model_run).parent
+    figure, axis = plt.subplots(figsize=size)
+    megahertz = [record.frequency_hz / 1e6 for record in spectrum.RECORDS]
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        corner_params, _ = model_parameters(runs / f"{corner}_sample_1")
+        corner_result = draws.run(corner_params, draws.generator(corner, 1))
+        median = [np.median(corner_result.sfdr_db[record.name]) for record in spectrum.RECORDS]
+        first = [np.percentile(corner_result.sfdr_db[record.name], 1) for record in spectrum.RECORDS]
+        axis.plot(megahertz, median, "-", color=colour, lw=1, label=f"{corner} model median")
+        axis.plot(megahertz, first, "--", color=colour, lw=1, label=f"{corner} model 1st percentile")
+        points = [(mhz, sine_figures(sine_runs, record.name, corner)) for mhz, record in zip(megahertz, spectrum.RECORDS)]
+        points = [(mhz, value) for mhz, value in points if value is not None]
+        if points:
+            axis.plot(*zip(*points), "o", color=colour, ms=4, label=f"{corner} transistors, nominal")
+    axis.axhline(60, color="r", lw=0.8)
+    axis.set_xscale("log")
+    axis.set_xlabel("sine frequency (MHz), 10 MS/s")
+    axis.set_ylabel("SFDR of the sample averages (dBc)")
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title("Full-scale sine, model over 1,000 draws and make sine; red 60 dBc", fontsize=8)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(folder / "datasheet_sfdr.png", dpi=100)
     plt.close(figure)
 
 
@@ -252,6 +283,8 @@ def main(arguments):
     parser.add_argument("--array-values", default="build/signoff/array/spec/values.csv")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     parser.add_argument("--model-run", default="build/signoff/steer/spec/model/tt_sample_1")
+    parser.add_argument("--sine-runs", default="build/sine/tt_ss_cold_ff_hot/spec",
+                        help="run folders of make sine, for the transistor points of the SFDR plot")
     parser.add_argument("--no-plots", action="store_true")
     options = parser.parse_args(arguments)
 
@@ -265,7 +298,7 @@ def main(arguments):
 
     if not options.no_plots:
         print(f"datasheet: plots from the model run in {options.model_run}", flush=True)
-        plot_all(options.values, options.model_run, ROOT / "doc")
+        plot_all(options.values, options.model_run, ROOT / "doc", options.sine_runs)
     return 0
 
 

@@ -8,7 +8,7 @@ import hashlib
 
 import numpy as np
 
-from model import calibration, spectrum, transfer
+from model import calibration, dynamics, spectrum, transfer
 
 DRAWS = 1000
 UNIT_CELLS = 126
@@ -28,10 +28,7 @@ class Parameters:
     keepalive: float                # A
     r_out: float                    # ohm, at full scale
     v_ref: float                    # V, output voltage of the full-scale measurement
-    tau_s: float
-    tail_times_s: np.ndarray
-    tail_a: np.ndarray              # A, after a falling full-scale step
-    tail_full_scale_a: float
+    step_charge: dynamics.StepCharge
     cell_sigma: float               # relative
     load_ohm: float
     load_mismatch_sigma: float      # relative
@@ -48,7 +45,7 @@ class Parameters:
                              f"got {self.unit_codes.shape}")
         if self.binaries.shape != (transfer.BITS,):
             raise ValueError(f"binaries must hold {transfer.BITS} currents")
-        for name in ("r_out", "tau_s", "load_ohm", "tail_full_scale_a"):
+        for name in ("r_out", "load_ohm"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive, got {getattr(self, name)}")
         for name in ("cell_sigma", "load_mismatch_sigma", "offset_sigma_v", "noise_v"):
@@ -95,13 +92,25 @@ def curve(params, units_by_code, trims, binaries, keepalive):
     return transfer.with_output_resistance(sums, params.r_out, params.v_ref)
 
 
+def record_averages(currents, step_charge, record):
+    """Mean load current of each sample of a record, for every curve on the first axes."""
+    _, load = dynamics.averages(currents, record.codes(), step_charge, transfer.LOAD_TAU_S, 1 / spectrum.SAMPLE_RATE)
+    return load
+
+
+def record_sfdr(currents, step_charge):
+    """{record name: SFDR of the sample averages} for every curve on the first axes."""
+    return {record.name: spectrum.sfdr_of_records(record_averages(currents, step_charge, record), record.cycles)
+            for record in spectrum.RECORDS}
+
+
 @dataclasses.dataclass
 class Result:
     dnl: np.ndarray
     inl: np.ndarray
     dnl_untrimmed: np.ndarray
     inl_untrimmed: np.ndarray
-    sfdr_db: np.ndarray
+    sfdr_db: dict                   # record name: SFDR of each draw
     trims: np.ndarray
 
 
@@ -110,7 +119,6 @@ def run(params, rng, count=DRAWS):
     units, binaries, extra, half, keep = draw_segments(params, rng, count)
     loads = params.load_mismatch_mean + params.load_mismatch_sigma * rng.standard_normal(count)
     offsets = params.offset_mean_v + params.offset_sigma_v * rng.standard_normal(count)
-    codes = spectrum.sine_codes()
     preset = calibration.preset_trims(transfer.UNITS)
 
     trims = np.zeros((count, transfer.UNITS), dtype=int)
@@ -126,7 +134,5 @@ def run(params, rng, count=DRAWS):
 
     dnl, inl = transfer.linearity(trimmed)
     dnl_u, inl_u = transfer.linearity(untrimmed)
-    magnitudes = spectrum.output_spectrum(trimmed[:, codes], params.tau_s, params.tail_times_s, params.tail_a,
-                                          params.tail_full_scale_a)
     return Result(transfer.worst(dnl), transfer.worst(inl), transfer.worst(dnl_u), transfer.worst(inl_u),
-                  spectrum.sfdr_db(magnitudes), trims)
+                  record_sfdr(trimmed, params.step_charge), trims)

@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import transfer
+from model import dynamics, transfer
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -127,14 +127,92 @@ def test_agreement_with_a_missing_current_fails(tmp_path, capsys):
     assert "current22" in capsys.readouterr().err
 
 
-def test_agreement_reads_its_file_back(tmp_path, capsys):
+def write_wave(path, averages, periods=None):
+    # load current held at each period's average, as wrdata writes it: time and value, twice a period
+    periods = deck.periods() if periods is None else periods
+    rows = [(0.0, averages[0])]
+    for (start, stop), value in zip(periods, averages):
+        rows += [(start * 1e-9 + 1e-12, value), (stop * 1e-9 - 1e-12, value)]
+    rows.append((periods[-1][1] * 1e-9 + 2e-9, averages[-1]))
+    path.write_text("".join(f" {time:.12e} {value:.12e}\n" for time, value in rows))
+
+
+def charge_of(rise, fall):
+    # H of rise and fall LSB x 100 ns at full scale, straight in the code
+    knots = np.array(dynamics.KNOTS, dtype=float) / 1023
+    return dynamics.StepCharge(rise * LSB * 100e-9 * knots, fall * LSB * 100e-9 * knots)
+
+
+def model_loads(charge, errors_lsb=None):
+    # the model's period averages of the whole sequence, with errors in LSB added at some periods
+    currents = transfer.static_sum(UNITS, BINARIES, KEEP)
+    _, load = dynamics.averages(currents, deck.SEQUENCE, charge, transfer.LOAD_TAU_S, deck.PERIOD * 1e-9,
+                                periodic=False)
+    step = (currents[-1] - currents[0]) / 1023
+    for index, error in (errors_lsb or {}).items():
+        load[index] += error * step
+    return load
+
+
+def test_agreement_reads_its_files_back(tmp_path, capsys, monkeypatch):
     values = agreement_values({511: 0.05})
     path = tmp_path / "agreement.txt"
     path.write_text("".join(f"{name} = {float(value)!r}\n" for name, value in values.items()))
+    charge = charge_of(3.0, 4.0)
+    write_wave(tmp_path / "agreement_wave.txt", model_loads(charge, {len(deck.CODES) + 3: -0.3}))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(agreement, "model_step_charge", lambda folder, vdd: charge)
     assert agreement.main(["agreement", str(path)]) == 0
     output = capsys.readouterr().out
     assert "worst_code = 511" in output
-    assert float(output.split("max_error_lsb = ")[1]) == pytest.approx(0.05, abs=1e-4)
+    assert float(output.split("max_error_lsb = ")[1].split()[0]) == pytest.approx(0.05, abs=1e-4)
+    assert float(output.split("dynamic_error_lsb = ")[1].split()[0]) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_agreement_without_its_waveform_fails(tmp_path, capsys, monkeypatch):
+    values = agreement_values()
+    path = tmp_path / "agreement.txt"
+    path.write_text("".join(f"{name} = {float(value)!r}\n" for name, value in values.items()))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(agreement, "model_step_charge", lambda folder, vdd: charge_of(3.0, 4.0))
+    assert agreement.main(["agreement", str(path)]) == 1
+    assert "agreement_wave.txt" in capsys.readouterr().err
+
+
+# the period averages against the model
+
+def test_model_with_the_same_step_charge_agrees_exactly():
+    charge = charge_of(3.0, 4.0)
+    dynamic, still = agreement.dynamic_errors(model_loads(charge), (KEEP, BINARIES, UNITS), LSB * 1.0005, charge)
+    assert np.abs(dynamic).max() < 1e-9
+    # a fall of 1022 codes returns 4 x 1022 / 1023 LSB x 100 ns over a 140 ns period
+    fall = deck.SEQUENCE.index(1, len(deck.CODES))
+    previous = deck.SEQUENCE[fall - 1]
+    assert still[fall] * 1.0005 == pytest.approx(4.0 * (previous - 1) / 1023 / 1.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("errors", [{25: 0.2, 28: -0.35}, {25: -0.35, 28: 0.2}])
+def test_worst_period_and_sign_in_either_order(errors):
+    charge = charge_of(1.0, 1.5)
+    step = (transfer.static_sum(UNITS, BINARIES, KEEP)[-1] - transfer.static_sum(UNITS, BINARIES, KEEP)[0]) / 1023
+    dynamic, _ = agreement.dynamic_errors(model_loads(charge, errors), (KEEP, BINARIES, UNITS), step, charge)
+    worst = int(np.argmax(np.abs(dynamic)))
+    assert worst == min(errors, key=errors.get)
+    assert dynamic[worst] == pytest.approx(-0.35, abs=1e-9)
+
+
+def test_wrong_number_of_periods_fails():
+    with pytest.raises(ValueError, match="period averages"):
+        agreement.dynamic_errors(np.zeros(5), (KEEP, BINARIES, UNITS), LSB, charge_of(1.0, 1.0))
+
+
+def test_run_header_is_what_precedes_the_netlist(tmp_path):
+    run = tmp_path / "run.sp"
+    run.write_text("* run at tt\n.param vdd=1.8\n.include cells.spice\n.subckt x a\n.ends\n")
+    assert agreement.run_header(run) == "* run at tt\n.param vdd=1.8\n"
+    run.write_text("* run at tt\n.include other.spice\n")
+    with pytest.raises(ValueError, match="netlist"):
+        agreement.run_header(run)
 
 
 # the deck

@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import calibration, draws, readout, settling, spectrum, transfer
+from model import calibration, draws, dynamics, readout, settling, spectrum, transfer
 
 CASES = pathlib.Path(__file__).parent / "cases"
 LSB = 250e-9
@@ -158,38 +158,31 @@ def test_ideal_ten_bit_sine_gives_the_sfdr_of_quantisation():
     ideal = transfer.static_sum(np.full(7, 128 * LSB), LSB * 2.0 ** np.arange(7), 0.0)
     codes = spectrum.sine_codes()
     assert codes.min() == 0 and codes.max() == 1023
-    sfdr = spectrum.sfdr_db(spectrum.output_spectrum(ideal[codes], 5e-9))
+    sfdr = spectrum.sfdr_of_records(ideal[codes], 1)
     print(f"ideal 10-bit sine: SFDR {sfdr:.2f} dBc")
-    assert 70 < sfdr < 76
+    assert sfdr == pytest.approx(72.77, abs=0.01)
 
 
-def test_known_third_harmonic_sets_the_sfdr():
+def test_known_third_harmonic_sets_the_sfdr_of_each_record():
     phase = 2 * np.pi * np.arange(spectrum.SAMPLES) / spectrum.SAMPLES
-    currents = 128e-6 + 100e-6 * (np.sin(phase) + 1e-3 * np.sin(3 * phase))
-    sfdr = spectrum.sfdr_db(spectrum.output_spectrum(currents, 5e-9))
-    print(f"third harmonic at -60 dBc: SFDR {sfdr:.3f} dBc")
-    assert sfdr == pytest.approx(60.0, abs=0.02)
+    records = np.stack([128e-6 + 100e-6 * (np.sin(phase) + level * np.sin(3 * phase)) for level in (1e-3, 1e-2)])
+    sfdr = spectrum.sfdr_of_records(records, 1)
+    print(f"third harmonic at -60 and -40 dBc: SFDR {sfdr[0]:.3f} and {sfdr[1]:.3f} dBc")
+    assert sfdr == pytest.approx([60.0, 40.0], abs=0.01)
 
 
 @pytest.mark.parametrize("spurs", [(1e-3, 3e-3), (3e-3, 1e-3)])
 def test_sfdr_takes_the_larger_spur_in_either_order(spurs):
-    phase = 2 * np.pi * np.arange(spectrum.SAMPLES) / spectrum.SAMPLES
+    phase = 2 * np.pi * 13 * np.arange(128) / 128
     currents = 100e-6 * (np.sin(phase) + spurs[0] * np.sin(2 * phase) + spurs[1] * np.sin(5 * phase))
-    sfdr = spectrum.sfdr_db(spectrum.output_spectrum(currents, 5e-9))
+    sfdr = spectrum.sfdr_of_records(currents, 13)
     assert sfdr == pytest.approx(-20 * math.log10(3e-3), abs=0.02)
 
 
-def test_falling_step_tail_adds_even_harmonics():
-    phase = 2 * np.pi * np.arange(spectrum.SAMPLES) / spectrum.SAMPLES
-    currents = 128e-6 + 127e-6 * np.sin(phase)
-    times = np.array([10e-9, 40e-9, 80e-9])
-    tail = np.array([1e-6, 0.3e-6, 0.1e-6])
-    clean = spectrum.output_spectrum(currents, 5e-9)
-    tailed = spectrum.output_spectrum(currents, 5e-9, times, tail, 255e-6)
-    assert clean[2] / clean[1] < 1e-9
-    assert tailed[2] / tailed[1] > 1e-5
-    with pytest.raises(ValueError):
-        spectrum.tail_kernel(times[::-1], tail, 255e-6, 100, 1e-9)
+def test_records_of_make_sine():
+    assert [(record.name, record.samples, record.cycles) for record in spectrum.RECORDS] == [
+        ("sine", 200, 1), ("sine_234k", 128, 3), ("sine_1m", 128, 13)]
+    assert spectrum.RECORDS[2].frequency_hz == pytest.approx(1.015625e6)
 
 
 # deck results
@@ -267,14 +260,19 @@ def test_waveform_reads_back(tmp_path):
 
 # mismatch draws
 
+def charge_of(rise, fall):
+    # H of rise and fall LSB x 100 ns at full scale, straight in the code
+    knots = np.array(dynamics.KNOTS, dtype=float) / 1023
+    return dynamics.StepCharge(rise * LSB * 100e-9 * knots, fall * LSB * 100e-9 * knots)
+
+
 def parameters(**changes):
     trim = np.array([0.23, 0.46, 1.0, 2.0]) * LSB
     bits = (np.arange(16)[:, None] >> np.arange(4)) & 1
     unit = 126 * LSB + bits @ trim
     values = dict(
         unit_codes=np.tile(unit, (7, 1)), binaries=LSB * 2.0 ** np.arange(7), extra_lsb=LSB, half_step=0.115 * LSB,
-        keepalive=0.23 * LSB, r_out=3e8, v_ref=1.744, tau_s=5.2e-9, tail_times_s=np.array([10e-9, 40e-9]),
-        tail_a=np.array([100e-9, 20e-9]), tail_full_scale_a=255.75e-6, cell_sigma=0.011, load_ohm=LOAD,
+        keepalive=0.23 * LSB, r_out=3e8, v_ref=1.744, step_charge=charge_of(0.5, 0.7), cell_sigma=0.011, load_ohm=LOAD,
         load_mismatch_sigma=0.0012, offset_sigma_v=1.8e-3, noise_v=0.31e-3)
     values.update(changes)
     return draws.Parameters(**values)
@@ -302,9 +300,10 @@ def test_draws_with_mismatch_trim_better_than_preset():
     result = draws.run(parameters(), draws.generator("tt", 1), count=200)
     trimmed, untrimmed = np.percentile(result.dnl, 99), np.percentile(result.dnl_untrimmed, 99)
     print(f"200 draws: DNL p99 {trimmed:.3f} trimmed, {untrimmed:.3f} preset; SFDR p1 "
-          f"{np.percentile(result.sfdr_db, 1):.1f} dBc")
+          f"{np.percentile(result.sfdr_db['sine'], 1):.1f} dBc")
     assert trimmed < untrimmed
-    assert 55 < np.percentile(result.sfdr_db, 1) < 80
+    for record in spectrum.RECORDS:
+        assert 55 < np.percentile(result.sfdr_db[record.name], 1) < 80
 
 
 def test_generator_depends_on_corner_and_seed():

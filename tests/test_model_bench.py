@@ -5,6 +5,8 @@ import pathlib
 import numpy as np
 import pytest
 
+from model import dynamics, transfer
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LSB = 250e-9
 
@@ -164,3 +166,98 @@ def test_bench_without_its_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(RuntimeError, match="SIGNOFF_DIR"):
         bench.environment()
+
+
+# edges at the switch inputs
+
+def edge_values(rise_ps=740.0, rise_ramp_ps=120.0, fall_ps=710.0, fall_ramp_ps=60.0):
+    # 20, 50 and 80 % crossings of linear edges, each input on the clock edges of the first rising and
+    # falling codes
+    rising, falling = bench.edge_times()
+    values = {}
+    for node in bench.SWITCH_INPUTS:
+        for direction, start, delay, ramp, sign in (("rise", rising, rise_ps, rise_ramp_ps, 1),
+                                                    ("fall", falling, fall_ps, fall_ramp_ps, -1)):
+            for percent in (20, 50, 80):
+                offset = (percent - 50) / 100 * ramp * sign
+                values[f"{node}_{direction}{percent}"] = start + (delay + offset) * 1e-12
+    return values
+
+
+def test_edges_of_known_crossings():
+    edges = bench.edge_figures(edge_values())
+    assert edges["rise"][0] == pytest.approx(740e-12, abs=1e-15)
+    assert edges["rise"][1] == pytest.approx(120e-12, abs=1e-15)
+    assert edges["fall"][0] == pytest.approx(710e-12, abs=1e-15)
+    assert edges["fall"][1] == pytest.approx(60e-12, abs=1e-15)
+    assert bench.edge_times() == pytest.approx([600e-9, 700e-9])
+
+
+def test_edge_before_its_clock_or_backwards_fails():
+    with pytest.raises(ValueError, match="rise"):
+        bench.edge_figures(edge_values(rise_ps=-50.0))
+    with pytest.raises(ValueError, match="fall"):
+        bench.edge_figures(edge_values(fall_ramp_ps=-60.0))
+    values = edge_values()
+    del values["tb6_fall80"]
+    with pytest.raises(KeyError):
+        bench.edge_figures(values)
+
+
+def test_switch_sources_put_each_edge_on_its_sample():
+    codes = np.array([0, 0, 128, 1, 1])
+    lines = " ".join(bench.switch_sources(codes, 1.8, {"rise": (0.7e-9, 0.2e-9, 0.0), "fall": (0.6e-9, 0.1e-9, 0.0)}))
+    start = bench.PROBE_START_NS
+    # unit 0 rises at sample 2 and falls at sample 3, bit 0 rises at sample 3
+    assert f"vtm0 tm0 0 pwl(0.0000n 0 {start + 200.6:.4f}n 0 {start + 200.8:.4f}n 1.8 {start + 300.55:.4f}n 1.8 " \
+           f"{start + 300.65:.4f}n 0)" in lines
+    assert f"vtb0 tb0 0 pwl(0.0000n 0 {start + 300.6:.4f}n 0 {start + 300.8:.4f}n 1.8)" in lines
+
+
+# step charge from the probe run
+
+def probe_waveform(charge):
+    # IOUT current of the probe held at each code's settled value, with the step charge of each sample
+    # spread evenly over its first 10 ns
+    codes = bench.probe_codes()
+    currents = transfer.static_sum(np.full(7, 128 * LSB), LSB * 2.0 ** np.arange(7), 0.23 * LSB)
+    previous, present = dynamics.steps(codes, periodic=False)
+    extra = charge.charge(previous, present) / 10e-9
+    period = bench.PERIOD_NS * 1e-9
+    times, values = [0.0], [currents[0]]
+    for index, code in enumerate(codes):
+        begin = bench.PROBE_START_NS * 1e-9 + index * period
+        for offset, value in ((1e-12, currents[code] + extra[index]), (10e-9 - 1e-12, currents[code] + extra[index]),
+                              (10e-9 + 1e-12, currents[code]), (period - 1e-12, currents[code])):
+            times.append(begin + offset)
+            values.append(value)
+    times.append(bench.PROBE_START_NS * 1e-9 + codes.size * period + 1e-9)
+    values.append(currents[codes[-1]])
+    return np.array(times), np.array(values)
+
+
+def test_probe_crosses_every_knot_both_ways():
+    codes = bench.probe_codes()
+    previous, present = dynamics.steps(codes, periodic=False)
+    matrix = dynamics.design(previous, present)
+    assert np.linalg.matrix_rank(matrix) == matrix.shape[1]
+
+
+def test_step_charge_of_a_known_waveform():
+    knots = np.array(dynamics.KNOTS, dtype=float)
+    unit = LSB * 100e-9
+    truth = dynamics.StepCharge(unit * 12 * np.sqrt(knots / 1023), unit * 13 * np.sqrt(knots / 1023))
+    times, values = probe_waveform(truth)
+    charge, residue, superposition = bench.step_figures(times, values, bench.probe_codes())
+    assert charge.rise == pytest.approx(truth.rise, rel=5e-3)
+    assert charge.fall == pytest.approx(truth.fall, rel=5e-3)
+    assert np.abs(residue).max() < 0.01
+    assert superposition == pytest.approx(0.0, abs=0.01)
+
+
+def test_step_run_without_a_hold_fails():
+    times, values = probe_waveform(dynamics.StepCharge(np.zeros(16), np.zeros(16)))
+    codes = bench.probe_codes().copy()
+    codes[codes == 64] = 65
+    with pytest.raises(ValueError, match="no level 64"):
+        bench.step_figures(times, values, codes)
