@@ -20,8 +20,9 @@ BIT_CODES = [1 << bit for bit in range(BITS)]
 UNIT_CODES = [UNIT_CODE * (unit + 1) for unit in range(UNITS)]
 CODES = sorted(set(ROW_CODES + BIT_CODES + UNIT_CODES))
 
-# codes after the rising part, for the step charge: large steps both ways at both ends of the range
-DYNAMIC_CODES = [922, 339, 1, 86, 660, 1023, 387, 0, 116, 512]
+# codes after the rising part, for the step charge: samples 22 to 33 of the 1.016 MHz record of make sine,
+# which fall and rise through the whole range in steps of up to 321 codes
+DYNAMIC_CODES = [1021, 950, 707, 387, 116, 1, 86, 339, 660, 922, 1023, 922]
 SEQUENCE = CODES + DYNAMIC_CODES
 
 # timing in ns

@@ -27,7 +27,7 @@ ROWS = [
     ("agreement", "Model against transistors, settled current at 16 codes", "same mismatch draw", "agreement",
      "output path extracted"),
     ("dynamic_agreement", "Model against transistors, average load current over a code period",
-     "same mismatch draw, 33 codes, steps both ways", "agreement", "output path extracted"),
+     "same mismatch draw, 35 codes, steps both ways", "agreement", "output path extracted"),
     ("calibration", "Calibrated code of unit 0 against the model", "steer_cal co-simulated, unit 0 skewed by 1 LSB",
      "calibration", "output path extracted"),
     ("fs_shift", "Full-scale shift", "IOUT 1.1 to 2.9 V", "compliance", "output path extracted"),

@@ -224,13 +224,19 @@ Review of the finished specification
      - moderate
      - The model bench runs its own .noise at its corner.
      - The model bench's log.
-     - not yet: the table is still in benches/model.py; it follows with the model's dynamics
+     - covered: the model bench's noise deck builds the calibration state from the blocks and reads 0.317,
+       0.300 and 0.348 mV rms at tt, ss_cold and ff_hot, the sense_noise bench's figures to the last printed
+       digit; the table is gone
    * - T5
      - The model's comparator offset sigma from six copies reads about half the comparator_offset row.
      - minor
      - At least 30 copies, or the cause shown by a run.
      - The model bench; a recorded model run.
-     - not yet: follows with the model's dynamics
+     - covered: six copies were too few to pin a sigma, and samples 1 and 2 drew the same devices at every
+       corner (doc/failures/model-comparator-offset.md). The bench now runs 30 copies, each in its own deck with
+       its own seed, and reads 1.59/1.52, 1.50/1.40 and 1.78/1.76 mV (samples 1/2) against the row's 1.76, 1.57
+       and 2.06 mV. A model run with the row's sigma moved dnl_p99 by at most 0.0012 LSB and inl_p99 by -0.008
+       to +0.012 LSB
    * - T6
      - The README said that signoff labels rows "on the schematic" although their netlists hold the extracted
        array.
@@ -242,10 +248,12 @@ Review of the finished specification
      - The transition charge of the moving drains took the transistor sine to 63.3 dBc at tt (60.7 at ff_hot),
        and the model has no term for it.
      - serious
-     - The circuit fix of T1; the model's term follows.
-     - ``make sine`` (doc/sine.rst); the model's dynamic figure.
-     - partly: the transistor sine gives 72.79, 72.87 and 72.92 dBc at tt, ss_cold and ff_hot from the period averages; the
-       model's term is not built yet
+     - The circuit fix of T1; the model carries the step charge of its own block runs (model/dynamics.py).
+     - ``make sine`` (doc/sine.rst); rows ``sfdr_234k``, ``sfdr_1m`` and ``dynamic_agreement``.
+     - covered: the transistor sine gives 72.79, 72.87 and 72.92 dBc at tt, ss_cold and ff_hot from the period
+       averages. The model's step charge comes from its block runs at each corner, and its SFDR of the averages
+       lies within 0.41 dB of make sine at 50 kHz, 234.4 kHz and 1.016 MHz at every corner. In CI the agreement
+       bench holds the model's period averages against the transistors' (row ``dynamic_agreement``)
 
 Review of the plan after the specification
 ------------------------------------------
@@ -309,8 +317,7 @@ Review of the plan after the specification
 Review after the held drains
 ----------------------------
 
-Drawing the output path answers H1, H3 and H5 of this review. H2 and H4 are cases for the model's dynamics above
-50 kHz, which is not built yet.
+Drawing the output path answers H1, H3 and H5 of this review, and the model's step charge answers H2 and H4.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +340,18 @@ Drawing the output path answers H1, H3 and H5 of this review. H2 and H4 are case
      - covered: with matplotlib, klayout and pytest removed from the machine's python3, ``.ci/run`` on a clean
        clone of commit 56a112c with an empty HOME installed them from requirements.txt, passed 268 tests and
        ended every configuration with SIGNOFF PASS
+   * - H2
+     - A 50 kHz record of 200 samples sits at its quantisation limit at every corner, so it cannot tell a model
+       with no dynamic term from a good one, while bioimpedance spectroscopy excites up to about 1 MHz, where a
+       sample carries steps of up to 350 LSB.
+     - serious
+     - Coherent records at 234.4 kHz and 1.016 MHz with the residue beyond a two-tap linear response, and a
+       model with a step charge from its own block runs, held to them.
+     - ``make sine`` at every corner (doc/sine.rst); the model bench's ``residue_1m_dbc``; tests/test_sine.py and
+       tests/test_dynamics.py.
+     - covered except one figure: the model's largest residue harmonic lies within 1.0 dB of make sine at
+       1.016 MHz at every corner and at 234.4 kHz at tt and ff_hot, and 5.0 dB low at 234.4 kHz and ss_cold
+       after three recorded attempts (open in signoff/pending)
    * - H3
      - Drawing spends margins that are already small: settling 55.0 ns at ss_cold against 60 ns, outs_cap
        0.142 pF against 0.15 pF with 35 fF of estimated OUTS wiring.
@@ -344,6 +363,16 @@ Drawing the output path answers H1, H3 and H5 of this review. H2 and H4 are case
        0.110, 0.121 and 0.102 pF and settling 42.0, 56.4 and 39.5 ns at tt, ss_cold and ff_hot. Settling
        lost 1.9 ns at ss_cold to the zero resistors that the drawn array's wiring made necessary
        (doc/failures/cascode_bias-array-wiring-phase.md)
+   * - H4
+     - After a falling full-scale step IOUT stays about 0.4 LSB off from 100 ns for about 0.5 us at ff_hot,
+       while the keep-alive recharges OUTS.
+     - minor
+     - None in the circuit; the model's falling charge H_fall carries the part of the tail in the sample of each
+       step.
+     - The model against the records of H2.
+     - covered: at ff_hot the model's residue lies within 0.3 dB of make sine at 234.4 kHz and 0.1 dB at
+       1.016 MHz. What of the tail lands in later samples is left out, and the fit of the step run leaves
+       0.036 LSB rms at ff_hot
    * - H5
      - The locked rows phase_margin and gain_margin named the replica loop, which is gone.
      - minor

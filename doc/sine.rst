@@ -2,8 +2,7 @@ Transistor sine
 ===============
 
 The sine benches play coherent full-scale sines at 10 MS/s through the whole circuit, at 50 kHz, 234.4 kHz and
-1.016 MHz, and give their SFDR. They check the model's SFDR rows against the transistors, because the model has
-no term for the charge that a segment's switch common node moves when the segment changes sides. Each record
+1.016 MHz, and give their SFDR. They check the model's SFDR rows and its step charge against the transistors. Each record
 also gives the circuit's own dynamic error, the part of the sample averages that no delay and no pole can
 explain, which stays visible below the quantisation limit of the record. At 1 MHz a sample holds a step of up to
 321 LSB, so the settling pole, the falling-step tail on OUTS, the switch gates' feed-through and the loops' slew
@@ -408,3 +407,142 @@ two-tap fit does. At 1.016 MHz and tt it reads 0.176 LSB rms with its largest ha
 0.160 LSB and -72.7 dBc on the schematics' output path (the run of commit 71b7f98 above), and ss_cold is the worst
 corner at 0.235 LSB and -69.6 dBc. The residue grows with frequency at every corner, from under 0.09 LSB at
 50 kHz to 0.18 to 0.24 LSB at 1.016 MHz, which is the dynamic error that the model's transition term must carry.
+
+The model against the records
+-----------------------------
+
+The model predicts each record from the step charge of its own block runs (model/dynamics.py). The model
+bench drives every analog block but data_path with nominal devices through 114 codes at 10 MS/s: a rising
+staircase through the knots 0, 1, 2, 4 to 64, then 128 to 896 in steps of 128, and 1023, each level held two
+samples, the same staircase falling one sample a level, and 64 samples of a 1.09 MHz sine at a phase that no
+record shares. The switch inputs get the delay and slope of data_path's retiming flops, which a short run of
+data_path alone measures at the bench's corner (doc/failures/model-switch-drive.md). From the mean IOUT
+current of each sample less the settled current of its code, the bench fits two charges, piecewise linear in
+the code between the knots, one for rising and one for falling steps:
+
+::
+
+   Q(a -> b) = -(H_rise(b) - H_rise(a))       rising step
+             = -(H_fall(b) - H_fall(a))       falling step
+   pin(k)    = I(c_k) + Q(c_{k-1} -> c_k) / T
+   load(k)   = pin(k) - (tau_load / T) (I(c_k) - I(c_{k-1})),   tau_load = 1 kOhm x 5 pF
+
+A segment of w codes that switches on at code c therefore takes about H_rise'(c) w from IOUT, and gives back
+H_fall'(c) w when it switches off. The slope is steepest near code 0, where the output cascode carries little
+current, and H_fall exceeds H_rise, because the falling step recovers more slowly. The charge holds the switch
+gates' feed-through, the drain_hold loops' response and the part of the falling-step tail that lands in the
+sample of the step. The fit leaves 0.034, 0.077 and 0.036 LSB rms of a sample average at tt, ss_cold and ff_hot.
+
+The bench then takes the nominal static curve of its static run with every trim at 8, forms the load averages of
+each record, and measures them as benches/sine.py measures the transistors. The table compares them with the
+runs of commit d0742d4 above. The model's figures come from the model bench at sample 1 of each corner, made at
+commit fb7cf43 with ``signoff sim signoff/steer.toml model --corner CORNER --samples 2``. They have nominal
+devices, so they do not depend on the seed, and the clean-clone CI run gives the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Corner
+     - SFDR, averages, model
+     - SFDR, averages, transistors
+     - Residue, model
+     - Residue, transistors
+     - Model less transistors
+   * - sine (50 kHz)
+     - tt
+     - 73.05 dBc
+     - 72.79 dBc
+     - -96.4 dBc, 0.026 LSB
+     - -92.9 dBc, 0.036 LSB
+     - SFDR +0.25 dB
+   * - sine (50 kHz)
+     - ss_cold
+     - 72.83 dBc
+     - 72.90 dBc
+     - -92.5 dBc, 0.028 LSB
+     - -82.1 dBc, 0.087 LSB
+     - SFDR -0.07 dB
+   * - sine (50 kHz)
+     - ff_hot
+     - 73.30 dBc
+     - 72.89 dBc
+     - -93.8 dBc, 0.031 LSB
+     - -92.5 dBc, 0.037 LSB
+     - SFDR +0.41 dB
+   * - sine_234k
+     - tt
+     - 70.73 dBc
+     - 70.80 dBc
+     - -83.6 dBc, 0.080 LSB
+     - -82.5 dBc, 0.080 LSB
+     - SFDR -0.07 dB, residue -1.0 dB
+   * - sine_234k
+     - ss_cold
+     - 70.83 dBc
+     - 70.91 dBc
+     - -80.2 dBc, 0.090 LSB
+     - -75.3 dBc, 0.126 LSB
+     - SFDR -0.08 dB, residue -5.0 dB (missed)
+   * - sine_234k
+     - ff_hot
+     - 70.69 dBc
+     - 70.74 dBc
+     - -82.7 dBc, 0.090 LSB
+     - -82.4 dBc, 0.089 LSB
+     - SFDR -0.05 dB, residue -0.3 dB
+   * - sine_1m
+     - tt
+     - 71.24 dBc
+     - 71.36 dBc
+     - -72.0 dBc, 0.174 LSB
+     - -72.1 dBc, 0.176 LSB
+     - SFDR -0.12 dB, residue +0.1 dB
+   * - sine_1m
+     - ss_cold
+     - 68.99 dBc
+     - 69.31 dBc
+     - -69.2 dBc, 0.219 LSB
+     - -69.6 dBc, 0.235 LSB
+     - SFDR -0.33 dB, residue +0.3 dB
+   * - sine_1m
+     - ff_hot
+     - 70.58 dBc
+     - 70.70 dBc
+     - -70.6 dBc, 0.195 LSB
+     - -70.7 dBc, 0.195 LSB
+     - SFDR -0.12 dB, residue +0.1 dB
+
+The residue columns give the largest of harmonics 2 to 7 and the rms. The model bench prints the 1.016 MHz
+residue as ``model.residue_1m_dbc`` and the others under the names of the table in benches/model.py. The SFDR of
+the averages is within 0.41 dB at every record and corner, and the largest harmonic of the residue within 1.0 dB
+at 234.4 kHz and 1.016 MHz, except at 234.4 kHz and ss_cold, where the model reads 5.0 dB low. Only the
+residues at 234.4 kHz and 1.016 MHz are held to 2 dB, so the 50 kHz residue, which sits near the record's
+quantisation limit, is given for reference.
+
+At ss_cold the transistors' averages carry an error of about 0.1 LSB rms that follows the sine's direction even at
+50 kHz, where each step holds at most 16 codes, while their settled values hold only 0.011 LSB rms. The model's
+charge is a difference of two level functions and has no term that stays finite as the step shrinks, so it
+gives none of this. Three attempts at the 234.4 kHz residue at ss_cold are recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model
+     - Residue at 234.4 kHz, ss_cold
+   * - 1
+     - level functions fitted to a run that drove the switch inputs through kit buffers
+     - not usable: the block run itself read -71.8 dBc against -75.3 dBc, and -65.4 dBc at 1.016 MHz against -69.6 dBc
+   * - 2
+     - level functions fitted to a run with data_path's edges (the model as built)
+     - -80.2 dBc; the same block run driven through the record itself reads -77.4 dBc, so 2.1 dB of the miss
+       lies in the edges
+   * - 3
+     - attempt 2 plus a charge that depends on the size of the step (knots at 0, 8, 32, 64, 96, 160, 300 and 1023
+       codes), a spill of each step into the next two samples, or counts of the switches that turn on and off
+     - -77.5 to -81.1 dBc depending on the knots, while the same terms moved ff_hot at 234.4 kHz by up to 3 dB
+       the wrong way; not adopted
+
+The runs of attempts 1 and 3 were made outside the project from the netlists of the model bench's run folders,
+with nominal devices. The row stays open in signoff/pending with its best figure, 5.0 dB outside the 2 dB.

@@ -121,7 +121,7 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 
 ## Typical curves
 
-The table and the plots are written by `python3 doc/datasheet.py` (it needs matplotlib), from the values of the last sign-off run and from the model at tt with the block figures that the model bench measured for its first seed in that run.
+The table and the plots are written by `python3 doc/datasheet.py` (it needs matplotlib), from the values of the last sign-off run and from the model at tt with the block figures that the model bench measured for its first seed in that run (the SFDR plot uses every corner).
 
 ![Transfer curve](datasheet_transfer.png)
 
@@ -129,7 +129,11 @@ The table and the plots are written by `python3 doc/datasheet.py` (it needs matp
 
 ![Calibrated DNL and INL over 1,000 draws](datasheet_histogram.png)
 
-![Full-scale step into 1 kOhm and 5 pF](datasheet_step.png)
+![Error of full-scale steps into 1 kOhm and 5 pF against the settled value](datasheet_step.png)
+
+The SFDR plot holds, at each corner, the model's median and first percentile over 1,000 draws (from the model bench's first seed at that corner) and the transistor points of `make sine` (nominal devices, the run of doc/sine.rst). The SFDR is taken from the mean load current of each 100 ns sample, as the sine benches take it.
+
+![SFDR of full-scale sines against frequency](datasheet_sfdr.png)
 
 The transistor spectrum below is not written by the script. It is the tt record of `make sine` (one period of the 50 kHz full-scale sine through the whole circuit, nominal devices, 72.79 dBc from the period averages), from the run recorded in doc/sine.rst.
 
