@@ -94,7 +94,7 @@ def dynamic_errors(averages, segment_figures, step, step_charge, sequence=None):
     if averages.shape != (len(sequence),):
         raise ValueError(f"{averages.size} period averages for {len(sequence)} codes")
     currents = transfer.static_sum(segment_figures[2], segment_figures[1], segment_figures[0])
-    period = agreement_deck.PERIOD * 1e-9
+    period = np.array([stop - start for start, stop in agreement_deck.periods()])[:len(sequence)] * 1e-9
     still = dynamics.StepCharge(np.zeros(len(step_charge.knots)), np.zeros(len(step_charge.knots)), step_charge.knots)
     errors = []
     for charge in (step_charge, still):

@@ -25,54 +25,56 @@ vret ret 0 2.0
 * clock, rising edges at 40 ns + k x 140 ns, stopped after the edge that applies the last code
 * The data edges come 1 ns before the clock's falling edges, so the simulator steps through one
 * burst for both, but the two sets of breakpoints never coincide.
-vclk rclk 0 pulse(0 {vdd} 40n 0.2n 0.2n 69.8n 140n 37)
+vclk rclk clock_fast pulse(0 {vdd} 40n 0.2n 0.2n 69.8n 140n 26)
+* then 12 edges 100 ns apart for the codes that step both ways, from a second source in series
+vclk_fast clock_fast 0 pulse(0 {vdd} 3640n 0.2n 0.2n 49.8n 100n 12)
 
 * 23 codes in rising order, then 12 that step both ways, one a period
-* Code k is taken at 180 ns + k x 140 ns and reaches the switches at 320 ns + k x 140 ns.
+* Code k of the rising part is taken at 180 ns + k x 140 ns and reaches the switches at 320 ns + k x 140 ns.
 * Every step of the rising part rises, so no reading carries the falling-step tail of OUTS.
 vd0 rd0 0 pwl(0n 0 248.8n 0 249n {vdd} 388.8n {vdd} 389n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0 1508.8n
 + 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd}
 + 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n
-+ 0 3188.8n 0 3189n {vdd} 3468.8n {vdd} 3469n 0 3608.8n 0 3609n {vdd} 3888.8n {vdd} 3889n 0 4028.8n 0 4029n
-+ {vdd} 4168.8n {vdd} 4169n 0 4308.8n 0 4309n {vdd} 4448.8n {vdd} 4449n 0 4728.8n 0 4729n {vdd} 4868.8n {vdd}
-+ 4869n 0)
++ 0 3188.8n 0 3189n {vdd} 3468.8n {vdd} 3469n 0 3588.8n 0 3589n {vdd} 3788.8n {vdd} 3789n 0 3888.8n 0 3889n
++ {vdd} 3988.8n {vdd} 3989n 0 4088.8n 0 4089n {vdd} 4188.8n {vdd} 4189n 0 4388.8n 0 4389n {vdd} 4488.8n {vdd}
++ 4489n 0)
 vd1 rd1 0 pwl(0n 0 388.8n 0 389n {vdd} 528.8n {vdd} 529n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0 1508.8n
 + 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd}
 + 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n
-+ 0 3048.8n 0 3049n {vdd} 3328.8n {vdd} 3329n 0 3468.8n 0 3469n {vdd} 3888.8n {vdd} 3889n 0 4168.8n 0 4169n
-+ {vdd} 4448.8n {vdd} 4449n 0 4588.8n 0 4589n {vdd})
++ 0 3048.8n 0 3049n {vdd} 3328.8n {vdd} 3329n 0 3468.8n 0 3469n {vdd} 3788.8n {vdd} 3789n 0 3988.8n 0 3989n
++ {vdd} 4188.8n {vdd} 4189n 0 4288.8n 0 4289n {vdd})
 vd2 rd2 0 pwl(0n 0 528.8n 0 529n {vdd} 668.8n {vdd} 669n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0 1508.8n
 + 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd}
 + 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n
-+ 0 3048.8n 0 3049n {vdd} 3608.8n {vdd} 3609n 0 3888.8n 0 3889n {vdd} 4028.8n {vdd} 4029n 0 4168.8n 0 4169n
-+ {vdd} 4308.8n {vdd} 4309n 0 4448.8n 0 4449n {vdd} 4588.8n {vdd} 4589n 0 4728.8n 0 4729n {vdd} 4868.8n {vdd}
-+ 4869n 0)
++ 0 3048.8n 0 3049n {vdd} 3588.8n {vdd} 3589n 0 3788.8n 0 3789n {vdd} 3888.8n {vdd} 3889n 0 3988.8n 0 3989n
++ {vdd} 4088.8n {vdd} 4089n 0 4188.8n 0 4189n {vdd} 4288.8n {vdd} 4289n 0 4388.8n 0 4389n {vdd} 4488.8n {vdd}
++ 4489n 0)
 vd3 rd3 0 pwl(0n 0 668.8n 0 669n {vdd} 808.8n {vdd} 809n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0 1508.8n
 + 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd}
 + 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n
-+ 0 3048.8n 0 3049n {vdd} 3468.8n {vdd} 3469n 0 4588.8n 0 4589n {vdd})
++ 0 3048.8n 0 3049n {vdd} 3468.8n {vdd} 3469n 0 4288.8n 0 4289n {vdd})
 vd4 rd4 0 pwl(0n 0 808.8n 0 809n {vdd} 948.8n {vdd} 949n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0 1508.8n
 + 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd}
 + 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n
-+ 0 3048.8n 0 3049n {vdd} 3608.8n {vdd} 3609n 0 3888.8n 0 3889n {vdd} 4028.8n {vdd} 4029n 0 4168.8n 0 4169n
++ 0 3048.8n 0 3049n {vdd} 3588.8n {vdd} 3589n 0 3788.8n 0 3789n {vdd} 3888.8n {vdd} 3889n 0 3988.8n 0 3989n
 + {vdd})
 vd5 rd5 0 pwl(0n 0 948.8n 0 949n {vdd} 1088.8n {vdd} 1089n 0 1228.8n 0 1229n {vdd} 1368.8n {vdd} 1369n 0
 + 1508.8n 0 1509n {vdd} 1648.8n {vdd} 1649n 0 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n
 + {vdd} 2208.8n {vdd} 2209n 0 2348.8n 0 2349n {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd}
-+ 2769n 0 3048.8n 0 3049n {vdd} 3608.8n {vdd} 3609n 0 3888.8n 0 3889n {vdd} 4028.8n {vdd} 4029n 0 4728.8n 0
-+ 4729n {vdd} 4868.8n {vdd} 4869n 0)
++ 2769n 0 3048.8n 0 3049n {vdd} 3588.8n {vdd} 3589n 0 3788.8n 0 3789n {vdd} 3888.8n {vdd} 3889n 0 4388.8n 0
++ 4389n {vdd} 4488.8n {vdd} 4489n 0)
 vd6 rd6 0 pwl(0n 0 1088.8n 0 1089n {vdd} 1368.8n {vdd} 1369n 0 1508.8n 0 1509n {vdd} 1648.8n {vdd} 1649n 0
 + 1788.8n 0 1789n {vdd} 1928.8n {vdd} 1929n 0 2068.8n 0 2069n {vdd} 2208.8n {vdd} 2209n 0 2348.8n 0 2349n
 + {vdd} 2488.8n {vdd} 2489n 0 2628.8n 0 2629n {vdd} 2768.8n {vdd} 2769n 0 3048.8n 0 3049n {vdd} 3468.8n {vdd}
-+ 3469n 0 3608.8n 0 3609n {vdd} 3748.8n {vdd} 3749n 0 3888.8n 0 3889n {vdd} 4028.8n {vdd} 4029n 0 4168.8n 0
-+ 4169n {vdd} 4448.8n {vdd} 4449n 0 4728.8n 0 4729n {vdd} 4868.8n {vdd} 4869n 0)
++ 3469n 0 3588.8n 0 3589n {vdd} 3688.8n {vdd} 3689n 0 3788.8n 0 3789n {vdd} 3888.8n {vdd} 3889n 0 3988.8n 0
++ 3989n {vdd} 4188.8n {vdd} 4189n 0 4388.8n 0 4389n {vdd} 4488.8n {vdd} 4489n 0)
 vd7 rd7 0 pwl(0n 0 1368.8n 0 1369n {vdd} 1648.8n {vdd} 1649n 0 1928.8n 0 1929n {vdd} 2208.8n {vdd} 2209n 0
-+ 2488.8n 0 2489n {vdd} 2768.8n {vdd} 2769n 0 2908.8n 0 2909n {vdd} 3888.8n {vdd} 3889n 0 4448.8n 0 4449n
++ 2488.8n 0 2489n {vdd} 2768.8n {vdd} 2769n 0 2908.8n 0 2909n {vdd} 3788.8n {vdd} 3789n 0 4188.8n 0 4189n
 + {vdd})
-vd8 rd8 0 pwl(0n 0 1648.8n 0 1649n {vdd} 2208.8n {vdd} 2209n 0 2768.8n 0 2769n {vdd} 3608.8n {vdd} 3609n 0
-+ 3748.8n 0 3749n {vdd} 3888.8n {vdd} 3889n 0 4308.8n 0 4309n {vdd} 4448.8n {vdd} 4449n 0 4588.8n 0 4589n
+vd8 rd8 0 pwl(0n 0 1648.8n 0 1649n {vdd} 2208.8n {vdd} 2209n 0 2768.8n 0 2769n {vdd} 3588.8n {vdd} 3589n 0
++ 3688.8n 0 3689n {vdd} 3788.8n {vdd} 3789n 0 4088.8n 0 4089n {vdd} 4188.8n {vdd} 4189n 0 4288.8n 0 4289n
 + {vdd})
-vd9 rd9 0 pwl(0n 0 2208.8n 0 2209n {vdd} 3748.8n {vdd} 3749n 0 4448.8n 0 4449n {vdd})
+vd9 rd9 0 pwl(0n 0 2208.8n 0 2209n {vdd} 3688.8n {vdd} 3689n 0 4188.8n 0 4189n {vdd})
 
 * window marks
 * A source on a node of its own puts a breakpoint at both ends of every reading window, so that each
@@ -91,7 +93,7 @@ option klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
 save v(iout) v(ret)
 * The sources put a breakpoint at every clock and data edge, so the step ceiling only has to follow
 * the settling between them.
-tran 0.1n 5222n 0 10n
+tran 0.1n 4742n 0 2n
 set numdgt=12
 echo "# agreement" > agreement.txt
 

@@ -30,20 +30,26 @@ SEQUENCE = CODES + DYNAMIC_CODES
 # next one, because the row that judges the bias recovery holds IOUT to 0.1 LSB from 100 ns on.
 PERIOD = 140.0
 WINDOW = (100.0, 138.0)
+
+# The codes after the rising part come at 10 MS/s, the rate of the sines that the model predicts.
+DYNAMIC_PERIOD = 100.0
 FIRST_EDGE = 40.0
 EDGE = 0.2
 DATA_LEAD = 1.0
 
 # step ceiling in ns
-# Most time steps follow the edges, so a higher ceiling saves little. At tt with mismatch off, 10 ns
-# moved every code by under 0.004 LSB against 2 ns and saved a sixth of the CPU time. 20 ns moved
-# codes by up to 0.008 LSB for a few percent more.
-STEP_CEILING = 10.0
+# The static readings need no more than 10 ns, which moved every code by under 0.004 LSB against 2 ns at tt
+# with mismatch off. The period averages of the codes that step both ways do: at ss_cold with mismatch off,
+# 10 ns read them up to 0.5 LSB away from 2 ns, whose averages of the same codes agree with make sine's.
+STEP_CEILING = 2.0
 
 
 def clock_edge(index):
-    """Rising edge `index` of CLK, in ns."""
-    return FIRST_EDGE + index * PERIOD
+    """Rising edge `index` of CLK, in ns: 140 ns apart until the last rising code's period ends, then 100 ns."""
+    last = len(CODES) + 2
+    if index <= last:
+        return FIRST_EDGE + index * PERIOD
+    return FIRST_EDGE + last * PERIOD + (index - last) * DYNAMIC_PERIOD
 
 
 def arrival(index):
@@ -70,10 +76,14 @@ def periods():
     return [(arrival(index), arrival(index + 1)) for index in range(len(SEQUENCE))]
 
 
+def data_changes():
+    """Time at which each code is set on D, 1 ns before the falling clock edge ahead of the edge that samples it."""
+    return [clock_edge(index) + (clock_edge(index + 1) - clock_edge(index)) / 2 - DATA_LEAD
+            for index in range(len(SEQUENCE))]
+
+
 def bit_sources():
-    # Code 0 holds until 1 ns before the falling clock edge after edge 1, and each later code for a period.
-    start = clock_edge(0) + PERIOD / 2 - DATA_LEAD
-    return code_pwl.bit_sources(SEQUENCE, start_ns=start, period_ns=PERIOD, edge_ns=EDGE)
+    return code_pwl.bit_sources(SEQUENCE, start_ns=0.0, period_ns=PERIOD, edge_ns=EDGE, times_ns=data_changes())
 
 
 def number(value):
@@ -96,6 +106,8 @@ def deck(step_ceiling=STEP_CEILING):
     last_start, last_stop = windows()[len(CODES) - 1]
     stop = periods()[-1][1] + 2
     high = PERIOD / 2 - EDGE
+    static_edges = len(CODES) + 3
+    dynamic_edges = count + 3 - static_edges
     lines = [
         "agreement: load current at the codes of the row and at codes that isolate each segment",
         "* Written by benches/agreement_deck.py; change the script and run it again rather than editing this deck.",
@@ -103,12 +115,15 @@ def deck(step_ceiling=STEP_CEILING):
         f"* clock, rising edges at {number(FIRST_EDGE)} ns + k x {number(PERIOD)} ns, stopped after the edge that applies the last code",
         f"* The data edges come {number(DATA_LEAD)} ns before the clock's falling edges, so the simulator steps through one",
         "* burst for both, but the two sets of breakpoints never coincide.",
-        f"vclk rclk 0 pulse(0 {{vdd}} {number(FIRST_EDGE)}n {number(EDGE)}n {number(EDGE)}n {number(high)}n "
-        f"{number(PERIOD)}n {count + 2})",
+        f"vclk rclk clock_fast pulse(0 {{vdd}} {number(FIRST_EDGE)}n {number(EDGE)}n {number(EDGE)}n {number(high)}n "
+        f"{number(PERIOD)}n {static_edges})",
+        f"* then {dynamic_edges} edges {number(DYNAMIC_PERIOD)} ns apart for the codes that step both ways, from a second source in series",
+        f"vclk_fast clock_fast 0 pulse(0 {{vdd}} {number(clock_edge(static_edges))}n {number(EDGE)}n {number(EDGE)}n "
+        f"{number(DYNAMIC_PERIOD / 2 - EDGE)}n {number(DYNAMIC_PERIOD)}n {dynamic_edges})",
         "",
         f"* {len(CODES)} codes in rising order, then {len(DYNAMIC_CODES)} that step both ways, one a period",
-        f"* Code k is taken at {number(clock_edge(1))} ns + k x {number(PERIOD)} ns and reaches the switches at "
-        f"{number(arrival(0))} ns + k x {number(PERIOD)} ns.",
+        f"* Code k of the rising part is taken at {number(clock_edge(1))} ns + k x {number(PERIOD)} ns and reaches the "
+        f"switches at {number(arrival(0))} ns + k x {number(PERIOD)} ns.",
         "* Every step of the rising part rises, so no reading carries the falling-step tail of OUTS.",
         *bit_sources(),
         "",

@@ -8,14 +8,17 @@ import argparse
 import sys
 
 
-def bit_sources(codes, start_ns, period_ns, edge_ns=0.2, bits=10, repeat=False):
+def bit_sources(codes, start_ns, period_ns, edge_ns=0.2, bits=10, repeat=False, times_ns=None):
+    """times_ns, where given, holds the time at which each code takes effect in place of start + k x period."""
+    if times_ns is not None and (len(times_ns) != len(codes) or repeat):
+        raise ValueError("times_ns needs one time a code and no repeat")
     lines = []
     for bit in range(bits):
         level = [(code >> bit) & 1 for code in codes]
         points = [(0.0, level[0])]
         for index in range(1, len(codes)):
             if level[index] != level[index - 1]:
-                time = start_ns + index * period_ns
+                time = start_ns + index * period_ns if times_ns is None else times_ns[index]
                 points.append((time - edge_ns, level[index - 1]))
                 points.append((time, level[index]))
         if repeat:

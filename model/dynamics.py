@@ -88,13 +88,14 @@ def averages(currents, codes, step_charge, tau_load_s, period_s, periodic=True):
     """Mean pin and load current of each sample of a code sequence.
 
     currents holds the settled current of every code on its last axis, so a stack of mismatch draws works at
-    once. A periodic sequence takes its first step from its last code.
+    once. period_s is one period or one a sample. A periodic sequence takes its first step from its last code.
     """
     currents = np.asarray(currents, dtype=float)
+    period_s = np.asarray(period_s, dtype=float)
     previous, present = steps(codes, periodic)
     if np.any(present >= currents.shape[-1]) or np.any(present < 0):
         raise ValueError("a code has no current")
-    if not period_s > 0 or not tau_load_s >= 0:
+    if not np.all(period_s > 0) or not tau_load_s >= 0:
         raise ValueError("the period must be positive and the load time constant must not be negative")
     settled = currents[..., present]
     pin = settled + step_charge.charge(previous, present) / period_s

@@ -146,8 +146,8 @@ def charge_of(rise, fall):
 def model_loads(charge, errors_lsb=None):
     # the model's period averages of the whole sequence, with errors in LSB added at some periods
     currents = transfer.static_sum(UNITS, BINARIES, KEEP)
-    _, load = dynamics.averages(currents, deck.SEQUENCE, charge, transfer.LOAD_TAU_S, deck.PERIOD * 1e-9,
-                                periodic=False)
+    periods = np.array([stop - start for start, stop in deck.periods()]) * 1e-9
+    _, load = dynamics.averages(currents, deck.SEQUENCE, charge, transfer.LOAD_TAU_S, periods, periodic=False)
     step = (currents[-1] - currents[0]) / 1023
     for index, error in (errors_lsb or {}).items():
         load[index] += error * step
@@ -185,10 +185,10 @@ def test_model_with_the_same_step_charge_agrees_exactly():
     charge = charge_of(3.0, 4.0)
     dynamic, still = agreement.dynamic_errors(model_loads(charge), (KEEP, BINARIES, UNITS), LSB * 1.0005, charge)
     assert np.abs(dynamic).max() < 1e-9
-    # a fall of 1022 codes returns 4 x 1022 / 1023 LSB x 100 ns over a 140 ns period
+    # a fall from 116 to 1 returns 4 x 115 / 1023 LSB x 100 ns over a 100 ns period
     fall = deck.SEQUENCE.index(1, len(deck.CODES))
     previous = deck.SEQUENCE[fall - 1]
-    assert still[fall] * 1.0005 == pytest.approx(4.0 * (previous - 1) / 1023 / 1.4, rel=1e-3)
+    assert still[fall] * 1.0005 == pytest.approx(4.0 * (previous - 1) / 1023, rel=1e-3)
 
 
 @pytest.mark.parametrize("errors", [{25: 0.2, 28: -0.35}, {25: -0.35, 28: 0.2}])
