@@ -39,8 +39,8 @@ DATA_LEAD = 1.0
 
 # step ceiling in ns
 # The static readings need no more than 10 ns, which moved every code by under 0.004 LSB against 2 ns at tt
-# with mismatch off. The period averages of the codes that step both ways do: at ss_cold with mismatch off,
-# 10 ns read them up to 0.5 LSB away from 2 ns, whose averages of the same codes agree with make sine's.
+# with mismatch off. The period averages of the codes that step both ways do: in runs of this deck outside
+# signoff at ss_cold with mismatch off, 10 ns read them up to 0.5 LSB away from 2 ns.
 STEP_CEILING = 2.0
 
 

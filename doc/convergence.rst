@@ -247,8 +247,9 @@ with ``python3 benches/convergence.py --corner ss_cold settling agreement`` on c
      - 0.025 LSB
 
 At tt with mismatch off, the agreement bench moved every code by under 0.004 LSB between a 2 ns and a 10 ns step
-ceiling. Its period averages of the codes that step both ways do need 2 ns: at ss_cold with mismatch off, a
-10 ns ceiling read them up to 0.5 LSB away from a 2 ns one. At 2 ns each period's average less its settled value
+ceiling. Its period averages of the codes that step both ways do need 2 ns: in runs of its deck by hand at ss_cold
+with mismatch off, outside signoff and so without signoff's ngspice settings, a 10 ns ceiling read them up to
+0.5 LSB away from a 2 ns one. At 2 ns each period's average less its settled value
 still differs from that of make sine's 1.016 MHz record at the same codes by up to 0.24 LSB, which is left to the
 bench's Gear integration against the sine bench's trapezoidal rule. The bench now runs at 2 ns
 (benches/agreement_deck.py).

@@ -250,10 +250,12 @@ Review of the finished specification
      - serious
      - The circuit fix of T1; the model carries the step charge of its own block runs (model/dynamics.py).
      - ``make sine`` (doc/sine.rst); rows ``sfdr_234k``, ``sfdr_1m`` and ``dynamic_agreement``.
-     - covered: the transistor sine gives 72.79, 72.87 and 72.92 dBc at tt, ss_cold and ff_hot from the period
+     - covered except the CI row: the transistor sine gives 72.79, 72.87 and 72.92 dBc at tt, ss_cold and ff_hot from the period
        averages. The model's step charge comes from its block runs at each corner, and its SFDR of the averages
        lies within 0.41 dB of make sine at 50 kHz, 234.4 kHz and 1.016 MHz at every corner. In CI the agreement
-       bench holds the model's period averages against the transistors' (row ``dynamic_agreement``)
+       bench holds the model's period averages against the transistors' (row ``dynamic_agreement``), which
+       stays open at 0.91 LSB at ss_cold against 0.5 LSB, because the nominal step charge cannot follow each
+       mismatch draw's switch timing (doc/failures/agreement-dynamic-mismatch.md)
 
 Review of the plan after the specification
 ------------------------------------------

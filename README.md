@@ -26,7 +26,7 @@ Each block is one SPICE subcircuit under cells/. The calibration controller stee
 
 The whole circuit is signed off by `signoff run signoff/steer.toml`, and each drawn block alone by its own configuration: signoff/array.toml (the source array), signoff/switch_driver.toml (the switch row) and signoff/cascode_bias.toml (the cascodes and their gate amplifiers). tt is 1.8/3.3 V at 25 C, ss_cold is 1.62/2.97 V at 0 C with high resistors and capacitors, ff_hot is 1.98/3.63 V at 85 C with low ones. Mismatch is off except in the rows run over seeded samples.
 
-Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI run of commit 56a112c (every configuration SIGNOFF PASS; steer.toml 30 of 30 rows and 3 of 3 faults).
+Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI run of commit 28e862b (steer.toml 32 of 33 rows and 3 of 3 faults, dynamic_agreement open; the other configurations SIGNOFF PASS). The model's SFDR rows now come from the sample averages of each record with its step charge, and its offset sigma from 30 comparator copies, so its rows moved slightly from the run of 56a112c; the circuit is unchanged.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Extracted |
 |---|---|---|---|---|---|---|
@@ -51,12 +51,15 @@ Three blocks are drawn, and every whole-circuit bench simulates all three from t
 | Sense input 750 ns after an eight-step trim change (sense_settle, own row) | at most 0.1 step | 0.018 step | 0.058 step | 0.003 step | sense | output path |
 | Differential sense noise while calibrating, a .noise estimate (sense_noise, own row) | at most 0.5 mV rms | 0.32 mV | 0.30 mV | 0.35 mV | sense_noise | output path |
 | Comparator offset sigma, 30 seeded samples (comparator_offset, own row) | at most 2.5 mV | 1.76 mV | 1.57 mV | 2.06 mV | comparator_offset | none |
-| Calibrated DNL, 99th percentile of 1,000 draws, seeds 1 and 2 (dnl) | at most 0.8 LSB | 0.302, 0.329 LSB | 0.309, 0.354 LSB | 0.289, 0.296 LSB | model | model, fed from output path runs |
-| Calibrated INL, 99th percentile, seeds 1 and 2 (inl) | at most 1.5 LSB | 0.410, 0.430 LSB | 0.439, 0.417 LSB | 0.417, 0.410 LSB | model | model, fed from output path runs |
+| Calibrated DNL, 99th percentile of 1,000 draws, seeds 1 and 2 (dnl) | at most 0.8 LSB | 0.301, 0.329 LSB | 0.309, 0.354 LSB | 0.288, 0.296 LSB | model | model, fed from output path runs |
+| Calibrated INL, 99th percentile, seeds 1 and 2 (inl) | at most 1.5 LSB | 0.426, 0.411 LSB | 0.423, 0.415 LSB | 0.406, 0.416 LSB | model | model, fed from output path runs |
 | DNL before trim, 99th percentile (dnl_untrimmed, reported) | 0.8 LSB | 0.533, 0.566 LSB | 0.545, 0.603 LSB | 0.536, 0.511 LSB | model | model, fed from output path runs |
 | INL before trim, 99th percentile (inl_untrimmed, reported) | 1.5 LSB | 0.589, 0.595 LSB | 0.569, 0.617 LSB | 0.559, 0.559 LSB | model | model, fed from output path runs |
-| SFDR of a 50 kHz full-scale sine, 1st percentile (sfdr_56, sfdr_60, stretch) | at least 56 and 60 dBc | 69.9, 69.7 dBc | 69.8, 69.7 dBc | 69.7, 69.9 dBc | model | model, fed from output path runs |
-| Model against transistors at 16 codes, seeds 1 and 2 (agreement) | at most 0.25 LSB | 0.015, 0.026 LSB | 0.017, 0.028 LSB | 0.016, 0.033 LSB | agreement | output path |
+| SFDR of a 50 kHz full-scale sine, 1st percentile (sfdr_56, sfdr_60, stretch) | at least 56 and 60 dBc | 70.0, 69.8 dBc | 69.7, 69.7 dBc | 70.0, 70.0 dBc | model | model, fed from output path runs |
+| SFDR of a 234.4 kHz full-scale sine, 1st percentile, seeds 1 and 2 (sfdr_234k, own row) | at least 60 dBc | 69.8, 69.6 dBc | 69.6, 69.7 dBc | 69.8, 69.8 dBc | model | model, step charge from its own runs |
+| SFDR of a 1.016 MHz full-scale sine, 1st percentile, seeds 1 and 2 (sfdr_1m, own row) | at least 60 dBc | 68.2, 68.2 dBc | 66.3, 66.2 dBc | 67.1, 67.4 dBc | model | model, step charge from its own runs |
+| Model against transistors at 16 codes, seeds 1 and 2 (agreement) | at most 0.25 LSB | 0.015, 0.027 LSB | 0.008, 0.027 LSB | 0.013, 0.031 LSB | agreement | output path |
+| Model against transistors, average over each code period, seeds 1 and 2 (dynamic_agreement, own row, open) | at most 0.5 LSB | 0.500, 0.436 LSB | 0.597, 0.910 LSB | 0.568, 0.202 LSB | agreement | output path |
 | Co-simulated code of unit 0 against the model, seeds 1 and 2 (calibration) | at most 1 step | 0, 0 | 0, 1 | 0, 0 | calibration | output path |
 | Failed checks of the logic testbench, 294 units (logic_bench) | 0 | 0 | | | logic | RTL in Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | logic | RTL in Icarus |
@@ -74,7 +77,7 @@ The sense_noise figure is an estimate from `.noise`, because ngspice has no peri
 
 ## Use
 
-You need the tools that the project runs, on PATH: `signoff` (the project's sign-off command), ngspice 45, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Verilator with a C++ compiler, Python 3.11 or later, make, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every configuration in signoff/ ends `SIGNOFF PASS` today, and signoff/pending is empty.
+You need the tools that the project runs, on PATH: `signoff` (the project's sign-off command), ngspice 45, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Verilator with a C++ compiler, Python 3.11 or later, make, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end `SIGNOFF PASS` today. signoff/steer.toml ends `SIGNOFF OPEN`, because the row dynamic_agreement fails at ss_cold and ff_hot; it and one figure of the model against `make sine` stand in signoff/pending with their reasons.
 
 Install the Python packages that the project imports (its tests, benches, model, layout scripts and plots):
 
@@ -90,40 +93,41 @@ make test
 
 While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. Both simulate the drawn blocks from their extractions (run `make gds` first). With `--schematic` signoff simulates every block from its schematic, and switch_driver and cascode_bias then have no wiring inside them, because their estimated wire loads gave way to their extractions. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run, and `make picture` renders each drawn block into doc/.
 
-CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 56a112c on an 8-core machine, with an empty HOME and with matplotlib, klayout and pytest first removed from the machine's python3, it installed them from requirements.txt, passed 268 tests and ended every configuration with `SIGNOFF PASS`, in 882 s of wall time and 87.6 minutes of CPU time (85.7 minutes user, 1.9 minutes system). That is within the 180 minutes that a CI run may use on a 2-core machine. A second clean-clone run, of commit c2d3eb5 (documents changed since), with matplotlib and pytest removed first, gave the same figures in every configuration in 842 s of wall time and 84.1 minutes of CPU time (82.3 user, 1.7 system). A third, of commit 6fe12cd in a clone beside the checkout with the machine's python3 as it was, gave the same figures again in 871 s and 88.8 minutes (87.0 user, 1.8 system). The run before the output path was drawn, of commit 2b41770, took 1,116 s and 124 minutes, and a second run of that circuit took 832 s and 91.5 minutes, so the drawn blocks cost no CPU time that the machine's own spread hides. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 2b41770 beside it.
+CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 28e862b on an 8-core machine, with an empty HOME, it passed 306 tests and exited 0 in 1,778 s of wall time and 156.5 minutes of CPU time (153.5 minutes user, 3.0 minutes system). That is within the 180 minutes that a CI run may use on a 2-core machine, with 23.5 minutes to spare. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end with `SIGNOFF PASS`. signoff/steer.toml ends with `SIGNOFF OPEN`: 32 of its 33 rows pass, its three faults are caught, and dynamic_agreement fails at ss_cold and ff_hot, as signoff/pending says. The run before, of commit 56a112c, took 882 s and 87.6 minutes. The added 69 minutes are the model's step and edge runs and its 30 comparator decks (the model bench, and the fault trim_bits_exchanged that reruns it), and the agreement bench's 12 codes at a 2 ns step ceiling with its own run of the model's step deck. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 56a112c beside it.
 
 | Bench | tt | ss_cold | ff_hot | Sum | Before |
 |---|---|---|---|---|---|
-| agreement, 2 samples a corner | 345 | 305 | 325 | 974 | 1,233 |
-| calibration, 2 samples a corner | 235 | 245 | 250 | 730 | 1,081 |
-| settling | 149 | 162 | 147 | 457 | 815 |
-| comparator_offset, 30 samples a corner | 97 | 116 | 112 | 325 | 380 |
-| function | 94 | 110 | 100 | 304 | 467 |
-| compliance | 100 | 99 | 89 | 288 | 569 |
-| startup | 91 | 92 | 84 | 268 | 422 |
-| headroom | 77 | 82 | 81 | 240 | 493 |
-| model, 2 samples a corner | 77 | 74 | 83 | 234 | 405 |
-| switch_transition | 49 | 48 | 55 | 152 | 162 |
-| sense | 51 | 47 | 37 | 135 | 236 |
-| power | 124 | | | 124 | 216 |
-| flow (no corner) | 114 | | | 114 | 135 |
-| leakage | | | 78 | 78 | 132 |
-| sense_noise | 18 | 20 | 27 | 65 | 76 |
-| park | 9 | 9 | 9 | 26 | 34 |
-| outs_cap, stability, unit_sigma, logic | 11 | 15 | 16 | 42 | 49 |
-| Planted faults diode_cell_count, trim_bits_exchanged and swap_xor_dropped | | | | 124 wall | 142 wall |
-| signoff/array.toml whole, fault included | | | | 22 wall | about 45 wall |
-| signoff/switch_driver.toml whole (new), fault msb_gate_detour included | 32 | 41 | 36 | 85 wall | |
-| signoff/cascode_bias.toml whole (new) | 5 | 9 | 8 | 11 wall | |
+| agreement, 2 samples a corner | 862 | 905 | 853 | 2,620 | 974 |
+| model, 2 samples a corner | 444 | 429 | 433 | 1,306 | 234 |
+| calibration, 2 samples a corner | 264 | 272 | 291 | 827 | 730 |
+| settling | 169 | 182 | 172 | 523 | 457 |
+| compliance | 123 | 133 | 108 | 364 | 288 |
+| comparator_offset, 30 samples a corner | 122 | 118 | 115 | 354 | 325 |
+| function | 111 | 119 | 105 | 336 | 304 |
+| headroom | 93 | 100 | 90 | 283 | 240 |
+| startup | 88 | 104 | 84 | 276 | 268 |
+| sense | 50 | 53 | 60 | 162 | 135 |
+| switch_transition | 45 | 45 | 57 | 147 | 152 |
+| power | 142 | | | 142 | 124 |
+| flow (no corner) | 115 | | | 115 | 114 |
+| sense_noise | 21 | 24 | 36 | 81 | 65 |
+| leakage | | | 79 | 79 | 78 |
+| park | 9 | 7 | 8 | 24 | 26 |
+| outs_cap, stability, unit_sigma, logic | 12 | 15 | 15 | 42 | 42 |
+| Planted faults diode_cell_count, trim_bits_exchanged and swap_xor_dropped | | | | 600 wall | 124 wall |
+| signoff/array.toml whole, fault included | | | | about 30 wall | 22 wall |
+| signoff/switch_driver.toml whole, fault msb_gate_detour included | 48 | 47 | 52 | 106 wall | 85 wall |
+| signoff/cascode_bias.toml whole | 6 | 8 | 9 | 12 wall | 11 wall |
 
-The corner columns of the two new configurations hold their one bench's run. The spec check of signoff/steer.toml took 608 s of wall time and its three faults 124 s. Every whole-circuit bench simulates the merged extraction of the array and Magic's flat extractions of switch_driver and cascode_bias, which hold the schematics' devices (fingers apart) and add their wiring capacitors. The per-bench times depend on which benches share the machine at the same moment, so a change of a few tens of seconds between two runs is within that spread, and the shorter times of this run against the one before are mostly the machine's. Magic's flat extraction of the array would cost two to three times as much as its merged one (doc/layout.rst). Flat extraction of the two new blocks stayed within the budget, so no merged netlist was needed for them.
+The spec check of signoff/steer.toml took 994 s of wall time. The per-bench times depend on which benches share the machine at the same moment, so a change of a few tens of seconds between two runs is within that spread.
 
 What changed in cost, each timed at one corner before it was adopted:
 
 | Change | Effect |
 |---|---|
-| switch_driver and cascode_bias simulated from their extractions | settling at ss_cold 180 s alone on the extraction (54.46 ns), against 274 s in the clean-clone run before on the schematics, run side by side there; not timed side by side |
-| the zero resistor under each gate MIM | three resistors in the netlist, not timed alone |
+| the model's 30 comparator decks and its own .noise run | about 45 s of CPU time a model run at tt, against 15 s for the six-copy deck |
+| the model's edge run of data_path and its step run of 114 codes | 25 s and 75 s at tt, alone |
+| the agreement bench's 12 codes at 10 MS/s, a 2 ns step ceiling and its own edge and step runs | about 7.5 min a sample at ss_cold side by side, against about 2.5 min before |
 | make sine with three records, outside CI | 9,169 s of CPU time for the nine runs at commit d0742d4 (doc/sine.rst) |
 
 ## Documents

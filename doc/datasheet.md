@@ -67,14 +67,17 @@ Min, typ and max are taken over the three corners, and over both mismatch seeds 
 <!-- characteristics: written by doc/datasheet.py from the run's values.csv; do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| DNL after calibration, 99th percentile | 1,000 mismatch draws a seed | 0.289 | 0.302, 0.329 | 0.354 | LSB | model | model |
-| INL after calibration, 99th percentile | 1,000 mismatch draws a seed | 0.41 | 0.41, 0.429 | 0.439 | LSB | model | model |
+| DNL after calibration, 99th percentile | 1,000 mismatch draws a seed | 0.288 | 0.3, 0.329 | 0.354 | LSB | model | model |
+| INL after calibration, 99th percentile | 1,000 mismatch draws a seed | 0.406 | 0.426, 0.411 | 0.426 | LSB | model | model |
 | DNL before trim, 99th percentile | every trim at code 8 | 0.511 | 0.533, 0.566 | 0.603 | LSB | model | model |
 | INL before trim, 99th percentile | every trim at code 8 | 0.559 | 0.589, 0.595 | 0.617 | LSB | model | model |
-| SFDR, 1st percentile | 50 kHz full-scale sine, 10 MS/s | 69.7 | 69.9, 69.7 | 69.9 | dBc | model | model |
+| SFDR, 1st percentile | 50 kHz full-scale sine, 10 MS/s | 69.7 | 70.0, 69.8 | 70.0 | dBc | model | model |
+| SFDR, 1st percentile | 234.4 kHz full-scale sine, 10 MS/s | 69.6 | 69.8, 69.6 | 69.8 | dBc | model | model |
+| SFDR, 1st percentile | 1.016 MHz full-scale sine, 10 MS/s | 66.2 | 68.2, 68.2 | 68.2 | dBc | model | model |
 | Full-scale error before calibration | FSTRIM 16, clocked at 10 MS/s | 0.254 | 0.254 | 0.254 | % | function | output path extracted |
 | Endpoint INL at 16 codes before calibration | nominal devices | 0.0222 | 0.0424 | 0.0424 | LSB | function | output path extracted |
-| Model against transistors, settled current at 16 codes | same mismatch draw | 0.0154 | 0.0154, 0.026 | 0.0328 | LSB | agreement | output path extracted |
+| Model against transistors, settled current at 16 codes | same mismatch draw | 0.00792 | 0.0147, 0.0268 | 0.0311 | LSB | agreement | output path extracted |
+| Model against transistors, average load current over a code period | same mismatch draw, 35 codes, steps both ways | 0.202 | 0.5, 0.436 | 0.91 | LSB | agreement | output path extracted |
 | Calibrated code of unit 0 against the model | steer_cal co-simulated, unit 0 skewed by 1 LSB | 0 | 0, 0 | 1.00 | steps | calibration | output path extracted |
 | Full-scale shift | IOUT 1.1 to 2.9 V | 0.0008 | 0.0008 | 0.002 | LSB | compliance | output path extracted |
 | Highest switch, source or cascode-source node | IOUT 0 to 3.63 V, five codes and calibration | 1.08 | 1.12 | 1.12 | V | headroom | output path extracted |
