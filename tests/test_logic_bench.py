@@ -53,13 +53,14 @@ def test_missing_case_file_fails():
 
 
 def test_short_run_fails():
-    check_counts({"bench_failures": 0, "cases_checked": 294}, 294)
+    cases = {"cases_checked": 294}
+    check_counts({"bench_failures": 0, "cases_checked": 294}, cases)
     with pytest.raises(ValueError, match="293 cases checked of 294"):
-        check_counts({"bench_failures": 0, "cases_checked": 293}, 294)
+        check_counts({"bench_failures": 0, "cases_checked": 293}, cases)
     with pytest.raises(ValueError, match="not a count"):
-        check_counts({"bench_failures": -1, "cases_checked": 294}, 294)
+        check_counts({"bench_failures": -1, "cases_checked": 294}, cases)
     with pytest.raises(ValueError, match="no samples"):
-        check_counts({"reset_unknown_outputs": 0, "reset_samples": 0}, 294)
+        check_counts({"reset_unknown_outputs": 0, "reset_samples": 0}, cases)
 
 
 def test_committed_cases_match_the_model(tmp_path):
