@@ -692,6 +692,15 @@ def main():
     print(f"sfdr_234k_dbc = {np.percentile(result.sfdr_db['sine_234k'], 1):.3f}")
     print(f"sfdr_1m_dbc = {np.percentile(result.sfdr_db['sine_1m'], 1):.3f}")
     print(f"trim_mean_code = {result.trims.mean():.4f}")
+
+    # the sequencer's full-scale codes through the DAC
+    print("model: sequencer codes at full scale through the calibrated draws", flush=True)
+    for khz, sfdr in draws.sequencer_sfdr(result.trimmed, step_charge).items():
+        samples, count = draws.sequencer_plan(khz, draws.DRAWS)
+        print(f"model: sequencer at {khz} kHz, {samples} samples, {count} draws: SFDR median {np.median(sfdr):.2f} dBc, "
+              f"1st percentile {np.percentile(sfdr, 1):.2f} dBc")
+        print(f"sequencer_{khz}k_median_dbc = {np.median(sfdr):.3f}")
+        print(f"sequencer_{khz}k_p1_dbc = {np.percentile(sfdr, 1):.3f}")
     return 0
 
 

@@ -277,6 +277,41 @@ def plot_all(values_path, model_run, folder, sine_runs):
     plt.close(figure)
 
 
+def plot_sequencer(model_run, folder):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    from model import draws, sequencer, sine_sfdr
+
+    print("datasheet: sequencer SFDR against frequency", flush=True)
+    runs = pathlib.Path(model_run).parent
+    kilohertz = list(sine_sfdr.FREQUENCIES_KHZ)
+    figure, axis = plt.subplots(figsize=(5.0, 3.0))
+    codes = [sine_sfdr.sfdr(sequencer.record(sequencer.frequency_word(khz * 1e3), 0, sine_sfdr.SAMPLES))
+             for khz in kilohertz]
+    axis.plot(kilohertz, codes, "k:", lw=1, label="codes alone, 2^18 samples")
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        params, _ = model_parameters(runs / f"{corner}_sample_1")
+        result = draws.run(params, draws.generator(corner, 1))
+        figures = draws.sequencer_sfdr(result.trimmed, params.step_charge)
+        axis.plot(kilohertz, [np.median(figures[khz]) for khz in kilohertz], "-", color=colour, lw=1,
+                  label=f"{corner} model median")
+        axis.plot(kilohertz, [np.percentile(figures[khz], 1) for khz in kilohertz], "--", color=colour, lw=1,
+                  label=f"{corner} model 1st percentile")
+    axis.set_xscale("log")
+    axis.set_xlabel("sine frequency (kHz), 10 MS/s")
+    axis.set_ylabel("SFDR of the sample averages (dBc)")
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title("Sequencer at full scale through the model, over its draws", fontsize=8)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(folder / "datasheet_sequencer.png", dpi=100)
+    plt.close(figure)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="datasheet")
     parser.add_argument("--values", default="build/signoff/steer/spec/values.csv")
@@ -299,6 +334,7 @@ def main(arguments):
     if not options.no_plots:
         print(f"datasheet: plots from the model run in {options.model_run}", flush=True)
         plot_all(options.values, options.model_run, ROOT / "doc", options.sine_runs)
+        plot_sequencer(options.model_run, ROOT / "doc")
     return 0
 
 

@@ -382,3 +382,39 @@ Drawing the output path answers H1, H3 and H5 of this review, and the model's st
      - ``signoff lock``.
      - covered: the project's copy equals the locked file, and the lock check passes in every configuration
 
+
+Review of the modes
+-------------------
+
+The sine sequencer answers K3 and K4 of the review of the plan with its modes. K1, K2 and K5 follow with sleep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 22 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - K3
+     - A 70 dBc spur target for the sequencer's codes cannot hold at 1/2, 1/4 and 1/8 amplitude, nor at full
+       scale with 12 phase bits or over a 2^16-sample record.
+     - serious
+     - Each AMP within 1 dB of ideally rounded codes of the same sine over a 2^18-sample record, with a
+       quarter-wave table of 128 intervals interpolated over a 6-bit fraction (a 13-bit quarter index, 15 phase
+       bits).
+     - model/sine_sfdr.py and tests/test_sequencer.py; the logic bench.
+     - covered except one figure: every AMP at the eight frequencies lies within -0.29 to +0.34 dB of the
+       ideal codes (doc/sequencer.rst). At full scale the codes reach 69.76 dBc at 500 kHz and 69.09 dBc at
+       1 MHz, where the ideal codes themselves read 69.55 and 69.11 dBc with that measure (open in
+       signoff/pending)
+   * - K4
+     - Stopping or restarting the sequencer steps the output.
+     - moderate
+     - SEQ_BUSY selects the codes, ramps of one code a sample at start and end, SEQ_EN rising while busy
+       continues the sine, AMP changes at a mid-scale crossing.
+     - benches/sine_seq_tb.sv against model/sequencer.py, cycle by cycle (row ``seq_logic_bench``).
+     - covered: 9,245 cycles with SEQ_EN falling and rising in a period and during both ramps, AMP changes at a
+       peak and a trough, FREQ of 0, 1 and the largest word, and a reset in a period, 0 failures

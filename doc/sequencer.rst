@@ -297,6 +297,61 @@ tests/faults/sine_sign_bit.patch takes the sine's sign from acc[22] instead of a
 fail with it. tests/test_sequencer.py checks the reference, the table, the vector file and the SFDR
 measurement, and applies the fault to a copy of the RTL.
 
+Through the DAC
+---------------
+
+The model bench plays the sequencer's full-scale codes at the eight frequencies through its calibrated
+mismatch draws at each corner, with its step charge, and takes the SFDR of the sample averages as
+model/sine_sfdr.py takes it for the codes (``sequencer_<kHz>k_median_dbc`` and ``sequencer_<kHz>k_p1_dbc`` in
+its log). Each record starts at phase zero and holds at least 40 periods and 16,384 samples or more. The slow
+sines need long records, so they take the first draws only: 32 at 1 kHz, 128 at 5 kHz, 256 at 10 kHz and every
+one of the 1,000 from 50 kHz. The table gives the median and the first percentile in dBc, from the block runs
+of the model bench's first seed at each corner in the clean-clone CI run of commit 28e862b, drawn again by
+model/draws.py as doc/datasheet.py does for its plot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sine
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 kHz
+     - 79.7, 74.3
+     - 81.2, 72.8
+     - 80.9, 73.5
+   * - 5 kHz
+     - 80.7, 71.4
+     - 81.0, 72.7
+     - 80.4, 73.0
+   * - 10 kHz
+     - 79.5, 71.7
+     - 79.6, 72.7
+     - 79.5, 71.7
+   * - 50 kHz
+     - 75.2, 70.7
+     - 75.3, 70.7
+     - 75.2, 70.0
+   * - 100 kHz
+     - 71.9, 69.6
+     - 71.6, 69.2
+     - 71.8, 69.4
+   * - 250 kHz
+     - 71.6, 69.6
+     - 71.4, 69.3
+     - 71.5, 69.4
+   * - 500 kHz
+     - 66.4, 64.6
+     - 65.9, 64.3
+     - 66.2, 64.9
+   * - 1 MHz
+     - 63.2, 61.5
+     - 62.8, 60.9
+     - 63.0, 61.3
+
+Up to 250 kHz the DAC's static error and the codes' own spurs set the figure. At 500 kHz and 1 MHz the step
+charge of each sample adds, and the first percentile falls to about 61 dBc at 1 MHz.
+
 Size
 ----
 

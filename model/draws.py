@@ -8,7 +8,7 @@ import hashlib
 
 import numpy as np
 
-from model import calibration, dynamics, spectrum, transfer
+from model import calibration, dynamics, sequencer, sine_sfdr, spectrum, transfer
 
 DRAWS = 1000
 UNIT_CELLS = 126
@@ -17,6 +17,11 @@ BINARY_CELLS = tuple(1 << bit for bit in range(transfer.BITS))
 EXTRA_CELLS = 1
 HALF_STEP_AREA = 8
 KEEPALIVE_AREA = 4
+# The sequencer's records through the model are shorter than the 2^18 samples that hold the codes alone,
+# because the DAC's own spurs stand well above the table's.
+SEQUENCER_SAMPLES = 1 << 14
+SEQUENCER_CYCLES = 40
+SEQUENCER_POINTS = 1 << 24
 
 
 @dataclasses.dataclass
@@ -112,6 +117,7 @@ class Result:
     inl_untrimmed: np.ndarray
     sfdr_db: dict                   # record name: SFDR of each draw
     trims: np.ndarray
+    trimmed: np.ndarray             # A, calibrated current of every code of each draw
 
 
 def run(params, rng, count=DRAWS):
@@ -135,4 +141,30 @@ def run(params, rng, count=DRAWS):
     dnl, inl = transfer.linearity(trimmed)
     dnl_u, inl_u = transfer.linearity(untrimmed)
     return Result(transfer.worst(dnl), transfer.worst(inl), transfer.worst(dnl_u), transfer.worst(inl_u),
-                  record_sfdr(trimmed, params.step_charge), trims)
+                  record_sfdr(trimmed, params.step_charge), trims, trimmed)
+
+
+def sequencer_plan(khz, draws):
+    """Samples and draws of the sequencer's record at a frequency: at least SEQUENCER_CYCLES periods, and no more
+    than SEQUENCER_POINTS samples over all the draws it takes."""
+    samples = SEQUENCER_SAMPLES
+    while samples * khz * 1e3 / spectrum.SAMPLE_RATE < SEQUENCER_CYCLES:
+        samples *= 2
+    return samples, min(draws, max(1, SEQUENCER_POINTS // samples))
+
+
+def sequencer_sfdr(currents, step_charge, frequencies_khz=sine_sfdr.FREQUENCIES_KHZ):
+    """{kHz: SFDR of each curve taken} of the sequencer's full-scale codes through the DAC, from the load averages.
+
+    The records start at phase zero and are not coherent, so each is measured as model/sine_sfdr.py measures the
+    codes, with its window. The slow sines need long records, so they take the first draws only.
+    """
+    currents = np.atleast_2d(currents)
+    figures = {}
+    for khz in frequencies_khz:
+        samples, count = sequencer_plan(khz, currents.shape[0])
+        codes = sequencer.record(sequencer.frequency_word(khz * 1e3), 0, samples)
+        _, load = dynamics.averages(currents[:count], codes, step_charge, transfer.LOAD_TAU_S,
+                                    1 / spectrum.SAMPLE_RATE, periodic=False)
+        figures[khz] = np.array([sine_sfdr.sfdr(record) for record in load])
+    return figures

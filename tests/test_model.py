@@ -318,3 +318,32 @@ def test_generator_depends_on_corner_and_seed():
 def test_bad_parameters_fail(change):
     with pytest.raises(ValueError):
         parameters(**change).check()
+
+
+# the sequencer's codes through the model
+
+def test_sequencer_plan_keeps_forty_periods_and_the_point_budget():
+    assert draws.sequencer_plan(1, 1000) == (1 << 19, 32)
+    assert draws.sequencer_plan(50, 1000) == (1 << 14, 1000)
+    assert draws.sequencer_plan(1000, 3) == (1 << 14, 3)
+
+
+def test_sequencer_through_an_ideal_dac_reads_as_its_codes():
+    from model import sequencer, sine_sfdr
+    ideal = np.arange(transfer.CODES) * LSB
+    still = dynamics.StepCharge(np.zeros(16), np.zeros(16))
+    figures = draws.sequencer_sfdr(ideal, still, frequencies_khz=(250,))
+    codes = sequencer.record(sequencer.frequency_word(250e3), 0, draws.SEQUENCER_SAMPLES)
+    print(f"250 kHz through an ideal DAC: {figures[250][0]:.2f} dBc, codes alone {sine_sfdr.sfdr(codes):.2f} dBc")
+    assert figures[250][0] == pytest.approx(sine_sfdr.sfdr(codes), abs=0.5)
+
+
+def test_sequencer_through_a_bent_dac_loses_its_sfdr():
+    # a square law of 0.5 LSB at mid-scale puts a second harmonic near -66 dBc
+    bent = (np.arange(transfer.CODES) + 2e-6 * (np.arange(transfer.CODES) - 511.5) ** 2) * LSB
+    still = dynamics.StepCharge(np.zeros(16), np.zeros(16))
+    straight = draws.sequencer_sfdr(np.arange(transfer.CODES) * LSB, still, frequencies_khz=(100,))[100][0]
+    curved = draws.sequencer_sfdr(bent, still, frequencies_khz=(100,))[100][0]
+    assert curved < straight - 3
+    with pytest.raises(ValueError):
+        draws.sequencer_sfdr(np.full(transfer.CODES, np.nan), still, frequencies_khz=(100,))

@@ -7,7 +7,9 @@ Every source is a cascoded nfet_01v8 cell, steered by a differential nfet_01v8 p
 ## Block diagram
 
 ```
- D[9:0], CLK -> data_path: input flops -> 3-to-7 decoder -> retiming flops
+ D[9:0], SEQ_EN, FREQ, AMP, CLK -> sine_seq (logic): ramps, phase accumulator, quarter-wave table -> SEQ_BUSY
+                                       |
+                                   DAC_CODE -> data_path: input flops -> 3-to-7 decoder -> retiming flops
                                                                   |
                  switch_driver: calibration override (park, dump) -> swing-limited drivers -> switch pairs
                                                                                      |         |
@@ -23,7 +25,7 @@ Every source is a cascoded nfet_01v8 cell, steered by a differential nfet_01v8 p
                                      <- DECISION
 ```
 
-The analog part is steer_dac (cells/steer_dac.spice and the blocks it instantiates). The calibration controller is steer_cal (rtl/steer_cal.sv), synthesised with the stock OpenROAD flow on sky130hd. Three blocks are drawn: the source array (unit_array) in common centroid with a ring of dummies, the switch row (switch_driver) and the cascodes with their gate amplifiers (cascode_bias) (doc/layout.rst).
+The analog part is steer_dac (cells/steer_dac.spice and the blocks it instantiates). The calibration controller is steer_cal (rtl/steer_cal.sv), synthesised with the stock OpenROAD flow on sky130hd. The sine sequencer sine_seq (rtl/sine_seq.sv, doc/sequencer.rst) chooses the code that data_path takes: its own while SEQ_BUSY is high, D[9:0] otherwise. Three blocks are drawn: the source array (unit_array) in common centroid with a ring of dummies, the switch row (switch_driver) and the cascodes with their gate amplifiers (cascode_bias) (doc/layout.rst).
 
 ## Pins
 
@@ -33,7 +35,11 @@ The analog part is steer_dac (cells/steer_dac.spice and the blocks it instantiat
 | VDUMP | supply | 3.3 V | dump return; join it to VDDH at the chip level. It is a pin of its own so that the dump current can be kept out of the supply power |
 | IREF | input | about 0.7 V | 10 uA reference current, sunk by the pin |
 | FSTRIM[4:0] | input | 1.8 V CMOS | full-scale trim, code 16 nominal, about 1% a step |
-| D[9:0] | input | 1.8 V CMOS | data code, taken on the rising edge of CLK |
+| D[9:0] | input | 1.8 V CMOS | data code, taken on the rising edge of CLK while SEQ_BUSY is low |
+| SEQ_EN | input | 1.8 V CMOS | high: the sine sequencer plays; low: it finishes its period and hands the codes back to D[9:0] |
+| FREQ[23:0] | input | 1.8 V CMOS | sequencer phase step, f = FREQ x 10 MHz / 2^24, synchronous to CLK |
+| AMP[1:0] | input | 1.8 V CMOS | sequencer amplitude about mid-scale: 0 full scale, 1 half, 2 a quarter, 3 an eighth; taken at the next mid-scale crossing |
+| SEQ_BUSY | output | 1.8 V CMOS | high while the sequencer drives the codes |
 | CLK | input | 1.8 V CMOS | 10 MHz sample clock |
 | CAL_CLK | input | 1.8 V CMOS | 2 MHz calibration clock |
 | RST_N | input | 1.8 V CMOS | low resets the logic and presets every trim to code 8; calibration starts when it rises |
@@ -42,7 +48,7 @@ The analog part is steer_dac (cells/steer_dac.spice and the blocks it instantiat
 | VDDH | supply | 3.3 V | cascode gate amplifiers, comparator, level shifters, calibration switches |
 | VSS | ground | 0 V | one ground for every block |
 
-The latency from D to IOUT is two CLK cycles. steer_dac alone brings the calibration interface out as ports (TRIM[27:0], CAL_MODE, SEL[6:0], SWAP, BYPASS_N, STROBE, DECISION), and steer_cal drives them through buffer cells.
+The latency from D to IOUT is three CLK cycles: sine_seq registers the code that it hands to data_path, whose two flops follow. The sequencer's ports, registers and latencies are in doc/sequencer.rst. steer_dac alone brings the calibration interface out as ports (TRIM[27:0], CAL_MODE, SEL[6:0], SWAP, BYPASS_N, STROBE, DECISION), and steer_cal drives them through buffer cells.
 
 ## Operating conditions
 
@@ -137,6 +143,10 @@ The table and the plots are written by `python3 doc/datasheet.py` (it needs matp
 The SFDR plot holds, at each corner, the model's median and first percentile over 1,000 draws (from the model bench's first seed at that corner) and the transistor points of `make sine` (nominal devices, the run of doc/sine.rst). The SFDR is taken from the mean load current of each 100 ns sample, as the sine benches take it.
 
 ![SFDR of full-scale sines against frequency](datasheet_sfdr.png)
+
+The sequencer plot plays the sequencer's full-scale codes at the eight frequencies of doc/sequencer.rst through the model's calibrated draws at each corner, from the block runs of the model bench's first seed. Each record starts at phase zero and holds at least 40 periods, 16,384 samples or more, and the slow sines take the first draws only (32 at 1 kHz, 128 at 5 kHz, 256 at 10 kHz, every draw from 50 kHz). The dotted line is the codes alone over 2^18 samples.
+
+![SFDR of the sequencer's full-scale sines through the model](datasheet_sequencer.png)
 
 The transistor spectrum below is not written by the script. It is the tt record of `make sine` (one period of the 50 kHz full-scale sine through the whole circuit, nominal devices, 72.79 dBc from the period averages), from the run recorded in doc/sine.rst.
 
