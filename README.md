@@ -20,7 +20,7 @@ The switch drains meet thick-oxide nfet_g5v0d10v5 cascodes on the output and on 
                                                                                           bypass, StrongARM, SR latch)
 ```
 
-Each block is one SPICE subcircuit under cells/. The calibration controller steer_cal is synthesisable SystemVerilog (rtl/steer_cal.sv). steer_dac brings the calibration interface out as ports (TRIM[27:0], CAL_MODE, SEL[6:0], SWAP, BYPASS_N, STROBE, DECISION). In the calibration bench steer_cal drives them, co-simulated through d_cosim and Verilator, and the other benches drive them at static levels through kit buffer cells with every trim at code 8. The Python model (model/) takes its block figures from ngspice at each corner and seed and gives the calibrated DNL, INL and the SFDR of sines at 50 kHz, 234.4 kHz and 1.016 MHz over 1,000 mismatch draws. The datasheet for a designer who integrates the IP is doc/datasheet.md.
+Each block is one SPICE subcircuit under cells/. The calibration controller steer_cal is synthesisable SystemVerilog (rtl/steer_cal.sv). The sine sequencer sine_seq (rtl/sine_seq.sv, doc/sequencer.rst) is synthesisable SystemVerilog too: it plays a sine at a programmed frequency and amplitude into the DAC at CLK, chooses the code that data_path takes (its own while SEQ_BUSY is high, D[9:0] otherwise), and is checked cycle by cycle against its Python reference (model/sequencer.py) in Icarus. steer_dac brings the calibration interface out as ports (TRIM[27:0], CAL_MODE, SEL[6:0], SWAP, BYPASS_N, STROBE, DECISION). In the calibration bench steer_cal drives them, co-simulated through d_cosim and Verilator, and the other benches drive them at static levels through kit buffer cells with every trim at code 8. The Python model (model/) takes its block figures from ngspice at each corner and seed and gives the calibrated DNL, INL and the SFDR of sines at 50 kHz, 234.4 kHz and 1.016 MHz over 1,000 mismatch draws. The datasheet for a designer who integrates the IP is doc/datasheet.md.
 
 ## Results
 
@@ -62,6 +62,8 @@ Three blocks are drawn, and every whole-circuit bench simulates all three from t
 | Model against transistors, average over each code period, seeds 1 and 2 (dynamic_agreement, own row, open) | at most 0.5 LSB | 0.500, 0.436 LSB | 0.597, 0.910 LSB | 0.568, 0.202 LSB | agreement | output path |
 | Co-simulated code of unit 0 against the model, seeds 1 and 2 (calibration) | at most 1 step | 0, 0 | 0, 1 | 0, 0 | calibration | output path |
 | Failed checks of the logic testbench, 294 units (logic_bench) | 0 | 0 | | | logic | RTL in Icarus |
+| Cycles of sine_seq that differ from its reference, 9,245 cycles (seq_logic_bench, own row) | 0 | 0 | | | logic | RTL in Icarus |
+| Unknown sine_seq outputs after reset (seq_logic_reset, own row) | 0 | 0 | | | logic | RTL in Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | logic | RTL in Icarus |
 | Routing, DRC and antenna violations (flow_violations) | 0 | 0 | | | flow | OpenROAD, sky130hd |
 | Worst setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 49.98 ns, 0.122 ns | | | flow | OpenROAD, sky130hd |
