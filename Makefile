@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 DRAWN = unit_array switch_driver cascode_bias
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim convergence crossings gds extracted picture flow cosim calibrate-all sine clean FORCE
+.PHONY: test unit signoff sim convergence crossings gds extracted picture flow cosim seq-cosim calibrate-all sine clean FORCE
 
 # tests, then the whole sign-off
 test: unit signoff
@@ -59,7 +59,7 @@ COSIM_WAIT ?= 16
 STEER_CAL ?= rtl/steer_cal.sv
 COSIM = build/cosim
 
-cosim: $(COSIM)/steer_cal.so $(COSIM)/walk.so
+cosim: $(COSIM)/steer_cal.so $(COSIM)/walk.so seq-cosim
 
 $(COSIM)/steer_cal.wait: FORCE
 	mkdir -p $(COSIM)
@@ -79,6 +79,34 @@ $(COSIM)/walk.so: benches/cosim/walk.sv
 	test -f $(COSIM)/walk/.so || { tail -30 $(COSIM)/walk/build.log; exit 1; }
 	cp $(COSIM)/walk/_obj_dir/Vlng.h $(COSIM)/walk.h
 	cp $(COSIM)/walk/.so $@
+
+# Verilated sine_seq at one frequency word, and its own walking-one module
+# FREQ 1703936 is 13 x 2^17, a 1.015625 MHz sine at 10 MS/s.
+SEQ_FREQ ?= 1703936
+SEQ_AMP ?= 0
+SEQ_PARK ?= 510
+
+seq-cosim: $(COSIM)/sine_seq.so $(COSIM)/walk_seq.so
+
+$(COSIM)/sine_seq.params: FORCE
+	mkdir -p $(COSIM)
+	echo "freq=$(SEQ_FREQ) amp=$(SEQ_AMP) park=$(SEQ_PARK)" | cmp -s - $@ || echo "freq=$(SEQ_FREQ) amp=$(SEQ_AMP) park=$(SEQ_PARK)" > $@
+
+$(COSIM)/sine_seq.so: rtl/sine_seq_cosim.sv rtl/sine_seq.sv rtl/sine_seq_table.sv $(COSIM)/sine_seq.params
+	rm -rf $(COSIM)/sine_seq && mkdir -p $(COSIM)/sine_seq
+	cd $(COSIM)/sine_seq && ngspice vlnggen -- -Wno-fatal -GFREQ=$(SEQ_FREQ) -GAMP=$(SEQ_AMP) -GD=$(SEQ_PARK) \
+		--top-module sine_seq_cosim $(abspath rtl/sine_seq_cosim.sv) $(abspath rtl/sine_seq.sv) \
+		$(abspath rtl/sine_seq_table.sv) > build.log 2>&1
+	test -f $(COSIM)/sine_seq/.so || { tail -30 $(COSIM)/sine_seq/build.log; exit 1; }
+	cp $(COSIM)/sine_seq/_obj_dir/Vlng.h $(COSIM)/sine_seq.h
+	cp $(COSIM)/sine_seq/.so $@
+
+$(COSIM)/walk_seq.so: benches/cosim/walk_seq.sv
+	rm -rf $(COSIM)/walk_seq && mkdir -p $(COSIM)/walk_seq
+	cd $(COSIM)/walk_seq && ngspice vlnggen -- --top-module walk_seq $(abspath benches/cosim/walk_seq.sv) > build.log 2>&1
+	test -f $(COSIM)/walk_seq/.so || { tail -30 $(COSIM)/walk_seq/build.log; exit 1; }
+	cp $(COSIM)/walk_seq/_obj_dir/Vlng.h $(COSIM)/walk_seq.h
+	cp $(COSIM)/walk_seq/.so $@
 
 # every MSB unit's calibration at tt, mismatch samples 1 and 2, outside CI (doc/calibration.rst)
 calibrate-all: extracted cosim
