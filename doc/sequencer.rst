@@ -297,6 +297,25 @@ tests/faults/sine_sign_bit.patch takes the sine's sign from acc[22] instead of a
 fail with it. tests/test_sequencer.py checks the reference, the table, the vector file and the SFDR
 measurement, and applies the fault to a copy of the RTL.
 
+Co-simulation with the DAC
+--------------------------
+
+The bench sequencer (benches/sequencer.py) plays sine_seq into the whole transistor circuit through ngspice's
+d_cosim at every corner. rtl/sine_seq_cosim.sv fixes FREQ at 1703936 (1.015625 MHz), AMP at 0 and D at 510,
+because a d_cosim port carries 31 bits at most. You build it, and the walking-one module
+benches/cosim/walk_seq.sv that checks its pins, with ``make seq-cosim``, which ``make cosim`` also runs.
+
+CLK runs at 10 MHz from the start. RST_N is released after the third edge and SEQ_EN rises after the seventh,
+so the sequencer plays two parked codes, the ramp-in to 512 and 12 samples of the sine. The bench compares
+DAC_CODE and SEQ_BUSY on the bridge outputs with model/sequencer.py after every edge. It then takes the settled
+load current of each sample, the mean over the last 20 ns before the edge that replaces its code at the
+switches, and fits a straight line against the reference codes by least squares. The figure max_error_lsb is
+the largest distance of a sample from that line, in fitted LSB, and signoff/steer.toml holds it to 0.5 LSB.
+
+The bench fails, rather than reporting a figure, when a pin sits between the rails, a code differs from the
+reference, a sample lies over 4 LSB from the line (a record one sample early or late does), or the fitted LSB
+is over 20 % from 250 nA. tests/test_sequencer_bench.py checks these cases on written waveforms.
+
 Size
 ----
 
