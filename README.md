@@ -61,6 +61,7 @@ Three blocks are drawn, and every whole-circuit bench simulates all three from t
 | Model against transistors at 16 codes, seeds 1 and 2 (agreement) | at most 0.25 LSB | 0.015, 0.027 LSB | 0.008, 0.027 LSB | 0.013, 0.031 LSB | agreement | output path |
 | Model against transistors, average over each code period, seeds 1 and 2 (dynamic_agreement, own row, open) | at most 0.5 LSB | 0.500, 0.436 LSB | 0.597, 0.910 LSB | 0.568, 0.202 LSB | agreement | output path |
 | Co-simulated code of unit 0 against the model, seeds 1 and 2 (calibration) | at most 1 step | 0, 0 | 0, 1 | 0, 0 | calibration | output path |
+| Settled error of the co-simulated sine_seq playing 1.016 MHz through the whole circuit (sequencer, own row) | at most 0.5 LSB | 0.0072 LSB | 0.0148 LSB | 0.0163 LSB | sequencer | output path |
 | Failed checks of the logic testbench, 294 units (logic_bench) | 0 | 0 | | | logic | RTL in Icarus |
 | Cycles of sine_seq that differ from its reference, 9,245 cycles (seq_logic_bench, own row) | 0 | 0 | | | logic | RTL in Icarus |
 | Unknown sine_seq outputs after reset (seq_logic_reset, own row) | 0 | 0 | | | logic | RTL in Icarus |
