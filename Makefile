@@ -116,12 +116,15 @@ calibrate-all: extracted cosim
 # CORNER given on the command line picks the corners, for example CORNER=tt or CORNER=ss_cold,ff_hot.
 comma := ,
 SINE_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt$(comma)ss_cold$(comma)ff_hot)
-SINE_RECORDS = sine sine_234k sine_1m
+# SOURCE=sequencer plays the 1.016 MHz period from the co-simulated sine_seq instead of the bench's own codes.
+SOURCE ?= bench
+SINE_RECORDS = $(if $(filter sequencer,$(SOURCE)),sine_1m_sequencer,sine sine_234k sine_1m)
+SINE_PREREQUISITES = extracted $(if $(filter sequencer,$(SOURCE)),seq-cosim)
 SINE_JOBS ?= 3
 
-sine: extracted
+sine: $(SINE_PREREQUISITES)
 	signoff sim benches/sine.toml $(SINE_RECORDS) --corner $(SINE_CORNERS) -j $(SINE_JOBS) \
-		--out build/sine/$(subst $(comma),_,$(SINE_CORNERS))
+		--out build/sine/$(subst $(comma),_,$(SINE_CORNERS))$(if $(filter sequencer,$(SOURCE)),_sequencer)
 
 clean:
 	rm -rf build

@@ -21,8 +21,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 import calibration  # noqa: E402
 import sequencer_deck as deck  # noqa: E402
+import sine as sine_measure  # noqa: E402
 from calibration import BenchFault, column, read_table, value_at  # noqa: E402
-from model import sequencer  # noqa: E402
+from model import sequencer, spectrum  # noqa: E402
 
 BUILD = ROOT / "build" / "cosim"
 NOMINAL_LSB = 250e-9
@@ -153,6 +154,40 @@ def line_error(current, codes):
     return errors, lsb, offset
 
 
+# one period of the sine from the sequencer, measured as make sine measures its records
+# The record holds the RECORD_SAMPLES codes from the first sine sample on. The code before it is mid-scale, the
+# sine at phase zero, which is also the record's last code, so the record is periodic.
+
+RECORD_SAMPLES = 128
+RECORD_LEAD = 8
+
+
+def record_edges(expected):
+    """Edges whose codes form one period of the sine, from the first sample after the ramp reaches mid-scale."""
+    codes = [code for code, _ in expected]
+    first = next((edge + 1 for edge in range(len(codes) - 1) if codes[edge] == sequencer.MID and
+                  codes[edge + 1] != sequencer.MID and edge >= deck.ENABLE_EDGE), None)
+    if first is None or first + RECORD_SAMPLES > len(codes):
+        raise BenchFault("the run holds no whole period of the sine after the ramp")
+    return list(range(first, first + RECORD_SAMPLES))
+
+
+def period_averages(times, current, edges):
+    """Mean load current over each sample's whole period and over its settled window."""
+    starts = [deck.edge_time(edge + deck.LATENCY) for edge in edges]
+    average = np.array([sine_measure.window_average(times, current, start, start + deck.PERIOD) for start in starts])
+    return average, settled_currents(times, current, edges)
+
+
+def record_figures(average, settled, codes, cycles):
+    """The figures of benches/sine.py for one period of the sequencer's sine."""
+    sfdr_average, _ = spectrum.sfdr(average, cycles, codes.size)
+    sfdr_settled, _ = spectrum.sfdr(settled, cycles, codes.size)
+    sfdr_codes, _ = spectrum.sfdr(codes, cycles, codes.size)
+    dynamic = spectrum.residue(average, codes, cycles)
+    return sfdr_average, sfdr_settled, sfdr_codes, dynamic
+
+
 # simulation
 
 def run_ngspice(folder, name, text):
@@ -216,6 +251,9 @@ def bench(folder, header, netlist, vdd, options):
     check_codes(pin_codes(wave, vdd), expected)
     say(f"DAC_CODE and SEQ_BUSY match the reference after all {deck.EDGES} edges")
 
+    if options.record:
+        return record(wave, expected, freq)
+
     # fit the settled currents
     edges = list(range(deck.FIRST_SAMPLE, deck.EDGES))
     codes = np.array([expected[edge][0] for edge in edges])
@@ -234,11 +272,35 @@ def bench(folder, header, netlist, vdd, options):
     return 0
 
 
+def record(wave, expected, freq):
+    edges = record_edges(expected)
+    codes = np.array([expected[edge][0] for edge in edges])
+    cycles = freq * RECORD_SAMPLES // (1 << sequencer.ACC_BITS)
+    if cycles * (1 << sequencer.ACC_BITS) != freq * RECORD_SAMPLES:
+        raise BenchFault(f"FREQ {freq} gives no whole number of periods in {RECORD_SAMPLES} samples")
+    average, settled = period_averages(column(wave, "time"), column(wave, "load_current"), edges)
+    line_error(settled, codes)
+    sfdr_average, sfdr_settled, sfdr_codes, dynamic = record_figures(average, settled, codes, cycles)
+    levels = ", ".join(f"{harmonic}: {level:.1f}" for harmonic, level in dynamic.levels_dbc.items())
+    say(f"record of edges {edges[0]} to {edges[-1]}, {cycles} periods in {RECORD_SAMPLES} samples")
+    say(f"residue {dynamic.rms_lsb:.4f} LSB rms, harmonics in dBc {levels}")
+    print(f"sfdr_average_dbc = {sfdr_average:.3f}")
+    print(f"sfdr_settled_dbc = {sfdr_settled:.3f}")
+    print(f"sfdr_codes_dbc = {sfdr_codes:.3f}")
+    print(f"residue_rms_lsb = {dynamic.rms_lsb:.5f}")
+    print(f"residue_dbc = {dynamic.dbc:.3f}")
+    return 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="sine_seq co-simulated with the whole circuit")
     parser.add_argument("--decode", action="store_true",
                         help="decode the waveforms already in SIGNOFF_DIR without simulating again")
+    parser.add_argument("--record", action="store_true",
+                        help="play one whole period of the sine and give the figures of make sine (outside CI)")
     options = parser.parse_args(argv[1:])
+    if options.record:
+        deck.EDGES = deck.ENABLE_EDGE + RECORD_LEAD + RECORD_SAMPLES
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]

@@ -229,3 +229,41 @@ def test_wiring_order():
     bench.check_wiring([("input", "inputs", 2, 0), ("output", "outputs", 10, 0)])
     with pytest.raises(Fault, match="not the order"):
         bench.check_wiring([("input", "inputs", 2, 0), ("output", "outputs", 0, 10)])
+
+
+# one period for make sine SOURCE=sequencer
+
+def record_reference():
+    saved = deck.EDGES
+    deck.EDGES = deck.ENABLE_EDGE + bench.RECORD_LEAD + bench.RECORD_SAMPLES
+    try:
+        return bench.reference_codes(FREQ, AMP, PARK)
+    finally:
+        deck.EDGES = saved
+
+
+def test_record_starts_after_mid_scale_and_holds_one_period():
+    expected = record_reference()
+    edges = bench.record_edges(expected)
+    codes = np.array([expected[edge][0] for edge in edges])
+    assert len(edges) == 128
+    assert expected[edges[0] - 1][0] == 512 and codes[-1] == 512
+    assert codes[0] == 816
+    # 13 periods in 128 samples: the codes' own spectrum peaks in bin 13
+    assert int(np.argmax(np.abs(np.fft.rfft(codes - codes.mean())))) == 13
+
+
+def test_record_figures_of_an_ideal_circuit_are_the_codes():
+    expected = record_reference()
+    codes = np.array([expected[edge][0] for edge in bench.record_edges(expected)], dtype=float)
+    current = 1e-6 + 250e-9 * codes
+    sfdr_average, sfdr_settled, sfdr_codes, residue = bench.record_figures(current, current, codes, 13)
+    assert sfdr_average == pytest.approx(sfdr_codes) and sfdr_settled == pytest.approx(sfdr_codes)
+    assert residue.rms_lsb < 1e-6
+    with pytest.raises(ValueError, match="other order"):
+        bench.record_figures(current[::-1], current, codes, 13)
+
+
+def test_run_without_a_whole_period_fails():
+    with pytest.raises(Fault, match="whole period"):
+        bench.record_edges(reference())
