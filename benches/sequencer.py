@@ -174,6 +174,7 @@ def record_edges(expected):
 
 def period_averages(times, current, edges):
     """Mean load current over each sample's whole period and over its settled window."""
+    times, current = np.asarray(times, dtype=float), np.asarray(current, dtype=float)
     starts = [deck.edge_time(edge + deck.LATENCY) for edge in edges]
     average = np.array([sine_measure.window_average(times, current, start, start + deck.PERIOD) for start in starts])
     return average, settled_currents(times, current, edges)

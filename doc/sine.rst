@@ -188,8 +188,9 @@ the 50 kHz runs above. ``CORNER`` picks fewer corners:
    make sine CORNER=ss_cold,ff_hot
 
 Each set of corners gets its own folder, for example build/sine/tt/spec/sine_1m/tt/ for ``CORNER=tt``. The
-target first remakes the merged extraction of the array (``make extracted``). To run one record at one corner,
-name its bench:
+target first remakes the merged extraction of the array (``make extracted``). ``make sine SOURCE=sequencer`` plays the 1.016 MHz period from sine_seq instead, co-simulated through
+d_cosim (bench sine_1m_sequencer, benches/sequencer.py ``--record``, results under
+build/sine/CORNERS_sequencer/). To run one record at one corner, name its bench:
 
 ::
 
@@ -546,3 +547,51 @@ gives none of this. Three attempts at the 234.4 kHz residue at ss_cold are recor
 
 The runs of attempts 1 and 3 were made outside the project from the netlists of the model bench's run folders,
 with nominal devices. The row stays open in signoff/pending with its best figure, 5.0 dB outside the 2 dB.
+
+The record from the sequencer
+-----------------------------
+
+``make sine SOURCE=sequencer`` plays the 1.016 MHz period from sine_seq (doc/sequencer.rst), co-simulated through
+d_cosim with FREQ 1703936 (13 x 2^17), full scale, and D parked at 510. The sequencer ramps from 510 to mid-scale,
+and the record is the 128 samples that follow, which are exactly 13 periods, with mid-scale before the first as
+after the last. Its codes are the sequencer's, whose own SFDR over the record is 70.84 dBc against 69.97 dBc for
+the bench's codes, and benches/sequencer.py ``--record`` measures them as benches/sine.py measures the bench's
+records. The runs were made with commit 37b5310 at every corner side by side, each in about 12.5 minutes of
+wall time, which is close to its CPU time; the measurement was then read again from the same waveforms with
+``--decode`` after a fix to the script that read them (commit below 37b5310 in the history).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SFDR, averages
+     - SFDR, settled
+     - SFDR, codes
+     - Residue rms
+     - Residue, largest harmonic
+     - Bench's own codes, residue
+   * - tt
+     - 70.77 dBc
+     - 70.42 dBc
+     - 70.84 dBc
+     - 0.152 LSB
+     - -72.6 dBc
+     - -72.1 dBc, 0.176 LSB
+   * - ss_cold
+     - 69.37 dBc
+     - 70.72 dBc
+     - 70.84 dBc
+     - 0.220 LSB
+     - -69.4 dBc
+     - -69.6 dBc, 0.235 LSB
+   * - ff_hot
+     - 70.73 dBc
+     - 70.49 dBc
+     - 70.84 dBc
+     - 0.169 LSB
+     - -71.5 dBc
+     - -70.7 dBc, 0.195 LSB
+
+The co-simulated DAC_CODE and SEQ_BUSY matched model/sequencer.py after all 143 edges at every corner. The
+residue of the sequencer's period lies within 1 dB of that of the bench's own codes at every corner, so the
+sequencer adds no dynamic error of its own.
