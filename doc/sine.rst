@@ -558,7 +558,7 @@ after the last. Its codes are the sequencer's, whose own SFDR over the record is
 the bench's codes, and benches/sequencer.py ``--record`` measures them as benches/sine.py measures the bench's
 records. The runs were made with commit 37b5310 at every corner side by side, each in about 12.5 minutes of
 wall time, which is close to its CPU time; the measurement was then read again from the same waveforms with
-``--decode`` after a fix to the script that read them (commit below 37b5310 in the history).
+``--decode`` at commit f9eb895, which fixes how the script read them.
 
 .. list-table::
    :header-rows: 1
