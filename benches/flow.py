@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# steer_cal through the OpenROAD flow
+# steer_logic through the OpenROAD flow
 import json
 import os
 import re
@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 PLATFORM = "sky130hd"
-DESIGN = "steer_cal"
+DESIGN = "steer_logic"
 CORNERS = ("slow", "fast")
 
 

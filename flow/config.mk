@@ -1,17 +1,18 @@
-# steer_cal on sky130hd
+# steer_logic on sky130hd
 
-export DESIGN_NAME     = steer_cal
-export DESIGN_NICKNAME = steer_cal
+export DESIGN_NAME     = steer_logic
+export DESIGN_NICKNAME = steer_logic
 export PLATFORM        = sky130hd
 
 export PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/steer_cal.sv
+export VERILOG_FILES      = $(addprefix $(PROJECT_ROOT)/rtl/, \
+    steer_logic.sv steer_cal.sv sine_seq.sv sine_seq_table.sv)
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(PROJECT_ROOT)/flow/steer_cal.sdc
+export SDC_FILE           = $(PROJECT_ROOT)/flow/steer_logic.sdc
 
 # The SDC is read again after the tree is built, when SDC_FILE is no longer set.
-export STEER_CAL_SDC = $(SDC_FILE)
+export STEER_LOGIC_SDC = $(SDC_FILE)
 
 # Pin access costs the router most of its time for each distinct cell, so synthesis keeps to
 # simple gates and flip-flops, and no adder cells.
@@ -23,8 +24,14 @@ export DONT_USE_CELLS += $(foreach cell, \
     $(foreach gate, nand2 nand3 nor2 nor3 o21ai a21oi xor2 xnor2 mux2i, $(gate)_2 $(gate)_4) nand2_8 nor2_8, \
     sky130_fd_sc_hd__$(cell))
 
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.60
+# Map for area. ABC's speed script gave 3565 cells in place of 2400, with slack to spare at 10 MHz,
+# and the router then needed 16 minutes.
+export ABC_AREA = 1
+
+# The sequencer's table and multiplier crowd met1 with pins. At 35% the detailed router was left
+# with over 2000 shorts after each pass, so the cells are spread further.
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY    = 0.40
 
 # time the slow and the fast corner together
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

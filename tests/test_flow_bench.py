@@ -7,8 +7,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUN = ROOT / "tests" / "cases" / "flow_run"
-BASE = pathlib.Path("logs") / "sky130hd" / "steer_cal" / "base"
-REPORTS = pathlib.Path("reports") / "sky130hd" / "steer_cal" / "base"
+BASE = pathlib.Path("logs") / "sky130hd" / "steer_logic" / "base"
+REPORTS = pathlib.Path("reports") / "sky130hd" / "steer_logic" / "base"
 
 spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
 flow_bench = importlib.util.module_from_spec(spec)
