@@ -219,16 +219,22 @@ benches/flow.py runs the same target in the run folder and prints the figures, s
 
     signoff sim signoff/steer.toml flow --corner tt
 
-Yosys reads the RTL with read_slang. The flow times two corners together, slow (ss, 100 C, 1.60 V) and fast
+The flow's top is steer_logic (rtl/steer_logic.sv), which places steer_cal and the sine sequencer sine_seq
+(doc/sequencer.rst) side by side with their own ports and a shared RST_N. Yosys reads the RTL with read_slang
+and maps for area (ABC_AREA). The flow times two corners together, slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V), and repairs hold with a margin of 0.1 ns. Timing repair runs after the clock tree, with the
 SDC read again, so the port budgets count from the tree's mean arrival (at_mean_arrival of /opt/signoff/sdc.tcl).
 Synthesis keeps to inverters, buffers, two- and three-input NAND and NOR gates, a21oi, o21ai, XOR, XNOR, mux2i and
 the flip-flops, in their smallest sizes, because the router's pin access runs twice and costs about 1.5 s of CPU
 time for each distinct cell and orientation. A run of ``make flow`` with the full library took 440 s of CPU time
-(75 distinct cells and orientations), and one with this list 236 s (41).
+(75 distinct cells and orientations), and one with this list 236 s (41). The core is filled to 25% at a
+placement density of 0.40, because at 35% with speed mapping the sequencer's table and multiplier left the router with over
+2000 met1 shorts after each pass.
 
-flow/steer_cal.sdc sets a 500 ns clock, 0.2 ns of setup and 0.05 ns of hold uncertainty, 5% early and late
-derates on cells and nets, a buf_4 driver on every input and 20 fF on every output.
+flow/steer_logic.sdc sets CAL_CLK to 500 ns and CLK to 100 ns, each with 0.2 ns of setup and 0.05 ns of hold
+uncertainty. The two clocks are asynchronous groups, and no path crosses between them. Cells and nets have 5%
+early and late derates, every input has a buf_4 driver and every output 20 fF. The budgets count from each
+clock's mean arrival.
 
 .. list-table::
    :header-rows: 1
@@ -239,12 +245,21 @@ derates on cells and nets, a buf_4 driver on every input and 20 fF on every outp
    * - decision
      - input delay 250 ns min, 400 ns max
      - the SR latch answers within 150 ns of the strobe, which rises at 250 ns, and holds until the next strobe
-   * - outputs
-     - output delay 0 ns min, 100 ns max
+   * - steer_cal outputs
+     - output delay 0 ns min, 100 ns max (CAL_CLK)
      - static levels for the switch drivers, the trim DACs and the StrongARM
+   * - seq_en, freq, amp, d
+     - input delay 1 ns min, 30 ns max (CLK)
+     - launched by the host's registers on CLK, at most 30 ns of its logic and wiring
+   * - dac_code
+     - output delay 0 ns min, 70 ns max (CLK)
+     - data_path samples it on the next edge of CLK after a long route
+   * - seq_busy
+     - output delay 0 ns min, 50 ns max (CLK)
+     - read by the host's status logic before its own flops
    * - rst_n
      - max delay 50 ns, no hold check
-     - asynchronous, reaches only the reset synchroniser
+     - asynchronous, reaches only the two reset synchronisers
 
 The half-cycle paths run from the rising-edge registers to strobe_rise on the falling edge, and from
 strobe_rise to strobe_fall and the STROBE port.
@@ -259,21 +274,18 @@ strobe_rise to strobe_fall and the STROBE port.
      - 0
      - flow_violations (at most 0)
    * - setup_slack_ns, worst of both corners
-     - 49.98
+     - 27.93
      - flow_setup (at least 0)
    * - hold_slack_ns, worst of both corners
-     - 0.122
+     - 0.074
      - flow_hold (at least 0)
    * - cells (tap cells included)
-     - 471
+     - 3178
      -
    * - area_um2
-     - 3712.3
+     - 14804.2
      -
 
-The worst setup slack is that of the 50 ns bound on RST_N. Of the clocked paths, DECISION into the trim registers
-has the least setup slack (95.6 ns at the slow corner), and the half-cycle path into strobe_rise has 246.6 ns. The
-worst hold slack is the removal check of the synchronised reset at the fast corner. The figures are from
-``signoff sim signoff/steer.toml flow --corner tt`` on the controller that parks the units at the start of
-its wait, which took 190 s of CPU time (198 s of wall time). The detail of the paths above is from the earlier run
-of the first version, which gave the same setup slack.
+The figures are from ``make flow`` on steer_logic, which took 428 s of CPU time (421 s of wall time), against
+about 115 s for steer_cal alone. steer_cal alone gave 471 cells, 49.98 ns of setup slack (the 50 ns bound on
+RST_N) and 0.122 ns of hold slack.

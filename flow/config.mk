@@ -28,7 +28,7 @@ export DONT_USE_CELLS += $(foreach cell, \
 # and the router then needed 16 minutes.
 export ABC_AREA = 1
 
-# The sequencer's table and multiplier crowd met1 with pins. At 35% the detailed router was left
+# The sequencer's table and multiplier crowd met1 with pins. At 35%, with speed mapping, the router was left
 # with over 2000 shorts after each pass, so the cells are spread further.
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.40

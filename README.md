@@ -64,7 +64,7 @@ Three blocks are drawn, and every whole-circuit bench simulates all three from t
 | Failed checks of the logic testbench, 294 units (logic_bench) | 0 | 0 | | | logic | RTL in Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | logic | RTL in Icarus |
 | Routing, DRC and antenna violations (flow_violations) | 0 | 0 | | | flow | OpenROAD, sky130hd |
-| Worst setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 49.98 ns, 0.122 ns | | | flow | OpenROAD, sky130hd |
+| Worst setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 27.93 ns, 0.074 ns | | | flow | OpenROAD, sky130hd |
 | Largest MSB unit error against 126 binary cells, mismatch off (array: msb_error) | at most 0.25 LSB | 0.0001 LSB | 0.0001 LSB | 0.0001 LSB | array | unit_array (Magic's flat extraction) |
 | Switch gate transition on the drawn switch row alone (switch_driver: switch_transition) | at most 2 ns | 0.52 ns | 1.66 ns | 0.36 ns | switch_transition | switch_driver |
 | Worst drain_hold phase margin on the drawn cascodes alone (cascode_bias: phase_margin) | at least 60 deg | 79.5 deg | 77.2 deg | 80.1 deg | stability | cascode_bias |
@@ -91,7 +91,7 @@ Run the unit tests, draw the three blocks and extract the source array (`make gd
 make test
 ```
 
-While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. Both simulate the drawn blocks from their extractions (run `make gds` first). With `--schematic` signoff simulates every block from its schematic, and switch_driver and cascode_bias then have no wiring inside them, because their estimated wire loads gave way to their extractions. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run, and `make picture` renders each drawn block into doc/.
+While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. Both simulate the drawn blocks from their extractions (run `make gds` first). With `--schematic` signoff simulates every block from its schematic, and switch_driver and cascode_bias then have no wiring inside them, because their estimated wire loads gave way to their extractions. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal and sine_seq, under the top steer_logic, through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run, and `make picture` renders each drawn block into doc/.
 
 CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 28e862b on an 8-core machine, with an empty HOME, it passed 306 tests and exited 0 in 1,778 s of wall time and 156.5 minutes of CPU time (153.5 minutes user, 3.0 minutes system). That is within the 180 minutes that a CI run may use on a 2-core machine, with 23.5 minutes to spare. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end with `SIGNOFF PASS`. signoff/steer.toml ends with `SIGNOFF OPEN`: 32 of its 33 rows pass, its three faults are caught, and dynamic_agreement fails at ss_cold and ff_hot, as signoff/pending says. The run before, of commit 56a112c, took 882 s and 87.6 minutes. The added 69 minutes are the model's step and edge runs and its 30 comparator decks (the model bench, and the fault trim_bits_exchanged that reruns it), and the agreement bench's 12 codes at a 2 ns step ceiling with its own run of the model's step deck. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 56a112c beside it.
 
