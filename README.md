@@ -26,7 +26,7 @@ Each block is one SPICE subcircuit under cells/. The calibration controller stee
 
 The whole circuit is signed off by `signoff run signoff/steer.toml`, and each drawn block alone by its own configuration: signoff/array.toml (the source array), signoff/switch_driver.toml (the switch row) and signoff/cascode_bias.toml (the cascodes and their gate amplifiers). tt is 1.8/3.3 V at 25 C, ss_cold is 1.62/2.97 V at 0 C with high resistors and capacitors, ff_hot is 1.98/3.63 V at 85 C with low ones. Mismatch is off except in the rows run over seeded samples.
 
-Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI run of commit 28e862b (steer.toml 32 of 33 rows and 3 of 3 faults, dynamic_agreement open; the other configurations SIGNOFF PASS). The model's SFDR rows now come from the sample averages of each record with its step charge, and its offset sigma from 30 comparator copies, so its rows moved slightly from the run of 56a112c; the circuit is unchanged.
+Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI runs of commits 28e862b and 743f908, which agree on every row that both hold (steer.toml 35 of 36 rows and 4 of 4 faults in the later run, dynamic_agreement open; the other configurations SIGNOFF PASS). The model's SFDR rows now come from the sample averages of each record with its step charge, and its offset sigma from 30 comparator copies, so its rows moved slightly from the run of 56a112c; the circuit is unchanged.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Extracted |
 |---|---|---|---|---|---|---|
@@ -96,33 +96,34 @@ make test
 
 While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. Both simulate the drawn blocks from their extractions (run `make gds` first). With `--schematic` signoff simulates every block from its schematic, and switch_driver and cascode_bias then have no wiring inside them, because their estimated wire loads gave way to their extractions. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal and sine_seq, under the top steer_logic, through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run, and `make picture` renders each drawn block into doc/.
 
-CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 28e862b on an 8-core machine, with an empty HOME, it passed 306 tests and exited 0 in 1,778 s of wall time and 156.5 minutes of CPU time (153.5 minutes user, 3.0 minutes system). That is within the 180 minutes that a CI run may use on a 2-core machine, with 23.5 minutes to spare. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end with `SIGNOFF PASS`. signoff/steer.toml ends with `SIGNOFF OPEN`: 32 of its 33 rows pass, its three faults are caught, and dynamic_agreement fails at ss_cold and ff_hot, as signoff/pending says. The run before, of commit 56a112c, took 882 s and 87.6 minutes. The added 69 minutes are the model's step and edge runs and its 30 comparator decks (the model bench, and the fault trim_bits_exchanged that reruns it), and the agreement bench's 12 codes at a 2 ns step ceiling with its own run of the model's step deck. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 56a112c beside it.
+CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 743f908 on an 8-core machine, with an empty HOME, it passed 358 tests and exited 0 in 2,463 s of wall time and 208.6 minutes of CPU time (204.7 minutes user, 3.9 minutes system). That is over the 180 minutes that a CI run may use on a 2-core machine, by 28.6 minutes, and it must come down before anything is added. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end with `SIGNOFF PASS`. signoff/steer.toml ends with `SIGNOFF OPEN`: 35 of its 36 rows pass, its four faults are caught, and dynamic_agreement fails at ss_cold and ff_hot, as signoff/pending says. The run of commit 28e862b, before the sequencer, took 1,778 s and 156.5 minutes, and the run of commit 56a112c, before the model's dynamics, 882 s and 87.6 minutes. Between the last two runs the sequencer bench, the larger flow and the model's sequencer figures added about 15 minutes of work, and every bench that did not change took about a fifth longer, so the machine itself ran slower. The largest costs to cut are the agreement bench's 2 ns step ceiling over its whole run, and the model bench's step run, which both of its seeds repeat. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 28e862b beside it.
 
 | Bench | tt | ss_cold | ff_hot | Sum | Before |
 |---|---|---|---|---|---|
-| agreement, 2 samples a corner | 862 | 905 | 853 | 2,620 | 974 |
-| model, 2 samples a corner | 444 | 429 | 433 | 1,306 | 234 |
-| calibration, 2 samples a corner | 264 | 272 | 291 | 827 | 730 |
-| settling | 169 | 182 | 172 | 523 | 457 |
-| compliance | 123 | 133 | 108 | 364 | 288 |
-| comparator_offset, 30 samples a corner | 122 | 118 | 115 | 354 | 325 |
-| function | 111 | 119 | 105 | 336 | 304 |
-| headroom | 93 | 100 | 90 | 283 | 240 |
-| startup | 88 | 104 | 84 | 276 | 268 |
-| sense | 50 | 53 | 60 | 162 | 135 |
-| switch_transition | 45 | 45 | 57 | 147 | 152 |
-| power | 142 | | | 142 | 124 |
-| flow (no corner) | 115 | | | 115 | 114 |
-| sense_noise | 21 | 24 | 36 | 81 | 65 |
-| leakage | | | 79 | 79 | 78 |
-| park | 9 | 7 | 8 | 24 | 26 |
-| outs_cap, stability, unit_sigma, logic | 12 | 15 | 15 | 42 | 42 |
-| Planted faults diode_cell_count, trim_bits_exchanged and swap_xor_dropped | | | | 600 wall | 124 wall |
-| signoff/array.toml whole, fault included | | | | about 30 wall | 22 wall |
-| signoff/switch_driver.toml whole, fault msb_gate_detour included | 48 | 47 | 52 | 106 wall | 85 wall |
-| signoff/cascode_bias.toml whole | 6 | 8 | 9 | 12 wall | 11 wall |
+| agreement, 2 samples a corner | 1,115 | 1,143 | 1,096 | 3,354 | 2,620 |
+| model, 2 samples a corner | 489 | 500 | 499 | 1,488 | 1,306 |
+| calibration, 2 samples a corner | 348 | 342 | 385 | 1,074 | 827 |
+| settling | 201 | 210 | 206 | 617 | 523 |
+| flow (no corner), steer_cal and sine_seq as one top | 443 | | | 443 | 115 |
+| comparator_offset, 30 samples a corner | 118 | 139 | 138 | 395 | 354 |
+| function | 130 | 130 | 130 | 389 | 336 |
+| sequencer (new) | 126 | 122 | 135 | 383 | |
+| compliance | 130 | 128 | 123 | 381 | 364 |
+| startup | 111 | 125 | 121 | 357 | 276 |
+| headroom | 115 | 111 | 115 | 341 | 283 |
+| switch_transition | 67 | 62 | 65 | 195 | 147 |
+| sense | 53 | 60 | 65 | 177 | 162 |
+| power | 177 | | | 177 | 142 |
+| sense_noise | 32 | 28 | 40 | 101 | 81 |
+| leakage | | | 100 | 100 | 79 |
+| park | 11 | 9 | 11 | 31 | 24 |
+| outs_cap, stability, unit_sigma, logic | 16 | 20 | 16 | 55 | 42 |
+| Planted faults diode_cell_count, trim_bits_exchanged, swap_xor_dropped and sine_sign_bit | | | | 906 wall | 600 wall |
+| signoff/array.toml whole, fault included | | | | 27 wall | about 30 wall |
+| signoff/switch_driver.toml whole, fault msb_gate_detour included | | | | 142 wall | 106 wall |
+| signoff/cascode_bias.toml whole | | | | 14 wall | 12 wall |
 
-The spec check of signoff/steer.toml took 994 s of wall time. The per-bench times depend on which benches share the machine at the same moment, so a change of a few tens of seconds between two runs is within that spread.
+The spec check of signoff/steer.toml took 1,307 s of wall time. The per-bench times depend on which benches share the machine at the same moment, so a change of a few tens of seconds between two runs is within that spread.
 
 What changed in cost, each timed at one corner before it was adopted:
 
