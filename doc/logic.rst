@@ -286,6 +286,7 @@ strobe_rise to strobe_fall and the STROBE port.
      - 14804.2
      -
 
-The figures are from ``make flow`` on steer_logic, which took 428 s of CPU time (421 s of wall time), against
-about 115 s for steer_cal alone. steer_cal alone gave 471 cells, 49.98 ns of setup slack (the 50 ns bound on
+The figures are from ``make flow`` on steer_logic with the flow settings of commit 743f908, which took 428 s of
+CPU time (421 s of wall time), against about 115 s for steer_cal alone. The clean-clone CI run of commit 743f908
+gave the same slack and violations (bench flow, 443 s side by side with the other benches). steer_cal alone gave 471 cells, 49.98 ns of setup slack (the 50 ns bound on
 RST_N) and 0.122 ns of hold slack.
