@@ -72,43 +72,46 @@ let outs_v = v(outs)
 echo "outs_cap: OUTS at $&outs_v V with $&keepalive_na nA through the output cascode"
 echo "outs_v = $&outs_v"
 
-* admittance at 32, 56 and 100 MHz
+* node admittance at 1, 1.8 and 3.2 MHz, amplifier input at 32, 56 and 100 MHz
 * Every switch is off, as after a falling full-scale step, when OUTS recovers through the cascode in
 * weak inversion. At full scale the on switches tie OUTS to the segment nodes, so the admittance there
 * is not a node capacitance at any frequency. A scratch copy with 0.1 pF added on OUTS moved the figure
-* from 0.1019 to 0.2019 pF (tt, schematic, before drain_hold). The gate's MIM sits behind the zero
-* resistor, and above the zero at about 160 MHz the opened loop's gate no longer holds still, so the
-* admittance is read below it.
-ac dec 4 31.6meg 100meg
+* from 0.1019 to 0.2019 pF (tt, schematic, before drain_hold). The output gate's MIM sits behind its
+* 36 kOhm zero resistor, and above that zero at about 20 MHz the opened loop's gate no longer holds
+* still, so the node is read a decade below it. There the cascode's weak-inversion conductance is
+* comparable with the node's susceptance, so the node must show a flat conductance as well as a flat
+* capacitance to count as a plain one.
+ac dec 4 1meg 3.17meg
 let y = 1/v(outs)
 let c_node = imag(y)/(2*pi*real(frequency))*1e12
-let q_node = imag(y)/real(y)
+let g_node = real(y)
 alter iprobe ac = 0
 alter iprobe_input ac = 1
 ac dec 4 31.6meg 100meg
 let y = 1/v(fb_outs)
 let c_input = imag(y)/(2*pi*real(frequency))*1e12
-let q_input = imag(y)/real(y)
-* The node alone must be a plain capacitance, and the largest reading stands for it. The amplifier's input
-* is not, because its devices' drains move with the input, so its part is taken at 100 MHz and its spread
-* printed beside it.
+* The largest node reading stands for the node. The amplifier's input is not a plain capacitance, because
+* its devices' drains move with the input and its gate swings below 10 MHz, so its part is taken at
+* 100 MHz, where the gate holds still, and its spread printed beside it.
 let c_pf = {ac1.c_node}
-let quality_min = vecmin(ac1.q_node)
+let g_s = {ac1.g_node}
 let c_low = c_pf[0]
 let c_mid = c_pf[1]
 let c_high = c_pf[2]
 let c_largest = vecmax(c_pf)
 let spread_pct = 100*(vecmax(c_pf) - vecmin(c_pf))/c_high
+let g_spread_pct = 100*(vecmax(g_s) - vecmin(g_s))/g_s[2]
+let g_us = g_s[2]*1e6
 let input_high = c_input[2]
 let input_spread_pct = 100*(vecmax(c_input) - vecmin(c_input))/input_high
 let total = c_largest + input_high
-echo "outs_cap: node $&c_low pF at 32 MHz, $&c_mid pF at 56 MHz, $&c_high pF at 100 MHz"
-echo "outs_cap: Im(Y)/Re(Y) of the node at least $&quality_min, spread $&spread_pct %"
+echo "outs_cap: node $&c_low pF at 1 MHz, $&c_mid pF at 1.8 MHz, $&c_high pF at 3.2 MHz, spread $&spread_pct %"
+echo "outs_cap: node conductance $&g_us uS at 3.2 MHz, spread $&g_spread_pct %"
 echo "outs_cap: amplifier input $&input_high pF at 100 MHz, spread $&input_spread_pct % from 32 to 100 MHz"
 echo "spread_pct = $&spread_pct"
 
-* figure only where OUTS is plainly capacitive
-let plain = (quality_min gt 10) & (spread_pct lt 2)
+* figure only where OUTS is plainly a capacitance beside a conductance
+let plain = (spread_pct lt 2) & (g_spread_pct lt 2)
 if plain
   echo "outs_pf = $&total"
 else

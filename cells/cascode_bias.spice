@@ -1,7 +1,7 @@
 * drain_hold
 * One cascode's gate amplifier. It holds SENSE, the cascode's source, at REF whatever current the cascode
 * carries, so a segment's common node sits at the same voltage on either side of its switch pair.
-.subckt drain_hold SENSE GATE REF NTB VDDA VDDH VSS tails=3 boost=3 cgate=11
+.subckt drain_hold SENSE GATE ZERO REF NTB VDDA VDDH VSS tails=3 boost=3 cgate=11 lzero=5
 
 * tail
 xtail TAIL NTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m={tails} mult={tails} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA a copy of the diode
@@ -19,10 +19,11 @@ xpr LOAD LOAD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 xps GATE LOAD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dominant pole
-* The resistor puts a zero under the MIM at about 160 MHz. It returns the phase that the segments' common nodes
-* take at the crossing, since each on switch's 3 kOhm drives the 0.56 pF of the array's drain wiring behind it.
-xcg GZ VSS sky130_fd_pr__cap_mim_m3_1 w={cgate} l={cgate} $ crossing at 20 to 60 MHz, under the cascode's source pole
-xrz GATE GZ VSS sky130_fd_pr__res_high_po w=0.5 l=5 $ 4.0 kOhm at tt
+* The resistor puts a zero under the MIM, at about 160 MHz for l=5. It returns the phase that the segments'
+* common nodes take at the crossing, since each on switch's 3 kOhm drives the 0.56 pF of the array's drain
+* wiring behind it.
+xcg ZERO VSS sky130_fd_pr__cap_mim_m3_1 w={cgate} l={cgate} $ crossing at 20 to 60 MHz, under the cascode's source pole
+xrz GATE ZERO VSS sky130_fd_pr__res_high_po w=0.5 l={lzero} $ 4.0 kOhm at tt for l=5
 
 * slew boost
 * A full-scale step needs the gate about 460 mV higher, which the tail alone would slew in 25 ns. A second
@@ -57,9 +58,17 @@ xcdm DRM GM DMPM VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=0.5 ad=12.18 as=12.18 p
 xcdb DRB GB DMPB VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the width for 32 uA at 5.3 uA/um, so its source pole clears the crossing
 
 * gate amplifiers
-xholdo FBO GO REF NTB VDDA VDDH VSS drain_hold boost=4 $ 460 mV of gate on a full-scale step
-xholdm FBM GM REF NTB VDDA VDDH VSS drain_hold boost=4 cgate=12 $ its loop is the fastest at code 0
-xholdb FBB GB REF NTB VDDA VDDH VSS drain_hold cgate=14 $ small gate, so more MIM for the same crossing
+xholdo FBO GO ZO REF NTB VDDA VDDH VSS drain_hold boost=4 cgate=10 lzero=45 $ 460 mV of gate on a full-scale step
+xholdm FBM GM ZM REF NTB VDDA VDDH VSS drain_hold boost=4 cgate=12 $ its loop is the fastest at code 0
+xholdb FBB GB ZB REF NTB VDDA VDDH VSS drain_hold cgate=14 $ small gate, so more MIM for the same crossing
+
+* output zero, moved with the output current
+* At codes 1 to about 60 the output cascode runs in weak inversion, and its source pole, with the common
+* nodes of the binary segments that are on, falls near the crossing. The 36 kOhm of xholdo's zero resistor
+* puts its zero near 20 MHz there. At larger currents the cascode's VGS turns xshunt on, which brings the
+* zero's resistance down to about 6 kOhm at full scale, so a full-scale step keeps the loop's speed. Its
+* gate reads the sense input and its own well sits on GO, so its VSG is the cascode's VGS at every corner.
+xshunt ZO FBO GO GO sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=1.16 pd=16.58 ps=8.58 $ 7.4 kOhm at full scale, 60 kOhm at code 31 (tt)
 
 * bias current mirrors
 xpba IBA IBA VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

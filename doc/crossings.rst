@@ -302,20 +302,20 @@ their extractions (benches/crossings.toml lists their layouts) and the rest from
      - tt_hot
    * - stability, phase margin
      - at least 60 deg
-     - 74.6
-     - 78.7
-     - 76.7
-     - 82.6
-     - 80.2
-     - 77.5
+     - 64.2
+     - 68.3
+     - 66.4
+     - 66.8
+     - 68.1
+     - 67.6
    * - stability, gain margin
      - at least 10 dB
-     - 26.0
-     - 27.2
-     - 23.4
-     - 25.5
-     - 25.6
-     - 27.8
+     - 19.5
+     - 19.3
+     - 17.4
+     - 18.7
+     - 18.3
+     - 19.8
    * - switch_transition
      - at most 2 ns
      - 1.11
@@ -351,6 +351,18 @@ their extractions (benches/crossings.toml lists their layouts) and the rest from
 
 Every figure meets its limit. The slowest gate transition is at ss_cold with low passives, 1.75 ns, where the
 sign-off corner ss_cold gives 1.65 ns on the same extraction.
+
+The stability and cascode_headroom_block rows are from the circuit with the output zero's shunt, whose stability
+bench opens the output loop by double injection at nine codes and the dump loops at three:
+
+::
+
+   signoff sim benches/crossings.toml cascode_headroom_block stability \
+       --corner ss_hot_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high,tt_cold,tt_hot -j 4
+
+The worst loop is the MSB dump loop at full scale at ss_hot_low, ff_hot_low, ss_cold_rc_low and tt_hot, and the
+output loop at code 15 at ff_hot_rc_high and tt_cold. That run took 629 s of CPU time. The switch_transition rows
+are from the layout before the shunt, since switch_driver did not change.
 
 Sense bench at the FSTRIM extremes
 ----------------------------------

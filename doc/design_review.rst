@@ -319,7 +319,7 @@ Review of the plan after the specification
 Review after the held drains
 ----------------------------
 
-Drawing the output path answers H1, H3 and H5 of this review, and the model's step charge answers H2 and H4.
+Drawing the output path answers H1, H3 and H5 of this review, the model's step charge answers H2 and H4, and the output zero's shunt answers H6.
 
 .. list-table::
    :header-rows: 1
@@ -381,6 +381,12 @@ Drawing the output path answers H1, H3 and H5 of this review, and the model's st
      - Their about text names the cascode gate loops; the limits are unchanged.
      - ``signoff lock``.
      - covered: the project's copy equals the locked file, and the lock check passes in every configuration
+   * - H6
+     - Output loop under 60 degrees at codes 1 to 31 (45.3 at ff_hot).
+     - serious
+     - Zero resistor shunted by a pfet driven by the cascode's VGS.
+     - ``stability``, double injection at nine codes.
+     - covered (doc/failures/cascode_bias-low-code-phase.md)
 
 
 Review of the modes

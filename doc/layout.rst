@@ -24,11 +24,12 @@ Part of OUTS                        Budget       Drawn (extracted wiring, juncti
 =================================== ============ ==================================================
 switch_driver: fourteen switch      20 fF        15.99 fF (19.19 fF at the first placement)
 drains and the OUTS bus
-cascode_bias: output cascode        10 fF        9.30 fF (5.89 fF OUTS, 3.41 fF FBO)
-source and the amplifier's three
-inputs (OUTS and FBO)
+cascode_bias: output cascode        10 fF        13.80 fF (5.89 fF OUTS, 7.91 fF FBO), 3.8 fF over
+source, the amplifier's three                    its share for the met3 strap to the shunt's gate
+inputs and the shunt's gate
+(OUTS and FBO)
 Run between the blocks              5 fF         5 fF, an estimate in steer_dac until it is drawn
-Total                               35 fF        30.3 fF
+Total                               35 fF        34.8 fF
 =================================== ============ ==================================================
 
 With both blocks extracted, outs_cap reads 0.110, 0.121 and 0.102 pF at tt, ss_cold and ff_hot, and settling
@@ -381,7 +382,8 @@ different nets would run side by side.
 
 The picture shows diffusion (green), poly (red), met1 (blue), met2 (orange) and met3 (purple). The purple
 areas are the MIMs' met3 plates, the gate MIMs on the left and the REF MIM over the divider on the right. The
-short poly bar under each gate MIM is its zero resistor.
+short poly bars under each gate MIM are its zero resistor, nine pieces in the output lane, with the output
+zero's shunt to their right.
 
 Floorplan
 ~~~~~~~~~
@@ -407,13 +409,19 @@ Below the lanes, row Z holds the bleed diode (xnbl, four fingers of w=8) and the
 side by side on either side of one tap), each finger in its own island between substrate taps. The tail diode
 xntb and the keep-alive sink xkdm share one island at the end of the binary lane's row A.
 
-The gate MIMs (11, 12 and 14 um) sit above the lanes on one met3 plate on VSS. Under each MIM stands its zero
-resistor xrz, one res_high_po piece of w=0.5 and l=5 with the same heads and markers as the divider's pieces. The
-MIM's top plate leaves on met4 to a via3 pad 1.5 um clear of its capm, and drops through met2 to the resistor's
-top head, so GZ is about 2 um of wire. The gate track's met3 strap still rises from its channel over row D, now to
-the resistor's bottom head, 0.85 um further than it rose to the via3 pad before. The resistors take 11.1 um
-between the top channel and the MIMs, and the MIMs, 8.6 um higher than before, still end under the top of the
-divider, so the block keeps its size. Right of the lanes, a column of met3 spines joins the channels for NTB, NBL,
+The gate MIMs (10, 12 and 14 um) sit above the lanes on one met3 plate on VSS. Under each MIM stands its zero
+resistor xrz, res_high_po pieces of w=0.5 and l=5 with the same heads and markers as the divider's pieces: one
+piece in the dump lanes, and nine at 1 um pitch in the output lane, joined on met1 alternately at their top and
+bottom heads. The MIM's top plate leaves on met4 to a via3 pad 1.5 um clear of its capm, and drops through met2
+to the top head of the last piece, so the zero node is about 2 um of wire. The gate track's met3 strap rises from
+its channel over row D to the first piece's bottom head. The resistors take 11.1 um between the top channel and
+the MIMs, and the MIMs end under the top of the divider.
+
+The output zero's shunt, xshunt (pfet_g5v0d10v5, two fingers of w=4 l=0.5), stands right of the output lane's
+resistor in the same band, in its own nwell on GO with an n tap beside it and hvi over both. Its source strip and
+the tap reach the first piece's bottom head (GO) on met2, its two drain strips the last piece's top head (ZO).
+Its gate is contacted below the diffusion, and a met3 strap rises to it from the FBO track in the channel above
+row A, about 25 um over rows B to D. Right of the lanes, a column of met3 spines joins the channels for NTB, NBL,
 DMPB, VDDA, REF and VSS.
 
 The REF divider fills the right of the block. Each of the nine segments is four res_high_po pieces of w=0.5 and
@@ -444,9 +452,10 @@ xtail, xbt, xft             w=8 l=2, 3 and 4 (3)       one finger each
 xkr, xks, xbk, xfk          w=2 l=0.5                  one finger each
 xpr, xps, xbp1              w=2 l=0.5                  one finger each
 xbp2                        w=4 l=0.5                  2 fingers of w=2
-xcg                         11, 12, 14 um square       one MIM each
+xcg                         10, 12, 14 um square       one MIM each
 xcref                       22 um square               one MIM
-xrz                         w=0.5 l=5                  one piece under each gate MIM
+xrz                         w=0.5 l=45, 5, 5           9, 1 and 1 pieces of l=5 under the gate MIMs
+xshunt                      w=8 l=0.5                  2 fingers of w=4, own well on GO
 xrd1 to xrd9                w=0.5 l=250                4 pieces of l=62.5 each
 xnbl                        w=32 l=15                  4 fingers of w=8
 xblm, xblb                  w=2 l=15                   one finger each
@@ -467,7 +476,8 @@ Port                Layer   Where
 =================== ======= ===========================================================
 OUTS                met1    source strip of the output cascode
 DMPM, DMPB          met1    source strips of the dump cascodes
-FBO, FBM, FBB       met2    sense tracks, 0.8 um right of each cascode
+FBO, FBM, FBB       met2    sense tracks, 0.8 um right of each cascode (FBO also feeds the
+                            shunt's gate through a met3 strap)
 IOUT, DRM, DRB      met2    drain tracks in the bottom channel, under each cascode
 CAL_MODE            met2    left end of its track, binary lane
 IBA, IBR            met2    left end of their tracks, binary lane
@@ -481,23 +491,24 @@ OUTS wiring
 ~~~~~~~~~~~
 
 OUTS is the node that the keep-alive discharges after a falling step, so its drawn wiring and that of FBO have
-a budget of 10 fF together, coupling included and junctions excluded. The figures below are the sums of the
+a budget of 10 fF together, coupling included and junctions excluded. They carry 13.80 fF, 3.8 fF over it, for the
+met3 strap from the FBO track to the output zero's shunt, and the whole drawn OUTS stays within its 35 fF. The figures below are the sums of the
 capacitors on each net in build/extracted/cascode_bias.spice, written by
 ``signoff extract signoff/cascode_bias.toml cascode_bias`` from the extracted layout. That netlist names the
-inner nets in lower case, so you pass ``go``, ``gm``, ``gb``, ``ref`` and ``xholdo_gz``, ``xholdm_gz``,
-``xholdb_gz`` to layout/net_caps.py.
+inner nets in lower case, so you pass ``go``, ``gm``, ``gb``, ``ref``, ``zo``, ``zm`` and ``zb`` to
+layout/net_caps.py.
 
 =============== ====================== ==============================================================
 Net             Wiring                 Largest parts
 =============== ====================== ==============================================================
 OUTS            5.89 fF                3.0 fF to IOUT across the gates, 1.7 fF to GO, 1.0 fF to VSS
-FBO             3.41 fF                1.0 fF to VSS, 1.3 fF to the tail nodes, 0.4 fF to REF
-OUTS and FBO    9.30 fF                budget 10 fF
+FBO             7.91 fF                3.5 fF to VSS, 1.2 fF to the tail nodes, 0.9 fF to REF
+OUTS and FBO    13.80 fF               budget 10 fF
 DMPM            13.88 fF
 DMPB            19.30 fF
-GO, GM, GB      9.36, 9.04, 6.79 fF    2.2 fF to VSS, 1.8 fF to IOUT and 1.7 fF to OUTS on GO
-GZ              13.64, 15.99, 20.57 fF all but 0.02 fF to VSS, beside the MIMs
-REF             89.4 fF                beside the 22 um MIM
+GO, GM, GB      16.44, 9.04, 6.79 fF   6.1 fF to VSS, 1.8 fF to IOUT, 1.7 fF to OUTS and 1.7 fF to ZO on GO
+ZO, ZM, ZB      14.53, 15.99, 20.57 fF to VSS beside the MIMs, and 1.7 fF from ZO to GO
+REF             89.6 fF                beside the 22 um MIM
 =============== ====================== ==============================================================
 
 Most of OUTS is the coupling of its 24 um source strip to the drain strips on either side, which any
@@ -518,8 +529,9 @@ Draw the block, render its picture and sign it off from the project's root:
 signoff/cascode_bias.toml lists the drawn block alone and runs benches/stability.sp on its extraction. The
 deck includes bias_mirror and unit_array from cells/ itself, since a cell listed without a layout would leave
 the row on the schematic. signoff/steer.toml and benches/crossings.toml list those cells, so signoff drops the
-deck's copies there. The row is the worst phase margin of the three loops at codes 0, 1 and 2, at least 60
-degrees at every corner.
+deck's copies there, and the deck's switch_driver and cal_sense stay schematic in signoff/cascode_bias.toml. The
+row is the worst phase margin of the output loop at codes 0, 1, 2, 3, 7, 15, 31, 512 and 1023 and of the two dump
+loops at codes 0, 512 and 1023, at least 60 degrees at every corner.
 
 ========== ============== ============== ============== ==============
 Corner     Phase margin   Gain margin    Schematic PM   Schematic GM

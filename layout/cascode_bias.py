@@ -292,12 +292,16 @@ HEAD_LENGTH = 2080
 SEGMENTS = 9
 RATIO_ORDER = list(range(1, 10)) + list(range(9, 0, -1))
 
-# The three lanes: tag, cascode (source, drain, gate, finger width), amplifier (sense, boost, cgate)
+# The three lanes: tag, cascode (source, drain, gate, finger width), amplifier (sense, boost, cgate),
+# and the zero resistor (pieces in series, first piece's offset in the lane)
 LANES = [
-    ("o", "OUTS", "IOUT", "GO", 24000, "FBO", 4, 11),
-    ("m", "DMPM", "DRM", "GM", 21000, "FBM", 4, 12),
-    ("b", "DMPB", "DRB", "GB", 6000, "FBB", 3, 14),
+    ("o", "OUTS", "IOUT", "GO", 24000, "FBO", 4, 10, 9, 3000),
+    ("m", "DMPM", "DRM", "GM", 21000, "FBM", 4, 12, 1, 8000),
+    ("b", "DMPB", "DRB", "GB", 6000, "FBB", 3, 14, 1, 8000),
 ]
+ZERO_PITCH = 1000
+SHUNT_GAP = 2500
+SHUNT_W = 4000
 SPINES = ["NTB", "NBL", "DMPB", "VDDA", "REF", "VSS"]
 
 
@@ -410,23 +414,89 @@ def draw_divider(d, x0, y0):
     return pins, length
 
 
-def draw_zero(d, x, top_via):
-    """The zero resistor of one gate MIM, centred on x, its top head's via at top_via.
+def draw_zero(d, x, top_via, pieces):
+    """The zero resistor of one gate MIM, its pieces in series rightwards from x, the last top head's via at top_via.
 
-    The bottom head takes the gate strap, the top head the MIM's top plate; returns the bottom via's y.
+    The first bottom head takes the gate strap, the last top head the MIM's top plate; returns the bottom via's
+    y and the last piece's x.
     """
     length = 2 * HEAD_LENGTH + ZERO_PIECE
     y0 = top_via - (HEAD_LENGTH + ZERO_PIECE - 80 + 1080)
-    poly_piece(d, x - 250, y0, ZERO_PIECE, "GATE", "GZ")
-    resistor_marks(d, x - 250, x + 250, y0, length)
-    for y in (y0 + 330, top_via):
-        d.box("via", x - 75, y - 75, x + 75, y + 75)
-        d.box("met2", x - 200, y - 200, x + 200, y + 200)
-        d.box("via2", x - 100, y - 100, x + 100, y + 100)
+    xs = [x + k * ZERO_PITCH for k in range(pieces)]
+    for k, xk in enumerate(xs):
+        poly_piece(d, xk - 250, y0, ZERO_PIECE, "GATE" if k == 0 else f"Z{k}", "GZ" if k == pieces - 1 else f"Z{k + 1}")
+
+    # heads joined alternately at the top and the bottom, so the last top head is the far end
+    for k in range(pieces - 1):
+        low = y0 + HEAD_LENGTH + ZERO_PIECE - 80 if k % 2 == 0 else y0
+        d.box("met1", xs[k] - 200, low + 30, xs[k + 1] + 200, low + 2130)
+    resistor_marks(d, xs[0] - 250, xs[-1] + 250, y0, length)
+    for xv, y in ((xs[0], y0 + 330), (xs[-1], top_via)):
+        d.box("via", xv - 75, y - 75, xv + 75, y + 75)
+        d.box("met2", xv - 200, y - 200, xv + 200, y + 200)
+        d.box("via2", xv - 100, y - 100, xv + 100, y + 100)
 
     # met3 pad grown downwards to its minimum area, clear of the MIM's bottom plate
-    d.box("met3", x - 200, top_via - 500, x + 200, top_via + 200)
-    return y0 + 330
+    d.box("met3", xs[-1] - 200, top_via - 500, xs[-1] + 200, top_via + 200)
+    return y0 + 330, xs[-1]
+
+
+def shunt_origin(zero_end):
+    """x of the shunt's well tap, right of the output lane's zero resistor."""
+    return zero_end + SHUNT_GAP
+
+
+def shunt_gate_x(zero_end):
+    return shunt_origin(zero_end) + Tap("n", 2000, "", "").width + ISLAND_GAP + DIFF_END + CUT + GATE_GAP + 250
+
+
+def draw_shunt(d, zero_end, floor, gate_bottom, zero_via):
+    """Thick pfet across the output lane's zero resistor, in its own well on GO, between floor and the MIMs.
+
+    Its gate is reached by the FBO strap from below, its sources and well go to the resistor's bottom head
+    (gate_bottom), its drains to the resistor's far end (zero_via at the last piece).
+    """
+    xs = shunt_origin(zero_end)
+    yb = floor + 3800
+    tap = Tap("n", 2000, "GO", "down")
+    island = n("phv", SHUNT_W, 500, [("ZO", "up"), ("GO", "up"), ("ZO", "up")], ["FBO", "FBO"], "down")
+    pins, edges = place_row(d, xs, yb, [tap, island])
+    right = edges[-1][1]
+    d.box("nwell", xs - 1000, yb - 1000, right + 1000, yb + SHUNT_W + 1000)
+    d.box("hvi", xs - 1600, yb - 1600, right + 1600, yb + SHUNT_W + 1600)
+    tap_x = next(p.x for p in pins if p.net == "GO" and p.y == yb)
+    strips = sorted(p.x for p in pins if p.side == "up")
+    gate = next(p for p in pins if p.net == "FBO")
+    assert gate.x == shunt_gate_x(zero_end)
+
+    def pad(x, y, upper=True):
+        d.box("met1", x - 200, y - 200, x + 200, y + 200)
+        d.box("via", x - 75, y - 75, x + 75, y + 75)
+        d.box("met2", x - 200, y - 200, x + 200, y + 200)
+        if upper:
+            d.box("via2", x - 100, y - 100, x + 100, y + 100)
+            d.box("met3", x - 200, y - 200, x + 200, y + 200)
+
+    # drains up to the resistor's far end, sources up and over to the well tap, and down to the first head
+    zo_y, go_y = zero_via[1], floor + 8400
+    for x in (strips[0], strips[2]):
+        d.box("met1", x - 115, yb + SHUNT_W, x + 115, zo_y)
+        pad(x, zo_y, upper=False)
+    d.box("met2", zero_via[0] - 200, zo_y - 140, strips[2] + 200, zo_y + 140)
+    d.box("met1", strips[1] - 115, yb + SHUNT_W, strips[1] + 115, go_y)
+    pad(strips[1], go_y, upper=False)
+    d.box("met2", tap_x - 140, go_y - 140, strips[1] + 200, go_y + 140)
+    tap_y = yb - 600
+    d.box("met1", tap_x - 115, tap_y, tap_x + 115, yb + 200)
+    pad(tap_x, tap_y, upper=False)
+    d.box("met2", tap_x - 140, gate_bottom[1] - 140, tap_x + 140, go_y + 140)
+    d.box("met2", gate_bottom[0] - 200, gate_bottom[1] - 140, tap_x + 140, gate_bottom[1] + 140)
+
+    # gate pad, where the FBO strap ends
+    gate_y = gate.y - 600
+    d.box("met1", gate.x - 115, gate_y, gate.x + 115, gate.y)
+    pad(gate.x, gate_y)
+    return gate.x, gate_y
 
 
 def mim(d, x, y, size, strap):
@@ -468,7 +538,7 @@ def build(d, ys):
 
     rows = {"A": [], "B": [], "C": [], "D": []}
     heights = {"A": 8000, "B": 8000, "C": 2000, "D": 2000}
-    for index, (tag, source, drain, gate, finger, sense, boost, cgate) in enumerate(LANES):
+    for index, (tag, source, drain, gate, finger, sense, boost, cgate, pieces, strap_offset) in enumerate(LANES):
         x = index * LANE + AMP
         row_b, row_c, row_d = amplifier_rows(tag, sense, gate, boost)
         row_a = tails(tag, boost)
@@ -519,9 +589,12 @@ def build(d, ys):
         labels.append(("met2", drain, cx + cascode.width // 2, "ch0"))
 
         # gate MIM above the lane, its top plate down to the gate track
-        strap_x = x + 8000
+        strap_x = x + strap_offset
         channels["chCD"].tap(gate, strap_x)
-        extents.setdefault("mims", []).append((gate, x + 2000, cgate, strap_x))
+        extents.setdefault("mims", []).append((gate, x + 2000, cgate, strap_x, pieces))
+        if tag == "o":
+            # the zero's shunt above the lane takes its gate from the sense track
+            channels["chAB"].tap(sense, shunt_gate_x(strap_x + (pieces - 1) * ZERO_PITCH))
 
     # wells, thick-oxide and tip implant regions
     for (x1, x2) in rows["C"]:
@@ -592,14 +665,18 @@ def main():
         channel.plan()
         print(f"  channel {name}: {channel.count} tracks at {channel.y_low / 1000:.2f} um")
 
-    # gate MIMs on one VSS plate with their zero resistors, and the REF MIM over the divider
+    # gate MIMs on one VSS plate with their zero resistors, the output zero's shunt, and the REF MIM over the divider
     mims = extents["mims"]
     base = ys["mims"]
     zero_vias = {}
-    for gate, x, size, strap_x in mims:
-        mim(d, x, base, size, (strap_x, base - STRAP_DROP))
-        zero_vias[gate] = draw_zero(d, strap_x, base - STRAP_DROP)
-    plate_top = base + max(size for _, _, size, _ in mims) * 1000 + 300
+    for gate, x, size, strap_x, pieces in mims:
+        zero_end = strap_x + (pieces - 1) * ZERO_PITCH
+        mim(d, x, base, size, (zero_end, base - STRAP_DROP))
+        zero_vias[gate], _ = draw_zero(d, strap_x, base - STRAP_DROP, pieces)
+        if gate == "GO":
+            shunt_gate = draw_shunt(d, zero_end, channels["chDE"].y_high, (strap_x, zero_vias[gate]),
+                                    (zero_end, base - STRAP_DROP))
+    plate_top = base + max(size for _, _, size, _, _ in mims) * 1000 + 300
     d.box("met3", mims[0][1] - 300, base - 300, spine_x["VSS"] + SPINE // 2, plate_top)
     ref_y = ys["divider"] + 20000
     ref_x = divider_x + 8000
@@ -616,9 +693,11 @@ def main():
         if net == "VSS":
             points.append(plate_top - 300)
         d.box("met3", x - SPINE // 2, min(points) - 200, x + SPINE // 2, max(points) + 200)
-    for gate, x, size, strap_x in mims:
+    for gate, x, size, strap_x, _ in mims:
         bottom = channels["chCD"].y(gate) - 200
         d.box("met3", strap_x - SPINE // 2, bottom, strap_x + SPINE // 2, zero_vias[gate] + 200)
+    gate_x, gate_y = shunt_gate
+    d.box("met3", gate_x - SPINE // 2, channels["chAB"].y("FBO") - 200, gate_x + SPINE // 2, gate_y + 200)
 
     # ports
     for layer, net, x, where in labels:

@@ -2,7 +2,7 @@
 
 lagoon-steer is a 10-bit segmented current-steering sink DAC on SKY130 for the bioimpedance excitation path of a wearable chip. Three MSBs drive seven thermometer units of 128 LSB and seven LSBs drive binary sources of 1 to 64 LSB, with a 250 nA LSB and 255.75 uA full scale into IOUT. Every source is an nfet_01v8 cell with its own cascode, steered by a differential nfet_01v8 pair.
 
-The switch drains meet thick-oxide nfet_g5v0d10v5 cascodes on the output and on the two dump buses. Each cascode's gate is driven by its own amplifier, drain_hold, which holds the cascode's source at 4/9 of VDDA (0.80 V) at every current from the keep-alive to full scale. A segment's common node therefore sits at the same voltage whichever side it is steered to, so a code step moves no charge through the switches and kicks no bias. Each drain_hold has a slew boost, an unbalanced second pair that adds current only when its source is about 100 mV off, so a full-scale step settles while the loops keep over 60 degrees of phase margin. No clamp touches the switch or source nodes, so no clamp leakage reaches IOUT, and every switch, source and cascode-source node stays below 1.75 V while IOUT swings from 0 to 3.63 V. At start-up a StrongARM comparator on two 44 kOhm res_high_po loads compares each MSB unit with the binary sum plus one LSB and sets the unit's 4-bit trim.
+The switch drains meet thick-oxide nfet_g5v0d10v5 cascodes on the output and on the two dump buses. Each cascode's gate is driven by its own amplifier, drain_hold, which holds the cascode's source at 4/9 of VDDA (0.80 V) at every current from the keep-alive to full scale. A segment's common node therefore sits at the same voltage whichever side it is steered to, so a code step moves no charge through the switches and kicks no bias. Each drain_hold has a slew boost, an unbalanced second pair that adds current only when its source is about 100 mV off, so a full-scale step settles fast while the loops keep at least 60 degrees of phase margin, the output loop at codes 0, 1, 2, 3, 7, 15, 31, 512 and 1023 and the dump loops at codes 0, 512 and 1023. The output loop's zero resistor is shunted by a pfet whose VSG is the output cascode's VGS, so its zero sits near 20 MHz at the low codes, where the output cascode runs in weak inversion, and well above the crossing at full scale. No clamp touches the switch or source nodes, so no clamp leakage reaches IOUT, and every switch, source and cascode-source node stays below 1.75 V while IOUT swings from 0 to 3.63 V. At start-up a StrongARM comparator on two 44 kOhm res_high_po loads compares each MSB unit with the binary sum plus one LSB and sets the unit's 4-bit trim.
 
 ```
  D[9:0] -> data_path: input flops -> 3-to-7 decoder -> retiming flops
@@ -74,7 +74,7 @@ Three blocks are drawn, and every whole-circuit bench simulates all three from t
 
 Each drawn block passes KLayout's DRC deck (one thread) and Magic's full rules with no error, and LVS matches (doc/layout.rst). The two block configurations simulate their one row on the block's own extraction, with the other blocks of the bench taken from their schematics by the deck's own includes. The planted layout fault msb_gate_detour, unit 6's gate wire strapped the length of the switch row, passes LVS and fails switch_transition at ss_cold. The OUTS wiring was budgeted at 35 fF before drawing. The drawn switch row carries 15.99 fF, the cascodes 9.30 fF, and 5 fF is estimated for the run between them, so outs_cap fell from 0.142 to 0.121 pF at ss_cold. The drawn array's drain wiring, about 0.56 pF on each MSB unit's common node, cost the drain_hold loops up to 8 degrees of phase, and each gate MIM now sits behind a 4 kOhm zero resistor (doc/failures/cascode_bias-array-wiring-phase.md). That fix took settling at ss_cold from 54.5 to 56.4 ns.
 
-The stability bench opens each of the three drain_hold loops in turn at code 0, with units 0 to 3 on (as at code 512) and at full scale, and the rows hold the worst of the nine. The locked rows now name these cascode gate loops. The SFDR rows are judged by the model, from the sample averages of each record with the step charge that the model bench fits to its own block runs (model/dynamics.py). `make sine` (doc/sine.rst) plays full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit with the output path extracted, outside CI, and doc/sine.rst sets the model's figures beside them. `make sine SOURCE=sequencer` plays the 1.016 MHz period from the co-simulated sine_seq instead. The agreement bench adds 12 codes of the 1.016 MHz record to its rising codes and holds the model's average load current over every code period to the transistors' (row dynamic_agreement); it runs the model bench's step run in its own run folder, with nominal devices, so that no bench reads another's results.
+The stability bench builds the output path as steer_dac does, with the drawn switch row and cal_sense, and opens each drain_hold loop at its sense input by double injection, a series voltage and a shunt current combined, so that the sense node keeps every load it has in the closed loop. It opens the output loop at codes 0, 1, 2, 3, 7, 15, 31, 512 and 1023 and the two dump loops at codes 0, 512 and 1023, and the rows hold the worst of the fifteen. The locked rows now name these cascode gate loops. The SFDR rows are judged by the model, from the sample averages of each record with the step charge that the model bench fits to its own block runs (model/dynamics.py). `make sine` (doc/sine.rst) plays full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit with the output path extracted, outside CI, and doc/sine.rst sets the model's figures beside them. `make sine SOURCE=sequencer` plays the 1.016 MHz period from the co-simulated sine_seq instead. The agreement bench adds 12 codes of the 1.016 MHz record to its rising codes and holds the model's average load current over every code period to the transistors' (row dynamic_agreement); it runs the model bench's step run in its own run folder, with nominal devices, so that no bench reads another's results.
 
 The sense_noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. Each changed block's shortest bench has also been run outside CI at six crossings of supply, temperature, process and passives (doc/crossings.rst). The calibration bench builds steer_cal with a wait of 16 CAL_CLK cycles (`make cosim`, variable COSIM_WAIT) in place of the product's 32, which rtl/steer_cal.sv keeps as the default of its parameter WAIT_CYCLES, so that the run stays short. 16 cycles cover the recovery of the bias after the units are parked (doc/calibration.rst). In this run the co-simulated code of unit 0 differed from the model's by one step at ss_cold, sample 2, which the row allows; before the output path was drawn it matched at every corner and seed.
 
