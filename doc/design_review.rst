@@ -319,7 +319,7 @@ Review of the plan after the specification
 Review after the held drains
 ----------------------------
 
-Drawing the output path answers H1, H3 and H5 of this review, the model's step charge answers H2 and H4, and the output zero's shunt answers H6.
+Drawing the output path answers H1, H3 and H5 of this review, the model's step charge answers H2 and H4, the output zero's shunt answers H6, and the datasheet's wait after CAL_DONE answers H7.
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +387,12 @@ Drawing the output path answers H1, H3 and H5 of this review, the model's step c
      - Zero resistor shunted by a pfet driven by the cascode's VGS.
      - ``stability``, double injection at nine codes.
      - covered (doc/failures/cascode_bias-low-code-phase.md)
+   * - H7
+     - IOUT runs up to 74% high for about 3.5 us after CAL_DONE, as the parked units are released.
+     - moderate
+     - The datasheet and README give the wait, 11 us after CAL_DONE.
+     - ``benches/cal_handover.sp`` at three corners, outside CI.
+     - covered by that run
 
 
 Review of the modes

@@ -2,7 +2,7 @@
 
 lagoon-steer is a 10-bit segmented current-steering sink DAC on SKY130 for the bioimpedance excitation path of a wearable chip. Three MSBs drive seven thermometer units of 128 LSB and seven LSBs drive binary sources of 1 to 64 LSB, with a 250 nA LSB and 255.75 uA full scale into IOUT. Every source is an nfet_01v8 cell with its own cascode, steered by a differential nfet_01v8 pair.
 
-The switch drains meet thick-oxide nfet_g5v0d10v5 cascodes on the output and on the two dump buses. Each cascode's gate is driven by its own amplifier, drain_hold, which holds the cascode's source at 4/9 of VDDA (0.80 V) at every current from the keep-alive to full scale. A segment's common node therefore sits at the same voltage whichever side it is steered to, so a code step moves no charge through the switches and kicks no bias. Each drain_hold has a slew boost, an unbalanced second pair that adds current only when its source is about 100 mV off, so a full-scale step settles fast while the loops keep at least 60 degrees of phase margin, the output loop at codes 0, 1, 2, 3, 7, 15, 31, 512 and 1023 and the dump loops at codes 0, 512 and 1023. The output loop's zero resistor is shunted by a pfet whose VSG is the output cascode's VGS, so its zero sits near 20 MHz at the low codes, where the output cascode runs in weak inversion, and well above the crossing at full scale. No clamp touches the switch or source nodes, so no clamp leakage reaches IOUT, and every switch, source and cascode-source node stays below 1.75 V while IOUT swings from 0 to 3.63 V. At start-up a StrongARM comparator on two 44 kOhm res_high_po loads compares each MSB unit with the binary sum plus one LSB and sets the unit's 4-bit trim.
+The switch drains meet thick-oxide nfet_g5v0d10v5 cascodes on the output and on the two dump buses. Each cascode's gate is driven by its own amplifier, drain_hold, which holds the cascode's source at 4/9 of VDDA (0.80 V) at every current from the keep-alive to full scale. A segment's common node therefore sits at the same voltage whichever side it is steered to, so a code step moves no charge through the switches and kicks no bias. Each drain_hold has a slew boost, an unbalanced second pair that adds current only when its source is about 100 mV off, so a full-scale step settles fast while the loops keep at least 60 degrees of phase margin, the output loop at codes 0, 1, 2, 3, 7, 15, 31, 512 and 1023 and the dump loops at codes 0, 512 and 1023. The output loop's zero resistor is shunted by a pfet whose VSG is the output cascode's VGS, so its zero sits near 20 MHz at the low codes, where the output cascode runs in weak inversion, and well above the crossing at full scale. No clamp touches the switch or source nodes, so no clamp leakage reaches IOUT, and every switch, source and cascode-source node stays below 1.75 V while IOUT swings from 0 to 3.63 V. At start-up a StrongARM comparator on two 44 kOhm res_high_po loads compares each MSB unit with the binary sum plus one LSB and sets the unit's 4-bit trim. When calibration ends and CAL_DONE rises, the six parked units are released and IOUT runs up to 74% high for about 3.5 us, so allow 11 us after CAL_DONE before you use IOUT (doc/datasheet.md, Calibration, from benches/cal_handover.sp at the three corners, outside CI).
 
 ```
  D[9:0] -> data_path: input flops -> 3-to-7 decoder -> retiming flops

@@ -122,7 +122,13 @@ Each unit is searched twice, MSB first, with the sense loads exchanged in the se
 | first trial of pass B | 12 |
 | code stored, next unit selected | 20 |
 
-A unit takes 20 cycles (10 us), and CAL_DONE rises on the 172nd rising edge after RST_N rises, about 86 us at 2 MHz. Until then IOUT carries only the keep-alive current. The controller's states and its test are in doc/logic.rst, and the co-simulated calibration with the transistors is in doc/calibration.rst.
+A unit takes 20 cycles (10 us), and CAL_DONE rises on the 172nd rising edge after RST_N rises, about 86 us at 2 MHz. Until then IOUT carries only the keep-alive current. When CAL_DONE rises, CAL_MODE, SEL6 and BYPASS_N fall together, and the six parked units are released. VBN and VCN rise by up to 73 and 104 mV while the released units' source stacks return to their operating point, so IOUT runs high by up to 74% for about 3.5 us and then undershoots by up to 0.8 LSB before it settles. Allow 11 us after CAL_DONE before you use IOUT.
+
+| Time after CAL_DONE | 100 ns | 1 us | 2 us | 3.5 us | 5 us | 10 us |
+|---|---|---|---|---|---|---|
+| IOUT error at code 512, LSB (ss_cold, tt, ff_hot) | +376, +377, +379 | +122, +126, +140 | +39, +41, +49 | +7.1, +7.5, +9.8 | +0.89, +0.89, +1.24 | -0.29, -0.35, -0.56 |
+
+IOUT stays within 0.5 LSB of its settled value from 5.3, 5.2 and 10.5 us after the edge at ss_cold, tt and ff_hot. These figures are from one run outside CI, benches/cal_handover.sp (`signoff sim benches/handover.toml cal_handover --corner tt,ss_cold,ff_hot`), on the output path extracted and nominal devices. It starts in the settled calibration state of unit 6 with D at 512, FSTRIM 16 and every trim at 8, drops the three pins together through kit buffers, and takes IOUT into 1 kOhm in parallel with 5 pF to 2.0 V against its mean 19 to 20 us after the edge. steer_cal itself is not in that run. The controller's states and its test are in doc/logic.rst, and the co-simulated calibration with the transistors is in doc/calibration.rst.
 
 ## Noise
 
