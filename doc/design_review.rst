@@ -361,10 +361,10 @@ Drawing the output path answers H1, H3 and H5 of this review, the model's step c
      - An OUTS wiring budget of 35 fF set before drawing (switch_driver 20 fF, cascode_bias 10 fF, 5 fF for the
        run between them) and checked on each block's first extraction (doc/layout.rst).
      - outs_cap and settling with the output path extracted.
-     - covered: the drawn OUTS carries 15.99 fF in switch_driver and 9.30 fF in cascode_bias. outs_cap reads
-       0.110, 0.121 and 0.102 pF and settling 42.0, 56.4 and 39.5 ns at tt, ss_cold and ff_hot. Settling
-       lost 1.9 ns at ss_cold to the zero resistors that the drawn array's wiring made necessary
-       (doc/failures/cascode_bias-array-wiring-phase.md)
+     - covered: the drawn OUTS carries 15.99 fF in switch_driver and 13.80 fF in cascode_bias. outs_cap reads
+       0.122, 0.132 and 0.114 pF and settling 38.9, 54.6 and 38.0 ns at tt, ss_cold and ff_hot, with the
+       zero resistors that the drawn array's wiring and the low codes made necessary
+       (doc/failures/cascode_bias-array-wiring-phase.md, doc/failures/cascode_bias-low-code-phase.md)
    * - H4
      - After a falling full-scale step IOUT stays about 0.4 LSB off from 100 ns for about 0.5 us at ff_hot,
        while the keep-alive recharges OUTS.

@@ -32,8 +32,8 @@ Run between the blocks              5 fF         5 fF, an estimate in steer_dac 
 Total                               35 fF        34.8 fF
 =================================== ============ ==================================================
 
-With both blocks extracted, outs_cap reads 0.110, 0.121 and 0.102 pF at tt, ss_cold and ff_hot, and settling
-42.0, 56.4 and 39.5 ns (signoff/steer.toml in the clean-clone CI run of commit 56a112c). The drawn switch drains of the wider switches are shared by
+With both blocks extracted, outs_cap reads 0.122, 0.132 and 0.114 pF at tt, ss_cold and ff_hot, and settling
+38.9, 54.6 and 38.0 ns (signoff/steer.toml in the clean-clone CI run of commit f1425c5). The drawn switch drains of the wider switches are shared by
 two fingers, which halves the junction that OUTS sees, so the drawn node is lighter than the schematic one even
 though its wiring is close to the estimate.
 
@@ -533,20 +533,19 @@ deck's copies there, and the deck's switch_driver and cal_sense stay schematic i
 row is the worst phase margin of the output loop at codes 0, 1, 2, 3, 7, 15, 31, 512 and 1023 and of the two dump
 loops at codes 0, 512 and 1023, at least 60 degrees at every corner.
 
-========== ============== ============== ============== ==============
-Corner     Phase margin   Gain margin    Schematic PM   Schematic GM
-========== ============== ============== ============== ==============
-tt         79.52 deg      26.60 dB       81.95 deg      22.92 dB
-ss_cold    77.24 deg      21.66 dB       78.66 deg      20.24 dB
-ff_hot     80.11 deg      27.34 dB       83.06 deg      23.72 dB
-========== ============== ============== ============== ==============
+========== ============== ==============
+Corner     Phase margin   Gain margin
+========== ============== ==============
+tt         68.93 deg      18.65 dB
+ss_cold    67.86 deg      17.69 dB
+ff_hot     67.42 deg      18.66 dB
+========== ============== ==============
 
-The first two columns are from ``signoff run signoff/cascode_bias.toml`` on the extracted layout of commit
-47b6908. The last two are from ``signoff sim CONFIG stability --corner CORNER`` on the schematic, where CONFIG is
-a copy of signoff/cascode_bias.toml without the cell's ``layout`` key, since signoff/steer.toml now simulates
-the extraction too. In both, the worst phase margin at every corner is the MSB dump loop at full scale, and the
-worst gain margin is the binary dump loop's. The extraction's phase margins are 1.4 to 3.0 degrees under the
-schematic's, and its gain margins 1.4 to 3.7 dB over them.
+The figures are from ``signoff run signoff/cascode_bias.toml`` on the extracted layout, in the clean-clone CI run
+of commit f1425c5. The worst phase margin is the output loop's at code 15 at tt and ff_hot and the MSB dump
+loop's at full scale at ss_cold, and the worst gain margin is the output loop's at code 512. They lie 0.6 degrees
+under the whole circuit's (signoff/steer.toml, whose switch row is extracted) at tt, and 2.2 and 2.4 degrees
+over it at ss_cold and ff_hot.
 
 KDS, the keep-alive sink's drain, keeps its name in the extraction (``kds``), so benches/headroom.sp still probes
 it as v(xh.xdut.xcasc.kds).

@@ -311,6 +311,10 @@ Results with the output path drawn
 
 The circuit is that of commit d0742d4: unit_array, switch_driver and cascode_bias are simulated from their
 extractions, with a 4 kOhm zero resistor under each drain_hold gate MIM, and every other block from its schematic.
+make sine has not been rerun since the output loop's zero resistor became 36 kOhm with its shunt
+(doc/failures/cascode_bias-low-code-phase.md), so the records below and the model's figures set beside them
+are of the earlier circuit. On the present circuit the model's 1.016 MHz SFDR row reads 0.3 to 0.9 dB lower
+(README).
 The nine runs were made side by side with ``make sine SINE_JOBS=9`` at that commit, nominal devices (mismatch
 off, so no seed). Each run is one ngspice thread, so its CPU time is close to the wall time in the last column,
 read from the modification times of run.sp and run.log, on a machine that had nine runs on eight cores.

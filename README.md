@@ -26,27 +26,27 @@ Each block is one SPICE subcircuit under cells/. The calibration controller stee
 
 The whole circuit is signed off by `signoff run signoff/steer.toml`, and each drawn block alone by its own configuration: signoff/array.toml (the source array), signoff/switch_driver.toml (the switch row) and signoff/cascode_bias.toml (the cascodes and their gate amplifiers). tt is 1.8/3.3 V at 25 C, ss_cold is 1.62/2.97 V at 0 C with high resistors and capacitors, ff_hot is 1.98/3.63 V at 85 C with low ones. Mismatch is off except in the rows run over seeded samples.
 
-Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI runs of commits 28e862b and 743f908, which agree on every row that both hold (steer.toml 35 of 36 rows and 4 of 4 faults in the later run, dynamic_agreement open; the other configurations SIGNOFF PASS). The model's SFDR rows now come from the sample averages of each record with its step charge, and its offset sigma from 30 comparator copies, so its rows moved slightly from the run of 56a112c; the circuit is unchanged.
+Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI run of commit f1425c5 (steer.toml 35 of 36 rows and 4 of 4 faults, dynamic_agreement open at ss_cold, sample 2; the other configurations SIGNOFF PASS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Extracted |
 |---|---|---|---|---|---|---|
 | Full-scale error before calibration, FSTRIM 16 (main_typ) | within +-1 % | 0.25 % | | | function | output path |
-| Endpoint INL at 16 codes before calibration (main) | at most 1 LSB | 0.042 LSB | 0.022 LSB | 0.038 LSB | function | output path |
+| Endpoint INL at 16 codes before calibration (main) | at most 1 LSB | 0.013 LSB | 0.021 LSB | 0.038 LSB | function | output path |
 | Full-scale shift, IOUT 1.1 to 2.9 V (fs_shift) | at most 0.5 LSB | 0.0008 LSB | 0.002 LSB | 0.0008 LSB | compliance | output path |
 | Highest switch, source or cascode-source node, five codes and calibration of unit 0 (node_max) | at most 1.75 V | 1.12 V | 1.08 V | 1.12 V | headroom | output path |
-| Full-scale step settling to 0.5 LSB of the value 5 us on, worse direction (settling) | at most 60 ns | 42.0 ns | 56.4 ns | 39.5 ns | settling | output path |
-| Largest error from 100 ns after a rising full-scale step to 5 us (tail, own row) | at most 0.1 LSB | 0.022 LSB | 0.052 LSB | 0.030 LSB | settling | output path |
+| Full-scale step settling to 0.5 LSB of the value 5 us on, worse direction (settling) | at most 60 ns | 38.9 ns | 54.6 ns | 38.0 ns | settling | output path |
+| Largest error from 100 ns after a rising full-scale step to 5 us (tail, own row) | at most 0.1 LSB | 0.021 LSB | 0.044 LSB | 0.029 LSB | settling | output path |
 | Code-0 current, IOUT 1.1 to 2.9 V (code0_current) | at most 125 nA | | | 56.1 nA | leakage | output path |
 | Supply power, mid-scale codes at 10 MS/s (power) | at most 350 uW | 208 uW | | | power | output path |
 | Comparator input for one trim step (trim_step) | at least 2 mV | 2.51 mV | 2.87 mV | 2.15 mV | sense | output path |
 | Input rating less highest comparator input (input_rating) | at least 0 V | 1.70 V | 2.03 V | 1.37 V | sense | output path |
-| Worst phase margin of the three drain_hold loops at three codes (phase_margin) | at least 60 deg | 79.5 deg | 77.2 deg | 73.2 deg | stability | unit_array, cascode_bias |
-| Worst gain margin of the same loops (gain_margin) | at least 10 dB | 28.4 dB | 22.2 dB | 29.8 dB | stability | unit_array, cascode_bias |
-| Start-up of the switch drain from a supply ramp (startup) | at most 10 us | 1.84 us | 2.23 us | 1.37 us | startup | output path |
+| Worst phase margin of the output drain_hold loop at nine codes and the dump loops at three (phase_margin) | at least 60 deg | 69.5 deg | 65.7 deg | 65.0 deg | stability | output path |
+| Worst gain margin of the same loops (gain_margin) | at least 10 dB | 24.9 dB | 19.2 dB | 26.7 dB | stability | output path |
+| Start-up of the switch drain from a supply ramp (startup) | at most 10 us | 1.84 us | 2.24 us | 1.37 us | startup | output path |
 | Switch gate transition, all fourteen segments (switch_transition, own row) | at most 2 ns | 0.52 ns | 1.65 ns | 0.36 ns | switch_transition | output path |
-| Switch gates' crossing above the off level (switch_crossing, own row) | at least 0 V | 0.263 V | 0.249 V | 0.297 V | switch_transition | output path |
+| Switch gates' crossing above the off level (switch_crossing, own row) | at least 0 V | 0.264 V | 0.249 V | 0.297 V | switch_transition | output path |
 | Leakage of a parked MSB unit into DMPM, every unit parked (park_leak, own row) | at most 2 nA | 0.0023 nA | 0.0015 nA | 0.090 nA | park | output path |
-| OUTS capacitance with every output switch off and its loop opened (outs_cap, own row) | at most 0.15 pF | 0.110 pF | 0.121 pF | 0.102 pF | outs_cap | output path |
+| OUTS capacitance with every output switch off and its loop opened (outs_cap, own row) | at most 0.15 pF | 0.122 pF | 0.132 pF | 0.114 pF | outs_cap | output path |
 | Unit-cell current sigma over mean, 48 cells, seeds 1 and 2 (unit_sigma, own row) | at most 1.5 % | 1.07, 1.12 % | 1.10, 1.15 % | 0.99, 1.04 % | unit_sigma | none |
 | Sense input 750 ns after an eight-step trim change (sense_settle, own row) | at most 0.1 step | 0.018 step | 0.058 step | 0.003 step | sense | output path |
 | Differential sense noise while calibrating, a .noise estimate (sense_noise, own row) | at most 0.5 mV rms | 0.32 mV | 0.30 mV | 0.35 mV | sense_noise | output path |
@@ -57,11 +57,11 @@ Three blocks are drawn, and every whole-circuit bench simulates all three from t
 | INL before trim, 99th percentile (inl_untrimmed, reported) | 1.5 LSB | 0.589, 0.595 LSB | 0.569, 0.617 LSB | 0.559, 0.559 LSB | model | model, fed from output path runs |
 | SFDR of a 50 kHz full-scale sine, 1st percentile (sfdr_56, sfdr_60, stretch) | at least 56 and 60 dBc | 70.0, 69.8 dBc | 69.7, 69.7 dBc | 70.0, 70.0 dBc | model | model, fed from output path runs |
 | SFDR of a 234.4 kHz full-scale sine, 1st percentile, seeds 1 and 2 (sfdr_234k, own row) | at least 60 dBc | 69.8, 69.6 dBc | 69.6, 69.7 dBc | 69.8, 69.8 dBc | model | model, step charge from its own runs |
-| SFDR of a 1.016 MHz full-scale sine, 1st percentile, seeds 1 and 2 (sfdr_1m, own row) | at least 60 dBc | 68.2, 68.2 dBc | 66.3, 66.2 dBc | 67.1, 67.4 dBc | model | model, step charge from its own runs |
-| Model against transistors at 16 codes, seeds 1 and 2 (agreement) | at most 0.25 LSB | 0.015, 0.027 LSB | 0.008, 0.027 LSB | 0.013, 0.031 LSB | agreement | output path |
-| Model against transistors, average over each code period, seeds 1 and 2 (dynamic_agreement, own row, open) | at most 0.5 LSB | 0.500, 0.436 LSB | 0.597, 0.910 LSB | 0.568, 0.202 LSB | agreement | output path |
-| Co-simulated code of unit 0 against the model, seeds 1 and 2 (calibration) | at most 1 step | 0, 0 | 0, 1 | 0, 0 | calibration | output path |
-| Settled error of the co-simulated sine_seq playing 1.016 MHz through the whole circuit (sequencer, own row) | at most 0.5 LSB | 0.0072 LSB | 0.0148 LSB | 0.0163 LSB | sequencer | output path |
+| SFDR of a 1.016 MHz full-scale sine, 1st percentile, seeds 1 and 2 (sfdr_1m, own row) | at least 60 dBc | 67.4, 67.4 dBc | 66.0, 65.9 dBc | 66.3, 66.5 dBc | model | model, step charge from its own runs |
+| Model against transistors at 16 codes, seeds 1 and 2 (agreement) | at most 0.25 LSB | 0.011, 0.017 LSB | 0.013, 0.029 LSB | 0.016, 0.015 LSB | agreement | output path |
+| Model against transistors, average over each code period, seeds 1 and 2 (dynamic_agreement, own row, open) | at most 0.5 LSB | 0.203, 0.268 LSB | 0.339, 0.861 LSB | 0.192, 0.245 LSB | agreement | output path |
+| Co-simulated code of unit 0 against the model, seeds 1 and 2 (calibration) | at most 1 step | 0, 0 | 0, 0 | 0, 0 | calibration | output path |
+| Settled error of the co-simulated sine_seq playing 1.016 MHz through the whole circuit (sequencer, own row) | at most 0.5 LSB | 0.0072 LSB | 0.0147 LSB | 0.0164 LSB | sequencer | output path |
 | Failed checks of the logic testbench, 294 units (logic_bench) | 0 | 0 | | | logic | RTL in Icarus |
 | Cycles of sine_seq that differ from its reference, 9,245 cycles (seq_logic_bench, own row) | 0 | 0 | | | logic | RTL in Icarus |
 | Unknown sine_seq outputs after reset (seq_logic_reset, own row) | 0 | 0 | | | logic | RTL in Icarus |
@@ -70,17 +70,17 @@ Three blocks are drawn, and every whole-circuit bench simulates all three from t
 | Worst setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 27.93 ns, 0.074 ns | | | flow | OpenROAD, sky130hd |
 | Largest MSB unit error against 126 binary cells, mismatch off (array: msb_error) | at most 0.25 LSB | 0.0001 LSB | 0.0001 LSB | 0.0001 LSB | array | unit_array (Magic's flat extraction) |
 | Switch gate transition on the drawn switch row alone (switch_driver: switch_transition) | at most 2 ns | 0.52 ns | 1.66 ns | 0.36 ns | switch_transition | switch_driver |
-| Worst drain_hold phase margin on the drawn cascodes alone (cascode_bias: phase_margin) | at least 60 deg | 79.5 deg | 77.2 deg | 80.1 deg | stability | cascode_bias |
+| Worst drain_hold phase margin on the drawn cascodes alone (cascode_bias: phase_margin) | at least 60 deg | 68.9 deg | 67.9 deg | 67.4 deg | stability | cascode_bias |
 
-Each drawn block passes KLayout's DRC deck (one thread) and Magic's full rules with no error, and LVS matches (doc/layout.rst). The two block configurations simulate their one row on the block's own extraction, with the other blocks of the bench taken from their schematics by the deck's own includes. The planted layout fault msb_gate_detour, unit 6's gate wire strapped the length of the switch row, passes LVS and fails switch_transition at ss_cold. The OUTS wiring was budgeted at 35 fF before drawing. The drawn switch row carries 15.99 fF, the cascodes 9.30 fF, and 5 fF is estimated for the run between them, so outs_cap fell from 0.142 to 0.121 pF at ss_cold. The drawn array's drain wiring, about 0.56 pF on each MSB unit's common node, cost the drain_hold loops up to 8 degrees of phase, and each gate MIM now sits behind a 4 kOhm zero resistor (doc/failures/cascode_bias-array-wiring-phase.md). That fix took settling at ss_cold from 54.5 to 56.4 ns.
+Each drawn block passes KLayout's DRC deck (one thread) and Magic's full rules with no error, and LVS matches (doc/layout.rst). The two block configurations simulate their one row on the block's own extraction, with the other blocks of the bench taken from their schematics by the deck's own includes. The planted layout fault msb_gate_detour, unit 6's gate wire strapped the length of the switch row, passes LVS and fails switch_transition at ss_cold. The OUTS wiring was budgeted at 35 fF before drawing. The drawn switch row carries 15.99 fF, the cascodes 13.80 fF, and 5 fF is estimated for the run between them. Each gate MIM sits behind a zero resistor, 4 kOhm in the dump loops, because the drawn array's drain wiring, about 0.56 pF on each MSB unit's common node, costs the loops phase near the crossing (doc/failures/cascode_bias-array-wiring-phase.md). The output loop's is 36 kOhm with its shunt, because at codes 1 to about 31 the output cascode's source pole meets the crossing (doc/failures/cascode_bias-low-code-phase.md).
 
 The stability bench builds the output path as steer_dac does, with the drawn switch row and cal_sense, and opens each drain_hold loop at its sense input by double injection, a series voltage and a shunt current combined, so that the sense node keeps every load it has in the closed loop. It opens the output loop at codes 0, 1, 2, 3, 7, 15, 31, 512 and 1023 and the two dump loops at codes 0, 512 and 1023, and the rows hold the worst of the fifteen. The locked rows now name these cascode gate loops. The SFDR rows are judged by the model, from the sample averages of each record with the step charge that the model bench fits to its own block runs (model/dynamics.py). `make sine` (doc/sine.rst) plays full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit with the output path extracted, outside CI, and doc/sine.rst sets the model's figures beside them. `make sine SOURCE=sequencer` plays the 1.016 MHz period from the co-simulated sine_seq instead. The agreement bench adds 12 codes of the 1.016 MHz record to its rising codes and holds the model's average load current over every code period to the transistors' (row dynamic_agreement); it runs the model bench's step run in its own run folder, with nominal devices, so that no bench reads another's results.
 
-The sense_noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. Each changed block's shortest bench has also been run outside CI at six crossings of supply, temperature, process and passives (doc/crossings.rst). The calibration bench builds steer_cal with a wait of 16 CAL_CLK cycles (`make cosim`, variable COSIM_WAIT) in place of the product's 32, which rtl/steer_cal.sv keeps as the default of its parameter WAIT_CYCLES, so that the run stays short. 16 cycles cover the recovery of the bias after the units are parked (doc/calibration.rst). In this run the co-simulated code of unit 0 differed from the model's by one step at ss_cold, sample 2, which the row allows; before the output path was drawn it matched at every corner and seed.
+The sense_noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. Each changed block's shortest bench has also been run outside CI at six crossings of supply, temperature, process and passives (doc/crossings.rst). The calibration bench builds steer_cal with a wait of 16 CAL_CLK cycles (`make cosim`, variable COSIM_WAIT) in place of the product's 32, which rtl/steer_cal.sv keeps as the default of its parameter WAIT_CYCLES, so that the run stays short. 16 cycles cover the recovery of the bias after the units are parked (doc/calibration.rst). In this run the co-simulated code of unit 0 matched the model's at every corner and seed.
 
 ## Use
 
-You need the tools that the project runs, on PATH: `signoff` (the project's sign-off command), ngspice 45, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Verilator with a C++ compiler, Python 3.11 or later, make, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end `SIGNOFF PASS` today. signoff/steer.toml ends `SIGNOFF OPEN`, because the row dynamic_agreement fails at ss_cold and ff_hot; it and one figure of the model against `make sine` stand in signoff/pending with their reasons.
+You need the tools that the project runs, on PATH: `signoff` (the project's sign-off command), ngspice 45, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Verilator with a C++ compiler, Python 3.11 or later, make, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end `SIGNOFF PASS` today. signoff/steer.toml ends `SIGNOFF OPEN`, because the row dynamic_agreement fails at ss_cold, sample 2; it, one figure of the model against `make sine` and the sequencer's 70 dBc floor stand in signoff/pending with their reasons.
 
 Install the Python packages that the project imports (its tests, benches, model, layout scripts and plots):
 
@@ -96,41 +96,42 @@ make test
 
 While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. Both simulate the drawn blocks from their extractions (run `make gds` first). With `--schematic` signoff simulates every block from its schematic, and switch_driver and cascode_bias then have no wiring inside them, because their estimated wire loads gave way to their extractions. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal and sine_seq, under the top steer_logic, through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run, and `make picture` renders each drawn block into doc/.
 
-CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 743f908 on an 8-core machine, with an empty HOME, it passed 358 tests and exited 0 in 2,463 s of wall time and 208.6 minutes of CPU time (204.7 minutes user, 3.9 minutes system). That is over the 180 minutes that a CI run may use on a 2-core machine, by 28.6 minutes, and it must come down before anything is added. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end with `SIGNOFF PASS`. signoff/steer.toml ends with `SIGNOFF OPEN`: 35 of its 36 rows pass, its four faults are caught, and dynamic_agreement fails at ss_cold and ff_hot, as signoff/pending says. The run of commit 28e862b, before the sequencer, took 1,778 s and 156.5 minutes, and the run of commit 56a112c, before the model's dynamics, 882 s and 87.6 minutes. Between the last two runs the sequencer bench, the larger flow and the model's sequencer figures added about 15 minutes of work, and every bench that did not change took about a fifth longer, so the machine itself ran slower. The largest costs to cut are the agreement bench's 2 ns step ceiling over its whole run, and the model bench's step run, which both of its seeds repeat. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 28e862b beside it.
+CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit f1425c5 on an 8-core machine, with an empty HOME, it passed 366 tests and exited 0 in 4,529 s of wall time and 378.7 minutes of CPU time (373.1 minutes user, 5.7 minutes system). That is more than twice the 180 minutes that a CI run may use on a 2-core machine, where it would also pass CI's 120-minute stop, and it must come down before anything is added. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end with `SIGNOFF PASS`. signoff/steer.toml ends with `SIGNOFF OPEN`: 35 of its 36 rows pass, its four faults are caught, and dynamic_agreement fails at ss_cold, sample 2, as signoff/pending says. The run of commit 743f908 took 2,463 s and 208.6 minutes on the machine of that day. This machine is slower: every bench took 1.5 to 1.9 times as long, the OpenROAD flow, which simulates no transistor, 1.9 times, and the model bench's step run alone took 221 s with the present cascode_bias and 235 s with that of 743f908 (`ngspice -b` on the tt deck of a run folder, while another CI run shared the machine). The stability bench now opens fifteen loops by double injection where it opened nine by an inductor, and took 80 to 112 s a corner against 16.6 s at tt alone before. The largest costs to cut are the agreement bench's 2 ns step ceiling over its whole run, the model bench's step run, which both of its seeds repeat, and the fault trim_bits_exchanged, which reruns the model bench. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 743f908 beside it.
 
 | Bench | tt | ss_cold | ff_hot | Sum | Before |
 |---|---|---|---|---|---|
-| agreement, 2 samples a corner | 1,115 | 1,143 | 1,096 | 3,354 | 2,620 |
-| model, 2 samples a corner | 489 | 500 | 499 | 1,488 | 1,306 |
-| calibration, 2 samples a corner | 348 | 342 | 385 | 1,074 | 827 |
-| settling | 201 | 210 | 206 | 617 | 523 |
-| flow (no corner), steer_cal and sine_seq as one top | 443 | | | 443 | 115 |
-| comparator_offset, 30 samples a corner | 118 | 139 | 138 | 395 | 354 |
-| function | 130 | 130 | 130 | 389 | 336 |
-| sequencer (new) | 126 | 122 | 135 | 383 | |
-| compliance | 130 | 128 | 123 | 381 | 364 |
-| startup | 111 | 125 | 121 | 357 | 276 |
-| headroom | 115 | 111 | 115 | 341 | 283 |
-| switch_transition | 67 | 62 | 65 | 195 | 147 |
-| sense | 53 | 60 | 65 | 177 | 162 |
-| power | 177 | | | 177 | 142 |
-| sense_noise | 32 | 28 | 40 | 101 | 81 |
-| leakage | | | 100 | 100 | 79 |
-| park | 11 | 9 | 11 | 31 | 24 |
-| outs_cap, stability, unit_sigma, logic | 16 | 20 | 16 | 55 | 42 |
-| Planted faults diode_cell_count, trim_bits_exchanged, swap_xor_dropped and sine_sign_bit | | | | 906 wall | 600 wall |
-| signoff/array.toml whole, fault included | | | | 27 wall | about 30 wall |
-| signoff/switch_driver.toml whole, fault msb_gate_detour included | | | | 142 wall | 106 wall |
-| signoff/cascode_bias.toml whole | | | | 14 wall | 12 wall |
+| agreement, 2 samples a corner | 1,905 | 1,914 | 1,867 | 5,685 | 3,354 |
+| model, 2 samples a corner | 1,152 | 1,098 | 1,111 | 3,360 | 1,488 |
+| calibration, 2 samples a corner | 565 | 545 | 594 | 1,703 | 1,074 |
+| settling | 336 | 340 | 331 | 1,007 | 617 |
+| flow (no corner), steer_cal and sine_seq as one top | 824 | | | 824 | 443 |
+| compliance | 253 | 225 | 223 | 701 | 381 |
+| function | 220 | 228 | 230 | 678 | 389 |
+| comparator_offset, 30 samples a corner | 213 | 210 | 233 | 656 | 395 |
+| headroom | 214 | 206 | 207 | 628 | 341 |
+| startup | 207 | 209 | 188 | 603 | 357 |
+| sequencer | 184 | 172 | 187 | 542 | 383 |
+| switch_transition | 107 | 96 | 114 | 316 | 195 |
+| stability, double injection at nine codes | 80 | 112 | 98 | 289 | in the 55 below |
+| power | 287 | | | 287 | 177 |
+| sense | 95 | 82 | 99 | 276 | 177 |
+| sense_noise | 64 | 50 | 75 | 189 | 101 |
+| leakage | | | 153 | 153 | 100 |
+| park | 21 | 15 | 16 | 52 | 31 |
+| outs_cap, unit_sigma, logic | 13 | 15 | 14 | 42 | 55, stability included |
+| Planted faults diode_cell_count, trim_bits_exchanged, swap_xor_dropped and sine_sign_bit | | | | 1,718 wall | 906 wall |
+| signoff/array.toml, spec and fault | | | | 44 wall | 27 wall |
+| signoff/switch_driver.toml, spec and fault msb_gate_detour | | | | 231 wall | 142 wall |
+| signoff/cascode_bias.toml, spec | | | | 96 wall | 14 wall |
 
-The spec check of signoff/steer.toml took 1,307 s of wall time. The per-bench times depend on which benches share the machine at the same moment, so a change of a few tens of seconds between two runs is within that spread.
+The spec check of signoff/steer.toml took 2,318 s of wall time. The per-bench times depend on which benches share the machine at the same moment, so a change of a few tens of seconds between two runs is within that spread.
 
 What changed in cost, each timed at one corner before it was adopted:
 
 | Change | Effect |
 |---|---|
 | the model's 30 comparator decks and its own .noise run | about 45 s of CPU time a model run at tt, against 15 s for the six-copy deck |
-| the model's edge run of data_path and its step run of 114 codes | 25 s and 75 s at tt, alone |
+| the model's edge run of data_path and its step run of 114 codes | 25 s and 75 s at tt, alone, on the machine of commit 743f908 |
 | the agreement bench's 12 codes at 10 MS/s, a 2 ns step ceiling and its own edge and step runs | about 7.5 min a sample at ss_cold side by side, against about 2.5 min before |
 | make sine with three records, outside CI | 9,169 s of CPU time for the nine runs at commit d0742d4 (doc/sine.rst) |
 

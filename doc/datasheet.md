@@ -79,23 +79,23 @@ Min, typ and max are taken over the three corners, and over both mismatch seeds 
 | INL before trim, 99th percentile | every trim at code 8 | 0.559 | 0.589, 0.595 | 0.617 | LSB | model | model |
 | SFDR, 1st percentile | 50 kHz full-scale sine, 10 MS/s | 69.7 | 70.0, 69.8 | 70.0 | dBc | model | model |
 | SFDR, 1st percentile | 234.4 kHz full-scale sine, 10 MS/s | 69.6 | 69.8, 69.6 | 69.8 | dBc | model | model |
-| SFDR, 1st percentile | 1.016 MHz full-scale sine, 10 MS/s | 66.2 | 68.2, 68.2 | 68.2 | dBc | model | model |
+| SFDR, 1st percentile | 1.016 MHz full-scale sine, 10 MS/s | 65.9 | 67.4, 67.4 | 67.4 | dBc | model | model |
 | Full-scale error before calibration | FSTRIM 16, clocked at 10 MS/s | 0.254 | 0.254 | 0.254 | % | function | output path extracted |
-| Endpoint INL at 16 codes before calibration | nominal devices | 0.0222 | 0.0424 | 0.0424 | LSB | function | output path extracted |
-| Model against transistors, settled current at 16 codes | same mismatch draw | 0.00792 | 0.0147, 0.0268 | 0.0311 | LSB | agreement | output path extracted |
-| Model against transistors, average load current over a code period | same mismatch draw, 35 codes, steps both ways | 0.202 | 0.5, 0.436 | 0.91 | LSB | agreement | output path extracted |
-| Calibrated code of unit 0 against the model | steer_cal co-simulated, unit 0 skewed by 1 LSB | 0 | 0, 0 | 1.00 | steps | calibration | output path extracted |
+| Endpoint INL at 16 codes before calibration | nominal devices | 0.0129 | 0.0129 | 0.0375 | LSB | function | output path extracted |
+| Model against transistors, settled current at 16 codes | same mismatch draw | 0.0111 | 0.0111, 0.0169 | 0.029 | LSB | agreement | output path extracted |
+| Model against transistors, average load current over a code period | same mismatch draw, 35 codes, steps both ways | 0.192 | 0.203, 0.268 | 0.861 | LSB | agreement | output path extracted |
+| Calibrated code of unit 0 against the model | steer_cal co-simulated, unit 0 skewed by 1 LSB | 0 | 0, 0 | 0 | steps | calibration | output path extracted |
 | Full-scale shift | IOUT 1.1 to 2.9 V | 0.0008 | 0.0008 | 0.002 | LSB | compliance | output path extracted |
 | Highest switch, source or cascode-source node | IOUT 0 to 3.63 V, five codes and calibration | 1.08 | 1.12 | 1.12 | V | headroom | output path extracted |
-| Full-scale step settling to 0.5 LSB | 1 kOhm and 5 pF, worse direction, against the value 5 us on | 39.5 | 42.0 | 56.4 | ns | settling | output path extracted |
-| Largest error from 100 ns after a rising full-scale step | to 5 us, against the settled value | 0.0223 | 0.0223 | 0.0519 | LSB | settling | output path extracted |
+| Full-scale step settling to 0.5 LSB | 1 kOhm and 5 pF, worse direction, against the value 5 us on | 38.0 | 38.9 | 54.6 | ns | settling | output path extracted |
+| Largest error from 100 ns after a rising full-scale step | to 5 us, against the settled value | 0.0209 | 0.0209 | 0.0441 | LSB | settling | output path extracted |
 | IOUT current at code 0 | IOUT 1.1 to 2.9 V | 56.1 |  | 56.1 | nA | leakage | output path extracted |
 | Supply power, output and dump currents excluded | mid-scale codes at 10 MS/s | 208 | 208 | 208 | uW | power | output path extracted |
-| Start-up of the switch drain | from supplies at 90% | 1.37 | 1.84 | 2.23 | us | startup | output path extracted |
-| Cascode loop phase margin | worst of three drain_hold loops at three codes | 73.2 | 79.5 | 79.5 | deg | stability | output path extracted |
-| Cascode loop gain margin | worst of three drain_hold loops at three codes | 22.2 | 28.4 | 29.8 | dB | stability | output path extracted |
-| Switch gate transition | all fourteen segments switching together | 0.357 | 0.516 | 1.65 | ns | switch_transition | output path extracted |
-| Switch gate crossing above the off level | all fourteen segments switching together | 0.248 | 0.263 | 0.297 | V | switch_transition | output path extracted |
+| Start-up of the switch drain | from supplies at 90% | 1.37 | 1.84 | 2.24 | us | startup | output path extracted |
+| Cascode loop phase margin | worst of the output loop at codes 0, 1, 2, 3, 7, 15, 31, 512, 1023 and the dump loops at 0, 512, 1023 | 65.0 | 69.5 | 69.5 | deg | stability | output path extracted |
+| Cascode loop gain margin | worst of the output loop at codes 0, 1, 2, 3, 7, 15, 31, 512, 1023 and the dump loops at 0, 512, 1023 | 19.2 | 24.9 | 26.7 | dB | stability | output path extracted |
+| Switch gate transition | all fourteen segments switching together | 0.357 | 0.522 | 1.65 | ns | switch_transition | output path extracted |
+| Switch gate crossing above the off level | all fourteen segments switching together | 0.248 | 0.264 | 0.297 | V | switch_transition | output path extracted |
 | Comparator input for one trim step | calibration state | 2.15 | 2.51 | 2.87 | mV | sense | output path extracted |
 | Comparator input 750 ns after an eight-step trim change | in trim steps | 0.00342 | 0.0177 | 0.0585 | steps | sense | output path extracted |
 | Comparator input rating less its highest input | calibration and normal operation | 1.37 | 1.70 | 2.03 | V | sense | output path extracted |
@@ -103,7 +103,7 @@ Min, typ and max are taken over the three corners, and over both mismatch seeds 
 | Comparator offset, sigma of 30 samples | with its sense loads | 1.57 | 1.76 | 2.06 | mV | comparator_offset | schematic |
 | Unit-cell current sigma over mean | 48 cells a seed | 0.992 | 1.07, 1.12 | 1.15 | % | unit_sigma | schematic |
 | Leakage of a parked MSB unit into DMPM | every unit parked, IOUT 2.9 V | 0.00148 | 0.00228 | 0.0905 | nA | park | output path extracted |
-| OUTS capacitance | every output switch off, loop opened | 0.102 | 0.11 | 0.121 | pF | outs_cap | output path extracted |
+| OUTS capacitance | every output switch off, loop opened | 0.114 | 0.122 | 0.132 | pF | outs_cap | output path extracted |
 | Largest MSB unit error against 126 binary cells | mismatch off | 0.000115 | 0.000115 | 0.000147 | LSB | array | extracted (flat) |
 <!-- end of characteristics -->
 
@@ -136,7 +136,7 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 
 ## Typical curves
 
-The table and the plots are written by `python3 doc/datasheet.py` (it needs matplotlib), from the values of the last sign-off run and from the model at tt with the block figures that the model bench measured for its first seed in that run (the SFDR plot uses every corner).
+The table and the plots are written by `python3 doc/datasheet.py` (it needs matplotlib), from the values of the last sign-off run and from the model at tt with the block figures that the model bench measured for its first seed in that run (the SFDR plot uses every corner). The table and every plot but the SFDR plot are from the clean-clone CI run of commit f1425c5. The SFDR plot is from the run of commit 743f908 and its make sine records, on the circuit before the output loop's zero was shunted, because make sine has not been rerun since (its model curve at 1.016 MHz now lies 0.3 to 0.9 dB lower, as the table shows).
 
 ![Transfer curve](datasheet_transfer.png)
 
