@@ -8,6 +8,16 @@ extractions. The rest of the circuit (bias_mirror, the trim DACs, keep-alive and
 source_array, cal_sense and data_path) and the wiring between blocks are still schematic, and steer_dac
 carries an estimate of each run between blocks as a plain capacitor.
 
+Implant enclosure
+-----------------
+
+The kit's rule psd.5a (nsd.5a) asks psdm (nsdm) to enclose each tap and diffusion by 0.125 um, except along an
+edge that butts active area of the other implant. signoff's DRC does not report it: its KLayout deck,
+sky130A_mr.drc, holds no implant enclosure rule, and Magic's full rules pass a tap whose psdm ends flush with it.
+layout/implant_enclosure.py checks it on the flattened top cell, and tests/test_implant_enclosure.py draws the
+three blocks and requires no miss in any of them. All three pass (``python3 -m pytest -q
+tests/test_implant_enclosure.py``).
+
 OUTS wiring budget
 ------------------
 
@@ -242,7 +252,8 @@ A slice is built from the bottom up:
   fingers, half the drain area of a single finger. The 0.5 um bits have one finger each, ``DUMP|GD|C|GO|OUT``.
   GO and GD are contacted above the strip and taken in li1 to two met1 columns at the sides of the slice,
 * the OUTS bus in met3,
-* a p+ tap across the slice under a VSS rail in met2, and the VLOW bus in met2,
+* a p+ tap across the slice under a VSS rail in met2, and the VLOW bus in met2. The slices' taps abut into one
+  strip, and at its two ends the row adds psdm so that the strip is enclosed by 0.125 um there too,
 * the park pair xko and xkd (w=0.42), with PK on an li1 bar,
 * the two fall stacks on one low-threshold strip, ``GO|NO|GD|PN|VLOW|PN|GO|ND|GD``, which share the VLOW contact,
 * the pull-ups xpo and xpd (w=1) in the n-well of the cell row, on the NO and ND poly that runs straight on from

@@ -445,6 +445,10 @@ def main():
             drawing.text("met2.label", f"SEL{port}", x0 + SEL_X, SLICE_TOP - 200)
     row_end = len(segments) * SLICE
 
+    # The slices' tap strips abut into one strip; psdm encloses its two ends by 0.125 um (psd.5a)
+    for x1, x2 in ((-125, 0), (row_end, row_end + 125)):
+        drawing.box("psdm", x1, TAP_STRIP[0] - 125, x2, TAP_STRIP[1] + 125)
+
     # OUTS and dump buses
     buses = [("OUTS", OUTS_BUS, outs, outs[-1]), ("DMPM", DUMP_BUS, dumps["DMPM"], dumps["DMPM"][0]),
              ("DMPB", DUMP_BUS, dumps["DMPB"], dumps["DMPB"][-1])]

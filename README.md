@@ -72,7 +72,7 @@ Three blocks are drawn, and every whole-circuit bench simulates all three from t
 | Switch gate transition on the drawn switch row alone (switch_driver: switch_transition) | at most 2 ns | 0.52 ns | 1.66 ns | 0.36 ns | switch_transition | switch_driver |
 | Worst drain_hold phase margin on the drawn cascodes alone (cascode_bias: phase_margin) | at least 60 deg | 68.9 deg | 67.9 deg | 67.4 deg | stability | cascode_bias |
 
-Each drawn block passes KLayout's DRC deck (one thread) and Magic's full rules with no error, and LVS matches (doc/layout.rst). The two block configurations simulate their one row on the block's own extraction, with the other blocks of the bench taken from their schematics by the deck's own includes. The planted layout fault msb_gate_detour, unit 6's gate wire strapped the length of the switch row, passes LVS and fails switch_transition at ss_cold. The OUTS wiring was budgeted at 35 fF before drawing. The drawn switch row carries 15.99 fF, the cascodes 13.80 fF, and 5 fF is estimated for the run between them. Each gate MIM sits behind a zero resistor, 4 kOhm in the dump loops, because the drawn array's drain wiring, about 0.56 pF on each MSB unit's common node, costs the loops phase near the crossing (doc/failures/cascode_bias-array-wiring-phase.md). The output loop's is 36 kOhm with its shunt, because at codes 1 to about 31 the output cascode's source pole meets the crossing (doc/failures/cascode_bias-low-code-phase.md).
+Each drawn block passes KLayout's DRC deck (one thread) and Magic's full rules with no error, and LVS matches (doc/layout.rst). signoff's DRC does not report the implant enclosure of tap and diffusion (psd.5a, nsd.5a), so layout/implant_enclosure.py checks it, and a unit test requires it of all three blocks. The two block configurations simulate their one row on the block's own extraction, with the other blocks of the bench taken from their schematics by the deck's own includes. The planted layout fault msb_gate_detour, unit 6's gate wire strapped the length of the switch row, passes LVS and fails switch_transition at ss_cold. The OUTS wiring was budgeted at 35 fF before drawing. The drawn switch row carries 15.99 fF, the cascodes 13.80 fF, and 5 fF is estimated for the run between them. Each gate MIM sits behind a zero resistor, 4 kOhm in the dump loops, because the drawn array's drain wiring, about 0.56 pF on each MSB unit's common node, costs the loops phase near the crossing (doc/failures/cascode_bias-array-wiring-phase.md). The output loop's is 36 kOhm with its shunt, because at codes 1 to about 31 the output cascode's source pole meets the crossing (doc/failures/cascode_bias-low-code-phase.md).
 
 The stability bench builds the output path as steer_dac does, with the drawn switch row and cal_sense, and opens each drain_hold loop at its sense input by double injection, a series voltage and a shunt current combined, so that the sense node keeps every load it has in the closed loop. It opens the output loop at codes 0, 1, 2, 3, 7, 15, 31, 512 and 1023 and the two dump loops at codes 0, 512 and 1023, and the rows hold the worst of the fifteen. The locked rows now name these cascode gate loops. The SFDR rows are judged by the model, from the sample averages of each record with the step charge that the model bench fits to its own block runs (model/dynamics.py). `make sine` (doc/sine.rst) plays full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit with the output path extracted, outside CI, and doc/sine.rst sets the model's figures beside them. `make sine SOURCE=sequencer` plays the 1.016 MHz period from the co-simulated sine_seq instead. The agreement bench adds 12 codes of the 1.016 MHz record to its rising codes and holds the model's average load current over every code period to the transistors' (row dynamic_agreement); it runs the model bench's step run in its own run folder, with nominal devices, so that no bench reads another's results.
 
