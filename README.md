@@ -26,7 +26,7 @@ Each block is one SPICE subcircuit under cells/. The calibration controller stee
 
 The whole circuit is signed off by `signoff run signoff/steer.toml`, and each drawn block alone by its own configuration: signoff/array.toml (the source array), signoff/switch_driver.toml (the switch row) and signoff/cascode_bias.toml (the cascodes and their gate amplifiers). tt is 1.8/3.3 V at 25 C, ss_cold is 1.62/2.97 V at 0 C with high resistors and capacitors, ff_hot is 1.98/3.63 V at 85 C with low ones. Mismatch is off except in the rows run over seeded samples.
 
-Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI run of commit f1425c5 (steer.toml 35 of 36 rows and 4 of 4 faults, dynamic_agreement open at ss_cold, sample 2; the other configurations SIGNOFF PASS).
+Three blocks are drawn, and every whole-circuit bench simulates all three from their extractions: unit_array from its Magic extraction with each segment's parallel cells merged (build/extracted/unit_array_merged.spice, made by `make extracted`), and switch_driver and cascode_bias from Magic's flat extraction, which signoff writes itself (cells.spice in each run folder holds all three). bias_mirror, source_array's trim DACs, keep-alive and half-step cell, cal_sense, data_path and the harness's kit cells are simulated from their schematics, and the runs between blocks are estimated capacitors in steer_dac. signoff labels a row "extracted" only when every cell that its run simulates is extracted, so every row of signoff/steer.toml still reads "on the schematic" in signoff's own table. The Extracted column below names the drawn blocks that each run simulates from their extractions: "output path" is unit_array, switch_driver and cascode_bias. The figures are from the clean-clone CI run of commit f1425c5 (steer.toml 35 of 36 rows and 4 of 4 faults, dynamic_agreement open at ss_cold, sample 2; the other configurations SIGNOFF PASS). The clean-clone run of commit 5af15d5 ended the same way, and doc/datasheet.py wrote the same datasheet table from its values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Extracted |
 |---|---|---|---|---|---|---|
@@ -96,35 +96,35 @@ make test
 
 While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. Both simulate the drawn blocks from their extractions (run `make gds` first). With `--schematic` signoff simulates every block from its schematic, and switch_driver and cascode_bias then have no wiring inside them, because their estimated wire loads gave way to their extractions. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal and sine_seq, under the top steer_logic, through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run, and `make picture` renders each drawn block into doc/.
 
-CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit f1425c5 on an 8-core machine, with an empty HOME, it passed 366 tests and exited 0 in 4,529 s of wall time and 378.7 minutes of CPU time (373.1 minutes user, 5.7 minutes system). That is more than twice the 180 minutes that a CI run may use on a 2-core machine, where it would also pass CI's 120-minute stop, and it must come down before anything is added. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end with `SIGNOFF PASS`. signoff/steer.toml ends with `SIGNOFF OPEN`: 35 of its 36 rows pass, its four faults are caught, and dynamic_agreement fails at ss_cold, sample 2, as signoff/pending says. The run of commit 743f908 took 2,463 s and 208.6 minutes on the machine of that day. This machine is slower: every bench took 1.5 to 1.9 times as long, the OpenROAD flow, which simulates no transistor, 1.9 times, and the model bench's step run alone took 221 s with the present cascode_bias and 235 s with that of 743f908 (`ngspice -b` on the tt deck of a run folder, while another CI run shared the machine). The stability bench now opens fifteen loops by double injection where it opened nine by an inductor, and took 80 to 112 s a corner against 16.6 s at tt alone before. The largest costs to cut are the agreement bench's 2 ns step ceiling over its whole run, the model bench's step run, which both of its seeds repeat, and the fault trim_bits_exchanged, which reruns the model bench. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the run of commit 743f908 beside it.
+CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 5af15d5 on an 8-core machine, with an empty HOME, it passed 379 tests and exited 0 in 2,732 s of wall time and 249.9 minutes of CPU time (245.8 minutes user, 4.2 minutes system). That is more than the 180 minutes that a CI run may use on a 2-core machine, where it would also run past CI's 120-minute stop, and it must come down before anything is added. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end with `SIGNOFF PASS`. signoff/steer.toml ends with `SIGNOFF OPEN`: 35 of its 36 rows pass, its four faults are caught, and dynamic_agreement fails at ss_cold, sample 2, as signoff/pending says. The clean-clone run of commit f1425c5, whose circuits and benches are the same as those of 5af15d5 (5af15d5 adds two psdm boxes to the switch row and a unit test), took 4,529 s and 378.7 minutes a day earlier on a machine of the same kind: each bench took 1.2 to 1.9 times as long there, so a run's cost moves by that much with the machine it lands on. The run of commit 743f908 took 2,463 s and 208.6 minutes. The largest costs to cut are the agreement bench's 2 ns step ceiling over its whole run, the model bench's step run, which both of its seeds repeat, and the fault trim_bits_exchanged, which reruns the model bench. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run of 5af15d5, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the sums of the runs of f1425c5 and 743f908 beside it.
 
-| Bench | tt | ss_cold | ff_hot | Sum | Before |
-|---|---|---|---|---|---|
-| agreement, 2 samples a corner | 1,905 | 1,914 | 1,867 | 5,685 | 3,354 |
-| model, 2 samples a corner | 1,152 | 1,098 | 1,111 | 3,360 | 1,488 |
-| calibration, 2 samples a corner | 565 | 545 | 594 | 1,703 | 1,074 |
-| settling | 336 | 340 | 331 | 1,007 | 617 |
-| flow (no corner), steer_cal and sine_seq as one top | 824 | | | 824 | 443 |
-| compliance | 253 | 225 | 223 | 701 | 381 |
-| function | 220 | 228 | 230 | 678 | 389 |
-| comparator_offset, 30 samples a corner | 213 | 210 | 233 | 656 | 395 |
-| headroom | 214 | 206 | 207 | 628 | 341 |
-| startup | 207 | 209 | 188 | 603 | 357 |
-| sequencer | 184 | 172 | 187 | 542 | 383 |
-| switch_transition | 107 | 96 | 114 | 316 | 195 |
-| stability, double injection at nine codes | 80 | 112 | 98 | 289 | in the 55 below |
-| power | 287 | | | 287 | 177 |
-| sense | 95 | 82 | 99 | 276 | 177 |
-| sense_noise | 64 | 50 | 75 | 189 | 101 |
-| leakage | | | 153 | 153 | 100 |
-| park | 21 | 15 | 16 | 52 | 31 |
-| outs_cap, unit_sigma, logic | 13 | 15 | 14 | 42 | 55, stability included |
-| Planted faults diode_cell_count, trim_bits_exchanged, swap_xor_dropped and sine_sign_bit | | | | 1,718 wall | 906 wall |
-| signoff/array.toml, spec and fault | | | | 44 wall | 27 wall |
-| signoff/switch_driver.toml, spec and fault msb_gate_detour | | | | 231 wall | 142 wall |
-| signoff/cascode_bias.toml, spec | | | | 96 wall | 14 wall |
+| Bench | tt | ss_cold | ff_hot | Sum | f1425c5 | 743f908 |
+|---|---|---|---|---|---|---|
+| agreement, 2 samples a corner | 1,277 | 1,308 | 1,245 | 3,831 | 5,685 | 3,354 |
+| model, 2 samples a corner | 748 | 667 | 716 | 2,131 | 3,360 | 1,488 |
+| calibration, 2 samples a corner | 418 | 397 | 430 | 1,245 | 1,703 | 1,074 |
+| settling | 277 | 274 | 276 | 827 | 1,007 | 617 |
+| function | 183 | 189 | 186 | 558 | 678 | 389 |
+| compliance | 167 | 177 | 183 | 527 | 701 | 381 |
+| headroom | 168 | 164 | 159 | 490 | 628 | 341 |
+| startup | 154 | 168 | 155 | 477 | 603 | 357 |
+| sequencer | 157 | 144 | 146 | 447 | 542 | 383 |
+| flow (no corner), steer_cal and sine_seq as one top | 444 | | | 444 | 824 | 443 |
+| comparator_offset, 30 samples a corner | 132 | 119 | 119 | 371 | 656 | 395 |
+| switch_transition | 81 | 73 | 88 | 242 | 316 | 195 |
+| power | 232 | | | 232 | 287 | 177 |
+| sense | 83 | 73 | 74 | 231 | 276 | 177 |
+| stability, double injection at nine codes | 47 | 76 | 64 | 187 | 289 | in the 55 below |
+| leakage | | | 127 | 127 | 153 | 100 |
+| sense_noise | 40 | 36 | 46 | 121 | 189 | 101 |
+| park | 13 | 13 | 14 | 40 | 52 | 31 |
+| outs_cap, unit_sigma, logic | 12 | 14 | 13 | 39 | 42 | 55, stability included |
+| Planted faults diode_cell_count, trim_bits_exchanged, swap_xor_dropped and sine_sign_bit | | | | 825 wall | 1,718 wall | 906 wall |
+| signoff/array.toml, spec and fault | | | | 29 wall | 44 wall | 27 wall |
+| signoff/switch_driver.toml, spec and fault msb_gate_detour | | | | 136 wall | 231 wall | 142 wall |
+| signoff/cascode_bias.toml, spec | | | | 45 wall | 96 wall | 14 wall |
 
-The spec check of signoff/steer.toml took 2,318 s of wall time. The per-bench times depend on which benches share the machine at the same moment, so a change of a few tens of seconds between two runs is within that spread.
+The spec check of signoff/steer.toml took 1,615 s of wall time (2,318 s in the run of f1425c5). The per-bench times depend on which benches share the machine at the same moment, so a change of a few tens of seconds between two runs is within that spread.
 
 What changed in cost, each timed at one corner before it was adopted:
 
