@@ -96,7 +96,7 @@ make test
 
 While designing, run one bench at one corner with `make sim BENCH=settling CORNER=ss_cold`, and a block bench with `signoff sim benches/blocks.toml mirror_block --corner tt`. Both simulate the drawn blocks from their extractions (run `make gds` first). With `--schematic` signoff simulates every block from its schematic, and switch_driver and cascode_bias then have no wiring inside them, because their estimated wire loads gave way to their extractions. `make convergence` reruns the settling, compliance and sense benches with reltol halved (at tt, or at the corner that CORNER names). `make crossings` runs each block's shortest bench at the corners that the specification's ranges allow beyond the three sign-off corners (doc/crossings.rst). `make sine` plays coherent full-scale sines at 50 kHz, 234.4 kHz and 1.016 MHz through the whole circuit at each corner, outside CI, and prints each one's SFDR and the residue of its sample averages after the best two-tap linear response to the codes (doc/sine.rst). `make flow` takes steer_cal and sine_seq, under the top steer_logic, through the stock OpenROAD flow on one thread, `make cosim` builds the Verilated controller for the calibration bench, and `make calibrate-all` co-simulates the calibration of all seven units at tt outside CI (doc/calibration.rst). `python3 doc/datasheet.py` writes the datasheet's table and plots from the last sign-off run, and `make picture` renders each drawn block into doc/.
 
-CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 9f304c5 on an 8-core machine, beside the shared folder as in CI, it passed 379 tests and exited 0 in 2,374 s of wall time and 212.9 minutes of CPU time (209.1 minutes user, 3.8 minutes system); on a clean clone of commit 5af15d5, with the same circuits and benches and an empty HOME, it took 2,732 s and 249.9 minutes (245.8 user, 4.2 system). That is more than the 180 minutes that a CI run may use on a 2-core machine, where it would also run past CI's 120-minute stop, and it must come down before anything is added. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end with `SIGNOFF PASS`. signoff/steer.toml ends with `SIGNOFF OPEN`: 35 of its 36 rows pass, its four faults are caught, and dynamic_agreement fails at ss_cold, sample 2, as signoff/pending says. The clean-clone run of commit f1425c5, whose circuits and benches are the same as those of 5af15d5 (5af15d5 adds two psdm boxes to the switch row and a unit test), took 4,529 s and 378.7 minutes a day earlier on a machine of the same kind: each bench took 1.2 to 1.9 times as long there, so a run's cost moves by that much with the machine it lands on. The run of commit 743f908 took 2,463 s and 208.6 minutes. The largest costs to cut are the agreement bench's 2 ns step ceiling over its whole run, the model bench's step run, which both of its seeds repeat, and the fault trim_bits_exchanged, which reruns the model bench. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run of 5af15d5, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the sums of the runs of f1425c5 and 743f908 beside it.
+CI runs `.ci/run`, which checks the tools, installs the requirements, runs `make test` and prints signoff/pending, the wall time and the CPU time of every run it started. On a clean clone of commit 9f304c5 on an 8-core machine, beside the shared folder as in CI, it passed 379 tests and exited 0 in 2,374 s of wall time and 212.9 minutes of CPU time (209.1 minutes user, 3.8 minutes system); on a clean clone of commit 5af15d5, with the same circuits and benches and an empty HOME, it took 2,732 s and 249.9 minutes (245.8 user, 4.2 system). That is more than the 180 minutes that a CI run may use on a 2-core machine, where 212.9 minutes would take about 106 minutes of wall time at best, close to CI's 120-minute stop, and it must come down before anything is added. signoff/array.toml, signoff/switch_driver.toml and signoff/cascode_bias.toml end with `SIGNOFF PASS`. signoff/steer.toml ends with `SIGNOFF OPEN`: 35 of its 36 rows pass, its four faults are caught, and dynamic_agreement fails at ss_cold, sample 2, as signoff/pending says. The clean-clone run of commit f1425c5, whose circuits and benches are the same as those of 5af15d5 (5af15d5 adds two psdm boxes to the switch row and a unit test), took 4,529 s and 378.7 minutes a day earlier on a machine of the same kind: each bench took 1.2 to 1.9 times as long there, so a run's cost moves by that much with the machine it lands on. The run of commit 743f908 took 2,463 s and 208.6 minutes. The largest costs to cut are the agreement bench's 2 ns step ceiling over its whole run, the model bench's step run, which both of its seeds repeat, and the fault trim_bits_exchanged, which reruns the model bench. signoff runs the benches side by side, one core each. The table holds each bench's time in seconds in the clean-clone run of 5af15d5, from the modification times of the first and last files in its run folder (symbolic links left out), summed over samples where a row has them, with the sums of the runs of f1425c5 and 743f908 beside it.
 
 | Bench | tt | ss_cold | ff_hot | Sum | f1425c5 | 743f908 |
 |---|---|---|---|---|---|---|
